@@ -1,0 +1,108 @@
+import hashlib
+import inspect
+import json
+import os
+import re
+from pathlib import Path
+
+# .include FILE and .lib FILE SECTION reach a file; a lone .lib SECTION opens a section
+INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^\s'\"]+)|^\s*\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S", re.IGNORECASE)
+OSDI_RE = re.compile(r"^\s*osdi\s+['\"]?([^\s'\"]+)", re.IGNORECASE)
+
+_digests = {}
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+def file_digest(path):
+    path = Path(path)
+    stat = path.stat()
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
+    if memo not in _digests:
+        _digests[memo] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[memo]
+
+
+def _expand(text):
+    return os.path.expandvars(text)
+
+
+def included_files(deck_text, base):
+    """Every file the deck reaches through .include and .lib, followed recursively."""
+    found, queue = {}, [(line, Path(base)) for line in deck_text.splitlines()]
+    while queue:
+        line, folder = queue.pop()
+        match = INCLUDE_RE.match(line)
+        if not match:
+            continue
+        path = Path(_expand(match.group(1) or match.group(2)))
+        if not path.is_absolute():
+            path = folder / path
+        if not path.is_file():
+            raise CacheError(f"included file missing: {path}")
+        key = str(path.resolve())
+        if key in found:
+            continue
+        found[key] = file_digest(path)
+        queue.extend((inner, path.parent) for inner in path.read_text(errors="replace").splitlines())
+    return dict(sorted(found.items()))
+
+
+def osdi_files(spiceinit_text):
+    found = {}
+    for line in spiceinit_text.splitlines():
+        match = OSDI_RE.match(line)
+        if match:
+            path = Path(_expand(match.group(1)))
+            if not path.is_file():
+                raise CacheError(f"OSDI file missing: {path}")
+            found[str(path)] = file_digest(path)
+    return found
+
+
+def code_digest(*objects):
+    # Measurement code is part of the key, so a corrected measurement reruns.
+    return hashlib.sha256("".join(inspect.getsource(o) for o in objects).encode()).hexdigest()
+
+
+def point_key(*, deck, alters, stop, includes, spiceinit, osdi, version, options, max_step, measure):
+    record = {
+        "deck": deck,
+        "alters": list(alters),
+        "stop": stop,
+        "includes": includes,
+        "spiceinit": spiceinit,
+        "osdi": osdi,
+        "version": version,
+        "options": options,
+        "max_step": max_step,
+        "measure": measure,
+    }
+    blob = json.dumps(record, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(blob.encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self._path(key)
+        if not path.is_file():
+            return None
+        try:
+            return json.loads(path.read_text())
+        except json.JSONDecodeError:
+            raise CacheError(f"garbled cache entry {path}") from None
+
+    def put(self, key, figures):
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_name(f".{key}.{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(figures, sort_keys=True))
+        temporary.replace(path)

@@ -1,0 +1,184 @@
+import importlib
+import json
+import multiprocessing
+import os
+import re
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from nadir_load.config import ROOT
+from nadir_load.engine.cache import Cache, code_digest, included_files, osdi_files, point_key
+from nadir_load.engine.session import SimulationError
+from nadir_load.kit import spiceinit
+
+BUILD = ROOT / "build"
+MAX_EXTENSIONS = 2
+MAX_RESTEPS = 2
+
+# measurement kinds, imported in the worker
+KINDS = {
+    "arc": "nadir_load.pads.arcs:ARC",
+    "pincap": "nadir_load.pads.capacitance:PINCAP",
+    "pincap_ac": "nadir_load.pads.capacitance:PINCAP_AC",
+}
+
+
+class Unsettled(Exception):
+    """The run ended before the output settled; the point asks for a longer window."""
+
+
+@dataclass(frozen=True)
+class Point:
+    label: tuple                 # what the point is, for messages and tables
+    alters: tuple                # alter commands applied before the analysis
+    analysis: str                # the analysis command
+    stop: float                  # end of the analysis in seconds (0 for a sweep)
+    max_step: float
+    context: dict = field(default_factory=dict, compare=False)
+    abscissa: str = "time"
+
+
+@dataclass
+class Job:
+    name: str
+    kind: str
+    deck: str
+    points: list
+    options: str = ""
+
+
+def kind_object(name):
+    if name not in KINDS:
+        raise KeyError(f"unknown measurement kind {name!r}")
+    module, attribute = KINDS[name].split(":")
+    return getattr(importlib.import_module(module), attribute)
+
+
+# WORKER
+
+_worker = {}
+
+
+def _start_worker(slots, build):
+    index = slots.get()
+    folder = Path(build) / "run" / f"w{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    os.chdir(folder)
+    _worker["folder"] = folder
+    _worker["build"] = Path(build)
+
+
+def _session():
+    if "session" not in _worker:
+        from nadir_load.engine.session import Session
+        _worker["session"] = Session()
+    return _worker["session"]
+
+
+def run_job(job, build=None):
+    if "folder" not in _worker:
+        # in-process use, as in tests
+        queue = multiprocessing.Queue()
+        queue.put(os.getpid())
+        _start_worker(queue, build or BUILD)
+    session = _session()
+    folder = _worker["folder"]
+    cache = Cache(_worker["build"] / "cache")
+    kind = kind_object(job.kind)
+    spiceinit_text = (folder / ".spiceinit").read_text()
+    common = {
+        "deck": job.deck,
+        "includes": included_files(job.deck, folder),
+        "spiceinit": spiceinit_text,
+        "osdi": osdi_files(spiceinit_text),
+        "version": session.version,
+        "options": job.options,
+        "measure": code_digest(*kind.sources) + json.dumps(kind.settings, sort_keys=True),
+    }
+    results = []
+    for point in job.points:
+        key = point_key(alters=point.alters, stop=point.stop, max_step=point.max_step, **common)
+        figures = cache.get(key)
+        if figures is None:
+            figures = _simulate(session, job, kind, point)
+            cache.put(key, figures)
+        results.append(figures)
+    return results
+
+
+def _run(session, kind, point):
+    # ngspice 45 can end a settled run with "timestep too small" on its very
+    # last step when the remaining time rounds to nothing. Only that failure is
+    # run again, with a smaller maximum step.
+    for retry in range(MAX_RESTEPS + 1):
+        try:
+            return session.run(point.alters, point.analysis, kind.vectors(point),
+                               abscissa=point.abscissa, end=point.stop or None), retry
+        except SimulationError as err:
+            if retry == MAX_RESTEPS or not point.stop or not last_step_failure(err.message, point.stop):
+                raise
+            point = kind.restep(point)
+
+
+def last_step_failure(message, stop):
+    match = re.search(r"timestep too small; time = ([-+.\deE]+)", message, re.IGNORECASE)
+    return bool(match) and abs(float(match.group(1)) - stop) <= 1e-6 * stop
+
+
+def _simulate(session, job, kind, point):
+    session.load(job.name, job.deck)
+    attempt = point
+    for extension in range(MAX_EXTENSIONS + 1):
+        data, retries = _run(session, kind, attempt)
+        try:
+            figures = kind.measure(data, attempt)
+        except Unsettled as err:
+            if extension == MAX_EXTENSIONS:
+                raise SimulationError(job.name, point.label, f"not settled after {MAX_EXTENSIONS} extensions: {err}")
+            attempt = kind.extend(attempt)
+            continue
+        figures["extensions"] = extension
+        figures["step_retries"] = retries
+        return figures
+
+
+# POOL
+
+def workers():
+    return max(1, int(os.environ.get("NADIR_JOBS", os.cpu_count() or 1)))
+
+
+def split(job, parts):
+    chunks = [job.points[index::parts] for index in range(parts)]
+    return [replace(job, points=chunk) for chunk in chunks if chunk]
+
+
+def run_all(jobs, build=None):
+    """Run every job on the pool and return their figures in point order."""
+    build = Path(build or BUILD)
+    count = workers()
+    pieces = []
+    for number, job in enumerate(jobs):
+        parts = min(count, len(job.points)) or 1
+        for part, piece in enumerate(split(job, parts)):
+            pieces.append((number, part, parts, piece))
+    context = multiprocessing.get_context("spawn")
+    slots = context.Queue()
+    for index in range(count):
+        slots.put(index)
+    with ProcessPoolExecutor(max_workers=count, mp_context=context,
+                             initializer=_start_worker, initargs=(slots, str(build))) as pool:
+        futures = [(number, part, parts, pool.submit(run_job, piece)) for number, part, parts, piece in pieces]
+        gathered = {}
+        for number, part, parts, future in futures:
+            gathered.setdefault(number, {})[part] = (parts, future.result())
+    results = []
+    for number, job in enumerate(jobs):
+        merged = [None] * len(job.points)
+        for part, (parts, figures) in gathered.get(number, {}).items():
+            merged[part::parts] = figures
+        results.append(merged)
+    return results

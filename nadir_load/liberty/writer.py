@@ -1,0 +1,149 @@
+from nadir_load.kit.header import format_attribute
+
+TEMPLATE = "nadir_slew_load"
+POWER_PINS = (("vdd", "primary_power"), ("vss", "primary_ground"),
+              ("iovdd", "primary_power"), ("iovss", "primary_ground"))
+RELATED = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
+
+
+class WriterError(ValueError):
+    pass
+
+
+def _numbers(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def library_name(corner):
+    return f"nadir_io_{corner.name}"
+
+
+def header_lines(corner, header, first_line):
+    lines = [
+        f"/* {first_line} */",
+        f"library ({library_name(corner)}) {{",
+        "  delay_model : table_lookup;",
+    ]
+    lines += [f"  {format_attribute(name, value)}" for name, value in header.items()]
+    lines += [
+        f"  nom_process : {corner.process:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : {corner.process:g};",
+        f"    voltage : {corner.vdd:g};",
+        f"    temperature : {corner.temp:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  voltage_map (vdd, {corner.vdd:g});",
+        "  voltage_map (vss, 0);",
+        f"  voltage_map (iovdd, {corner.vddio:g});",
+        "  voltage_map (iovss, 0);",
+    ]
+    for kind, level in (("pad", corner.vddio), ("core", corner.vdd)):
+        lines += [f"  input_voltage ({kind}) {{", f"    vil : 0;", f"    vih : {level:g};",
+                  "    vimin : 0;", f"    vimax : {level:g};", "  }"]
+        lines += [f"  output_voltage ({kind}) {{", f"    vol : 0;", f"    voh : {level:g};",
+                  "    vomin : 0;", f"    vomax : {level:g};", "  }"]
+    lines += [
+        f"  lu_table_template ({TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("1, 2");',
+        '    index_2 ("1, 2");',
+        "  }",
+    ]
+    return lines
+
+
+def _table(name, arc):
+    rows = ", \\\n".join(f'          "{_numbers(row)}"' for row in arc["tables"][name])
+    return [
+        f"        {name} ({TEMPLATE}) {{",
+        f'          index_1 ("{_numbers(arc["input_slew_ns"])}");',
+        f'          index_2 ("{_numbers(arc["load_pf"])}");',
+        "          values ( \\",
+        rows + " \\",
+        "          );",
+        "        }",
+    ]
+
+
+def _check_axis(arc, max_capacitance):
+    if max_capacitance is not None and arc["load_pf"][-1] < 1.25 * max_capacitance:
+        raise WriterError(
+            f"{arc['cell']} {arc['pin']}: load axis ends at {arc['load_pf'][-1]:g} pF, "
+            f"below 1.25 times max_capacitance {max_capacitance:g} pF")
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        table = arc["tables"].get(name)
+        if table is None:
+            raise WriterError(f"{arc['cell']} {arc['pin']}: no {name} table")
+        if len(table) != len(arc["input_slew_ns"]) or any(len(row) != len(arc["load_pf"]) for row in table):
+            raise WriterError(f"{arc['cell']} {arc['pin']}: {name} does not match its axes")
+
+
+def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
+    """One cell group. arcs: characterised arcs of the cell; capacitances: pin -> (rise, fall) in pF."""
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {area:g};",
+        "    pad_cell : true;",
+    ]
+    for name, kind in POWER_PINS:
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+    for pin, rail in cell.inputs.items():
+        if pin not in capacitances:
+            raise WriterError(f"{cell.name}: no capacitance measured for {pin}")
+        rise, fall = capacitances[pin]
+        power, ground = RELATED[rail]
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            f"      capacitance : {(rise + fall) / 2:.6g};",
+            f"      rise_capacitance : {rise:.6g};",
+            f"      fall_capacitance : {fall:.6g};",
+            f"      input_voltage : {rail};",
+            f"      related_power_pin : {power};",
+            f"      related_ground_pin : {ground};",
+            "    }",
+        ]
+    for pin, rail in cell.outputs.items():
+        power, ground = RELATED[rail]
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if pin == cell.pad_pin:
+            lines.append("      is_pad : true;")
+        lines += [
+            f'      function : "{cell.function[pin]}";',
+            f"      output_voltage : {rail};",
+            f"      related_power_pin : {power};",
+            f"      related_ground_pin : {ground};",
+        ]
+        for arc in arcs:
+            if arc["pin"] != pin:
+                continue
+            _check_axis(arc, max_capacitance)
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{arc["related"]}";',
+                f"        timing_sense : {arc['timing_sense']};",
+                f"        timing_type : {arc['timing_type']};",
+            ]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += _table(name, arc)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_library(path, corner, header, first_line, cells):
+    """cells: cell groups, each a list of lines."""
+    lines = header_lines(corner, header, first_line)
+    for group in cells:
+        lines += group
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+    return path

@@ -1,0 +1,43 @@
+from string import Template
+
+from nadir_load.config import ROOT
+from nadir_load.kit import KitError, models_dir
+
+DECKS = ROOT / "decks"
+NETLISTS = ROOT / "build" / "netlist"
+OPTIONS = "method=gear reltol=1e-4"
+
+
+def netlist_path(cell_name, folder=NETLISTS):
+    path = folder / f"{cell_name}.sp"
+    if not path.is_file():
+        raise KitError(f"netlist view missing: {path} (run make netlist)")
+    return path
+
+
+def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
+    text = (DECKS / f"{template}.sp").read_text()
+    values = {
+        "cell": cell.name,
+        "corner": corner.name,
+        "related": related,
+        "pin": pin,
+        "pad_pin": cell.pad_pin,
+        "models": str(models_dir()),
+        "mos": corner.mos,
+        "res": corner.res,
+        "dio": corner.dio,
+        "netlist": str(netlist_path(cell.name, netlist_folder)),
+        "temp": f"{corner.temp:g}",
+        "options": OPTIONS,
+        "vdd": f"{corner.vdd:g}",
+        "vddio": f"{corner.vddio:g}",
+        "in_rail": f"{corner.rail(cell.rail_of(related)):g}",
+        "ports": " ".join(cell.ports),
+        "ties": "\n".join(ties) or "* no other inputs",
+    }
+    values.update({key: str(value) for key, value in extra.items()})
+    try:
+        return Template(text).substitute(values)
+    except KeyError as err:
+        raise KeyError(f"deck {template}: no value for {err}") from None

@@ -1,0 +1,90 @@
+import numpy as np
+
+from nadir_load.engine import pool
+from nadir_load.pads.arcs import TABLES, arc_job
+
+
+def misses(simulated, interpolated, refine):
+    """Whether linear interpolation misses a simulated figure by more than the refinement bound."""
+    bound = max(refine.relative * abs(simulated), refine.absolute_ns)
+    return abs(interpolated - simulated) > bound
+
+
+def interpolate(slews, loads, table, slew, load):
+    """Bilinear interpolation in index value, as an STA tool reads an NLDM table, clamped to the axes."""
+    slews, loads, table = np.asarray(slews), np.asarray(loads), np.asarray(table)
+    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
+    j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def midpoint_checks(slews, loads):
+    """Every interval midpoint on every grid line of the other axis, and every interval centre."""
+    checks = []
+    for i in range(len(slews) - 1):
+        mid = (slews[i] + slews[i + 1]) / 2
+        for load in loads:
+            checks.append(((mid, load), {"slew": i}))
+    for j in range(len(loads) - 1):
+        mid = (loads[j] + loads[j + 1]) / 2
+        for slew in slews:
+            checks.append(((slew, mid), {"load": j}))
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            checks.append((centre, {"slew": i, "load": j}))
+    return checks
+
+
+def _key(slew, load):
+    return (round(slew, 9), round(load, 9))
+
+
+def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, netlist_folder=None):
+    """Tables of one arc on a grid refined at interval midpoints."""
+    slews, loads = list(grid.slew_ns), list(grid.load_pf)
+    figures = {}
+    passes = 0
+    while True:
+        passes += 1
+        checks = midpoint_checks(slews, loads)
+        wanted = [(s, l) for s in slews for l in loads] + [point for point, _ in checks]
+        missing = sorted({_key(*point) for point in wanted} - set(figures))
+        if missing:
+            extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
+            job = arc_job(cell, corner, arc, missing, ties=ties, **extra)
+            for point, result in zip(missing, run([job])[0]):
+                figures[point] = result
+        tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
+
+        flagged = {"slew": set(), "load": set()}
+        worst = []
+        for (slew, load), intervals in checks:
+            simulated = figures[_key(slew, load)]
+            for name in TABLES:
+                guess = interpolate(slews, loads, tables[name], slew, load)
+                if misses(simulated[name], guess, refine):
+                    for axis, index in intervals.items():
+                        flagged[axis].add(index)
+                    worst.append({"table": name, "slew_ns": slew, "load_pf": load,
+                                  "simulated": simulated[name], "interpolated": guess})
+        added = False
+        for axis, values in (("slew", slews), ("load", loads)):
+            room = refine.max_points - len(values)
+            mids = sorted((values[i] + values[i + 1]) / 2 for i in flagged[axis])[:max(room, 0)]
+            if mids:
+                values.extend(mids)
+                values.sort()
+                added = True
+        if not added:
+            return {
+                "cell": cell.name, "corner": corner.name, "related": arc.related, "pin": arc.pin,
+                "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                "input_slew_ns": slews, "load_pf": loads,
+                "tables": {name: table.tolist() for name, table in tables.items()},
+                "refinement": {"passes": passes, "simulated_points": len(figures),
+                               "remaining_misses": worst},
+            }
