@@ -47,6 +47,7 @@ class Job:
     deck: str
     points: list
     options: str = ""
+    keep_going: bool = False     # a study of failures: report a failed point and go on
 
 
 def kind_object(name):
@@ -103,7 +104,13 @@ def run_job(job, build=None):
         key = point_key(alters=point.alters, stop=point.stop, max_step=point.max_step, **common)
         figures = cache.get(key)
         if figures is None:
-            figures = _simulate(session, job, kind, point)
+            try:
+                figures = _simulate(session, job, kind, point)
+            except SimulationError as err:
+                if not job.keep_going:
+                    raise
+                results.append({"error": err.message})
+                continue
             cache.put(key, figures)
         results.append(figures)
     return results

@@ -1,7 +1,7 @@
 import numpy as np
 
 from nadir_load.engine import pool
-from nadir_load.pads.arcs import TABLES, arc_job
+from nadir_load.pads.arcs import TABLES, arc_job, pairs
 
 
 def misses(simulated, interpolated, refine):
@@ -56,7 +56,7 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
         if missing:
             extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
             job = arc_job(cell, corner, arc, missing, ties=ties, **extra)
-            for point, result in zip(missing, run([job])[0]):
+            for point, result in zip(missing, pairs(run([job])[0])):
                 figures[point] = result
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
 

@@ -1,0 +1,133 @@
+Design review table
+===================
+
+Each finding of the design review of the architecture has a row here, with the case that failed, its severity, what we did and the test or run that covers it. Findings whose part is not built yet name their row in signoff/pending. A second review of the plan (cases C1 to C6) follows in its own table.
+
+Findings R1 to R16
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The OpenRCX coupling tables end at 2.52 um with a zero-coupling row, so S = 2.4 um would read Metal2 coupling 67% low.
+     - serious
+     - Spacing ends at 2.1 um and R and C come from our own field solution. The part is not built yet.
+     - pending row project:charts:field_solution
+   * - R2
+     - The cache key missed the point's alter values and the OSDI files, so a 50 pF point could hit a 0.1 pF entry.
+     - blocker
+     - The key holds the filled deck, the alter commands, the stop time, every file the deck reaches through .include and .lib (followed recursively), the .spiceinit text, every OSDI file it loads, the ngspice version, the options and the maximum step. It also holds the source of the measurement code and its settings (case C4).
+     - tests/test_cache.py, one test per ingredient
+   * - R3
+     - Copying the shipped header unchanged wrote 3.3 V and 25 C into every corner.
+     - serious
+     - Only units, thresholds and derating are read from the shipped header. Library name, operating_conditions, nom_voltage, nom_temperature, voltage_map and the voltage groups come from config/corners.toml.
+     - tests/test_liberty.py (a 1.8 V corner writes voltage_map (iovdd, 1.8)); signoff liberty at typ_1p2V_1p8V_25C
+   * - R4
+     - The current limit was density times width, and a signal wire's plain average current is zero.
+     - serious
+     - Not built yet.
+     - pending rows project:limits:limits_file and project:limits:output_currents
+   * - R5
+     - The p2c load axis ended at 200 fF, four times below p2c's own max_capacitance.
+     - serious
+     - The writer refuses a load axis that ends below 1.25 times the pin's max_capacitance. Until the limits stage writes max_capacitance, every board-load axis ends at 20 pF (config/grids.toml says why). The p2c axis comes with the cells that have p2c.
+     - tests/test_liberty.py, just below and at the bound
+   * - R6
+     - A relative refinement bound cannot settle where a delay crosses zero.
+     - minor
+     - Refinement adds a midpoint where linear interpolation misses the simulated midpoint by more than 2% or 1 ps, whichever is larger.
+     - tests/test_tables.py, cases just past and just inside the bound, and a table that crosses zero
+   * - R7
+     - libngspice kept every run's vectors, 8.9 MB a pad run, and the workers would run out of memory.
+     - blocker
+     - Decks save only the measured nodes, every point ends with destroy all, and a circuit is removed with remcirc before the next is loaded.
+     - tests/test_engine.py holds a worker's resident memory within 10% over 50 runs
+   * - R8
+     - Two faults reached their checks only through a rebuild that re-simulated and crashed.
+     - blocker
+     - No fault build re-simulates. The pre-driver fault remakes the netlist view only. The other faults wait for their parts.
+     - signoff faults; pending rows project:faults:current_unit and project:faults:coupling_to_ground
+   * - R9
+     - The full library is about 4,100 transients, not 2,500.
+     - serious
+     - The budget is measured per CI stage on each change. CI builds the three output cells at two corners.
+     - stage times in each closing note
+   * - R10
+     - CI had no chart sample and no time for the faults.
+     - serious
+     - Charts are not built yet. No fault re-simulates a table.
+     - pending row project:charts:sweeps
+   * - R11
+     - A crosstalk peak moved by 2.25% of vdd between a 10 ps and a 200 ps step.
+     - minor
+     - Each arc run takes its maximum step from the fastest output edge expected at its load, and the step is part of the cache key. Halving it moved no delay or slew by more than 0.08%.
+     - reports/step_convergence.md (scripts/step_convergence.py)
+   * - R12
+     - The ring oscillators measure a whole stage, not a wire.
+     - serious
+     - Not built yet.
+     - pending row project:charts:ring_oscillators
+   * - R13
+     - The OpenRCX magic rules give 3.9 times the patterns file's coupling and half the ITF's resistance.
+     - blocker
+     - Not built yet. R and C will come from the ITF stack by our own field solution.
+     - pending row project:charts:field_solution
+   * - R14
+     - The mA-as-A fault escaped because the current criterion never binds.
+     - serious
+     - Not built yet.
+     - pending rows project:checks:limiting_current and project:faults:current_unit
+   * - R15
+     - Neither fitted law met its bound over the whole length and spacing range.
+     - serious
+     - Not built yet.
+     - pending row project:charts:laws
+   * - R16
+     - The coupling fault crashed the fit before any check ran.
+     - serious
+     - Not built yet.
+     - pending rows project:charts:two_pole and project:faults:coupling_to_ground
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 52
+
+   * - Id
+     - Case
+     - State
+     - What we did
+   * - C1
+     - Longest routes assume aggressors no stronger than the victim's driver.
+     - not built yet
+     - The route limit will be simulated with both aggressors driven by the strongest charted driver, and the table will state the aggressor. Pending row project:charts:aggressor_strength.
+   * - C2
+     - An error in the netlist view passes sign-off, because characterisation and signoff both use the view.
+     - fixed
+     - nadir_load/kit/viewcheck.py compares every generated view with the kit netlist subckt by subckt, device by device and parameter by parameter, and the diode models parameter by parameter. It fails on any difference except the antenna diodes' new names and zero transit time. It runs in CI (make viewcheck), and the planted pre-driver fault is also run against it (fault predriver_length_viewcheck).
+   * - C3
+     - CI cannot produce the reduced-supply library that the locked sign-off reads.
+     - fixed
+     - CI builds the three output cells afresh at both corners. The stage times are measured in each closing note. When more cells make this too slow for 60 minutes on 2 cores, the suggested split (committed per-cell files and a re-simulated sample) is the way out.
+   * - C4
+     - The cache key omits the measurement code, so corrected measurements return old figures.
+     - fixed
+     - The key holds the source of each measurement kind's code and its settings. tests/test_cache.py changes each.
+   * - C5
+     - The longest route is read from a fitted law that may err by 2% of vdd, or lie outside its window.
+     - not built yet
+     - Each route length will be bisected on direct transients, with the law used only to start the bracket. Pending row project:charts:longest_route.
+   * - C6
+     - The current check runs at a load where the pad cannot reach the limit current.
+     - not built yet
+     - The independent deck will integrate each branch's charge over fully settled single edges and multiply by the toggle rate. Pending row project:checks:limiting_current.

@@ -1,0 +1,8 @@
+/* pad library from another characterisation flow */
+library (foreign_io) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  cell (foreign_pad) {
+    area : 100;
+  }
+}

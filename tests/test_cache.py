@@ -1,0 +1,142 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from nadir_load.engine import cache
+from nadir_load.engine.cache import Cache, CacheError, included_files, osdi_files, point_key
+
+BASE = {
+    "deck": "* deck\n.end\n",
+    "alters": ("alter cload = 1p",),
+    "stop": 5e-9,
+    "includes": {"/kit/a.lib": "0" * 64},
+    "spiceinit": "osdi 'psp103.osdi'\n",
+    "osdi": {"/kit/psp103.osdi": "1" * 64},
+    "version": "ngspice-45",
+    "options": "method=gear reltol=1e-4",
+    "max_step": 1e-11,
+    "measure": "2" * 64,
+}
+
+CHANGES = {
+    "deck": "* deck\nr1 a 0 1k\n.end\n",
+    "alters": ("alter cload = 2p",),
+    "stop": 6e-9,
+    "includes": {"/kit/a.lib": "3" * 64},
+    "spiceinit": "osdi 'psp103_nqs.osdi'\n",
+    "osdi": {"/kit/psp103.osdi": "4" * 64},
+    "version": "ngspice-46",
+    "options": "method=trap reltol=1e-4",
+    "max_step": 8e-12,
+    "measure": "5" * 64,
+}
+
+
+@pytest.fixture
+def includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "models").mkdir()
+    (tmp_path / "sub" / "a.sp").write_text(".include c.sp\n")
+    (tmp_path / "sub" / "c.sp").write_text("* leaf\n")
+    (tmp_path / "models" / "b.lib").write_text(".lib sec\n.include d.sp\n.endl sec\n")
+    (tmp_path / "models" / "d.sp").write_text("r1 a b 1\n")
+    (tmp_path / "models" / "sec").write_text("* a file named like the section\n")
+    return tmp_path
+
+
+DECK = "* deck\n.include sub/a.sp\n.lib models/b.lib sec\n.end\n"
+
+
+# KEY
+
+def test_key_is_stable():
+    assert point_key(**BASE) == point_key(**dict(BASE))
+
+
+@pytest.mark.parametrize("name", sorted(CHANGES))
+def test_key_ingredient(name):
+    assert point_key(**dict(BASE, **{name: CHANGES[name]})) != point_key(**BASE)
+
+
+# INCLUDED FILES
+
+def test_included_files(includes):
+    found = included_files(DECK, includes)
+    expected = ["models/b.lib", "models/d.sp", "sub/a.sp", "sub/c.sp"]
+    assert sorted(found) == [str((includes / name).resolve()) for name in expected]
+
+
+def test_lone_lib_header_not_followed(includes):
+    assert str((includes / "models" / "sec").resolve()) not in included_files(DECK, includes)
+
+
+def test_changed_include_changes_digest(includes):
+    before = included_files(DECK, includes)
+    (includes / "sub" / "c.sp").write_text("* leaf, edited\n")
+    after = included_files(DECK, includes)
+    assert after != before
+    assert sum(before[name] != after[name] for name in before) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="file_digest keys its memo on mtime and size, so a same-size rewrite "
+                                       "inside one timestamp tick keeps the old digest")
+def test_same_size_rewrite_changes_digest(includes):
+    path = includes / "sub" / "c.sp"
+    before = included_files(DECK, includes)
+    stamp = path.stat().st_mtime_ns
+    path.write_text("* lead\n")
+    os.utime(path, ns=(stamp, stamp))
+    assert included_files(DECK, includes) != before
+
+
+def test_environment_in_include(includes, monkeypatch):
+    monkeypatch.setenv("NADIR_CASE", str(includes))
+    found = included_files(".include $NADIR_CASE/sub/c.sp\n", Path("/"))
+    assert list(found) == [str((includes / "sub" / "c.sp").resolve())]
+
+
+def test_missing_include(tmp_path):
+    with pytest.raises(CacheError, match="included file missing"):
+        included_files(".include nothere.sp\n", tmp_path)
+
+
+def test_missing_osdi(tmp_path):
+    with pytest.raises(CacheError, match="OSDI file missing"):
+        osdi_files(f"osdi '{tmp_path}/nothere.osdi'\n")
+
+
+# CACHE FOLDER
+
+def test_put_then_get(tmp_path):
+    store = Cache(tmp_path)
+    store.put("ab" + "0" * 62, {"cell_rise": 1.5})
+    assert store.get("ab" + "0" * 62) == {"cell_rise": 1.5}
+    assert store.get("cd" + "0" * 62) is None
+
+
+def test_garbled_entry(tmp_path):
+    key = "ab" + "0" * 62
+    (tmp_path / "ab").mkdir()
+    (tmp_path / "ab" / f"{key}.json").write_text('{"cell_rise": 1.')
+    with pytest.raises(CacheError, match="garbled cache entry"):
+        Cache(tmp_path).get(key)
+
+
+def test_interrupted_write(tmp_path, monkeypatch):
+    def interrupted(self, target):
+        raise KeyboardInterrupt
+
+    key = "ab" + "0" * 62
+    monkeypatch.setattr(Path, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        Cache(tmp_path).put(key, {"cell_rise": 1.5})
+    assert Cache(tmp_path).get(key) is None
+    assert list(tmp_path.rglob("*.json")) == []
+
+
+def test_digest_memo_is_per_file(tmp_path):
+    first, second = tmp_path / "first.sp", tmp_path / "second.sp"
+    first.write_text("r1 a b 1\n")
+    second.write_text("r1 a b 2\n")
+    assert cache.file_digest(first) != cache.file_digest(second)

@@ -1,0 +1,184 @@
+import pickle
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from nadir_load.engine import pool
+from nadir_load.engine.pool import Job, Point, Unsettled, last_step_failure, split
+from nadir_load.engine.session import SimulationError
+from nadir_load.pads.capacitance import PINCAP, pincap_point
+
+STOP = 1e-8
+
+
+class FakeSession:
+    version = "ngspice-test"
+
+    def __init__(self, *outcomes):
+        self.outcomes = list(outcomes)
+        self.analyses = []
+
+    def load(self, name, deck):
+        self.loaded = (name, deck)
+
+    def run(self, alters, analysis, vectors, abscissa="time", end=None):
+        self.analyses.append(analysis)
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+class FakeKind:
+    sources = ()
+    settings = {}
+
+    def __init__(self, unsettled=0):
+        self.unsettled = unsettled
+
+    def vectors(self, point):
+        return ["out"]
+
+    def restep(self, point):
+        return replace(point, max_step=point.max_step / 2, analysis=f"tran {point.max_step / 2:g}")
+
+    def extend(self, point):
+        return replace(point, stop=2 * point.stop)
+
+    def measure(self, data, point):
+        if self.unsettled:
+            self.unsettled -= 1
+            raise Unsettled("still moving")
+        return {"value": float(data["out"][-1])}
+
+
+def point(stop=STOP):
+    return Point(label=(0.2, 1.0), alters=("alter cload = 1p",), analysis="tran 1e-11", stop=stop, max_step=1e-11)
+
+
+def job(points=()):
+    return Job(name="fake deck", kind="fake", deck="* fake\n.end\n", points=list(points))
+
+
+def last_step(time):
+    return SimulationError("fake deck", (), f"doAnalyses: TRAN:  Timestep too small; time = {time:.12e}, timestep = 1e-23")
+
+
+DATA = {"time": np.array([0.0, STOP]), "out": np.array([0.0, 3.3])}
+
+
+# LAST STEP FAILURE
+
+def test_last_step_just_inside():
+    assert last_step_failure(last_step(STOP * (1 - 0.9e-6)).message, STOP)
+
+
+def test_last_step_just_past():
+    assert not last_step_failure(last_step(STOP * (1 - 1.1e-6)).message, STOP)
+
+
+def test_other_failure_is_not_last_step():
+    assert not last_step_failure("singular matrix", STOP)
+
+
+# RESTEPS AND EXTENSIONS
+
+def test_restep_up_to_limit():
+    session = FakeSession(*[last_step(STOP)] * pool.MAX_RESTEPS, DATA)
+    data, retries = pool._run(session, FakeKind(), point())
+    assert retries == pool.MAX_RESTEPS
+    assert session.analyses == ["tran 1e-11", "tran 5e-12", "tran 2.5e-12"]
+
+
+def test_restep_past_limit():
+    session = FakeSession(*[last_step(STOP)] * (pool.MAX_RESTEPS + 1))
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        pool._run(session, FakeKind(), point())
+
+
+def test_early_timestep_failure_not_retried():
+    session = FakeSession(last_step(STOP / 2), DATA)
+    with pytest.raises(SimulationError):
+        pool._run(session, FakeKind(), point())
+    assert len(session.analyses) == 1
+
+
+def test_extensions_up_to_limit():
+    session = FakeSession(*[DATA] * (pool.MAX_EXTENSIONS + 1))
+    figures = pool._simulate(session, job(), FakeKind(unsettled=pool.MAX_EXTENSIONS), point())
+    assert figures == {"value": 3.3, "extensions": pool.MAX_EXTENSIONS, "step_retries": 0}
+
+
+def test_extensions_past_limit():
+    session = FakeSession(*[DATA] * (pool.MAX_EXTENSIONS + 1))
+    with pytest.raises(SimulationError, match="not settled") as caught:
+        pool._simulate(session, job(), FakeKind(unsettled=pool.MAX_EXTENSIONS + 1), point())
+    assert (caught.value.deck, caught.value.point) == ("fake deck", (0.2, 1.0))
+
+
+@pytest.mark.xfail(strict=True, raises=NotImplementedError,
+                   reason="an unsettled charge run calls PinCapKind.extend, which raises NotImplementedError")
+def test_unsettled_charge_run(typical, pad16):
+    charge = pincap_point(typical, pad16, "c2p")
+    time = np.linspace(0, charge.stop, 2001)
+    session = FakeSession({"time": time, "vin#branch": -np.ones_like(time) * 1e-6})
+    with pytest.raises(SimulationError, match="input current still flows"):
+        pool._simulate(session, job(), PINCAP, charge)
+
+
+# SIMULATION ERROR
+
+def test_simulation_error_pickles():
+    error = pickle.loads(pickle.dumps(SimulationError("arc deck", (0.2, 2.7), "singular matrix")))
+    assert (error.deck, error.point, error.message) == ("arc deck", (0.2, 2.7), "singular matrix")
+    assert str(error) == "arc deck: point (0.2, 2.7): singular matrix"
+
+
+# SPLIT
+
+def test_split_keeps_every_point_once():
+    points = [point(stop=index * 1e-9) for index in range(1, 8)]
+    pieces = split(job(points), 3)
+    assert [len(piece.points) for piece in pieces] == [3, 2, 2]
+    merged = [None] * len(points)
+    for part, piece in enumerate(pieces):
+        merged[part::3] = piece.points
+    assert merged == points
+
+
+def test_unknown_kind():
+    with pytest.raises(KeyError, match="unknown measurement kind 'nokind'"):
+        pool.kind_object("nokind")
+
+
+# RUN JOB
+
+@pytest.fixture
+def fake_engine(fresh_worker, monkeypatch):
+    session = FakeSession(DATA)
+    monkeypatch.setattr(pool, "_session", lambda: session)
+    monkeypatch.setattr(pool, "kind_object", lambda name: FakeKind())
+    return session
+
+
+def test_run_job_caches(fake_engine, tmp_path):
+    first = pool.run_job(job([point()]), build=tmp_path / "build")
+    again = pool.run_job(job([point()]), build=tmp_path / "build")
+    assert first == again == [{"value": 3.3, "extensions": 0, "step_retries": 0}]
+    assert len(fake_engine.analyses) == 1
+    assert len(list((tmp_path / "build" / "cache").rglob("*.json"))) == 1
+
+
+def test_run_job_new_point_simulates(fake_engine, tmp_path):
+    fake_engine.outcomes.append(DATA)
+    pool.run_job(job([point()]), build=tmp_path / "build")
+    pool.run_job(job([point(stop=2 * STOP)]), build=tmp_path / "build")
+    assert len(fake_engine.analyses) == 2
+
+
+@pytest.mark.xfail(strict=True, reason="in-process run_job keeps the first build folder and ignores a later build")
+def test_run_job_honours_build(fake_engine, tmp_path):
+    pool.run_job(job(), build=tmp_path / "first")
+    pool.run_job(job(), build=tmp_path / "second")
+    assert (tmp_path / "second" / "run").is_dir()

@@ -1,0 +1,45 @@
+# nadir-load
+
+nadir-load characterises the IHP SG13G2 pad cells (sg13g2_io) with its own ngspice runs and writes Liberty that a chip team can sign with, at the kit's nominal IO supply and at the reduced 1.8 V supply of a low-voltage pad ring. Every number in a written library comes from a transient that we ran on the kit's device models. The kit's shipped Liberty is read for its units and thresholds and for comparison only.
+
+The design is described in ../shared/architecture.md. The method, with the runs behind each figure, is in doc/method.rst, and the project's review table is doc/design_review.rst.
+
+## Set-up on a fresh machine
+
+The machine needs the ihp-sg13g2 kit in `$PDK_ROOT`, ngspice 45 with libngspice, OpenSTA (`sta`), Yosys and `signoff`. The Python side runs in a virtual environment that the Makefile makes from Debian's Python 3.13 (`/usr/bin/python3`), because InSpice 1.7 needs Python 3.12 or later and the `python3` first on PATH is the pyenv 3.11. The code sets `PDK=ihp-sg13g2` for every run, because the machine's default PDK is sky130A.
+
+Build the libraries (the main job):
+
+    make lib
+
+Pass the tests:
+
+    make test
+
+`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core).
+
+## Sign-off
+
+The project needs the machine's `signoff` command, configured in signoff/nadir_io.toml. CI runs it whole:
+
+    signoff run signoff/nadir_io.toml
+
+Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and no release is cut while that list holds a row.
+
+Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%).
+
+## CI
+
+`bash .ci/run` installs what it uses, runs `make test`, builds both corners afresh, runs our own checks and then `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| config/ | corners, cells, table grids |
+| decks/ | SPICE deck templates, one per measurement kind |
+| nadir_load/ | engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), liberty (writer, merge), compare (kit tables) |
+| scripts/ | one-off studies whose reports are in reports/ |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| lib/ | committed sample of the nominal-corner cell files, compared with a fresh build by signoff |
+| tests/ | pytest cases, inputs written here (cases/), planted faults (faults/) |
