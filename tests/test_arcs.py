@@ -3,10 +3,12 @@ import math
 import numpy as np
 import pytest
 
+from nadir_load import config
 from nadir_load.engine.pool import Unsettled
 from nadir_load.kit import KitError, models_dir
 from nadir_load.pads import arcs, decks
-from nadir_load.pads.arcs import ARC, GRAIN, START, arc_job, arc_point, max_step, pairs
+from nadir_load.pads.arcs import (ARC, GRAIN, START, arc_job, arc_point, drive_ohm, first_window,
+                                  max_step, pairs)
 
 NS = 1e-9
 
@@ -19,18 +21,25 @@ def netlists(tmp_path, pad16):
 
 # STEP AND WINDOW
 
-def test_max_step_below_five_picoseconds(pad16):
+def test_max_step_below_five_picoseconds(pad16, typical):
     # fastest edge 197.5 ps at 0.18 pF, 40 steps of 4.94 ps
-    assert max_step(pad16, 0.18) == 4e-12
+    assert max_step(pad16, typical, 0.18) == 4e-12
 
 
-def test_max_step_above_five_picoseconds(pad16):
+def test_max_step_above_five_picoseconds(pad16, typical):
     # fastest edge 202.8 ps at 0.20 pF, 40 steps of 5.07 ps
-    assert max_step(pad16, 0.20) == 5e-12
+    assert max_step(pad16, typical, 0.20) == 5e-12
 
 
-def test_max_step_largest(pad16):
-    assert max_step(pad16, 20.0) == 20e-12
+def test_max_step_largest(pad16, typical):
+    assert max_step(pad16, typical, 20.0) == 20e-12
+
+
+def test_drive_weakens_with_vddio(pad16, typical):
+    low = config.corner("typ_1p2V_1p8V_25C")
+    assert drive_ohm(pad16, typical) == pad16.drive_ohm
+    assert drive_ohm(pad16, low) == pytest.approx(120 * (3.3 / 1.8) ** 1.5)
+    assert first_window(pad16, low, 0.2, 2.7) > first_window(pad16, typical, 0.2, 2.7)
 
 
 @pytest.mark.parametrize("slew, load", [(0.02, 0.1), (0.2, 2.7), (2.5, 20.0)])

@@ -125,11 +125,11 @@ def test_garbled_entry(tmp_path):
 
 def test_interrupted_write(tmp_path, monkeypatch):
     def interrupted(self, target):
-        raise KeyboardInterrupt
+        raise OSError("interrupted")
 
     key = "ab" + "0" * 62
     monkeypatch.setattr(Path, "replace", interrupted)
-    with pytest.raises(KeyboardInterrupt):
+    with pytest.raises(OSError, match="interrupted"):
         Cache(tmp_path).put(key, {"cell_rise": 1.5})
     assert Cache(tmp_path).get(key) is None
     assert list(tmp_path.rglob("*.json")) == []

@@ -62,7 +62,8 @@ def test_small_swing_points(typical, pad16):
 def test_ac_capacitance(typical, pad16):
     point = ac_points(typical, pad16, "c2p")[1]
     admittance = 1j * 2 * math.pi * AC_FREQUENCY * 3.5 * PICO
-    figures = PINCAP_AC.measure({"frequency": np.array([AC_FREQUENCY]), "vin#branch": np.array([-admittance])}, point)
+    data = {"frequency": np.array([AC_FREQUENCY]), "vin#branch": np.array([-admittance])}
+    figures = PINCAP_AC.measure(data, point)
     assert figures["capacitance"] == pytest.approx(3.5)
     assert figures["bias"] == pytest.approx(1.2 - SMALL_SWING / 2)
 
@@ -85,7 +86,8 @@ def test_pin_capacitances_pairs_biases(pad16, typical, tmp_path, monkeypatch):
     capacitances, checks = cli.pin_capacitances(pad16, typical, ties=())
     assert capacitances == {"c2p": (2.0, 2.2)}
     assert [(check["bias"], check["edge"]) for check in checks] == [
-        (0.01, "rise_capacitance"), (0.01, "fall_capacitance"), (1.19, "rise_capacitance"), (1.19, "fall_capacitance")]
+        (0.01, "rise_capacitance"), (0.01, "fall_capacitance"),
+        (1.19, "rise_capacitance"), (1.19, "fall_capacitance")]
     assert [check["error"] for check in checks] == pytest.approx([0.1, -0.1, 0.0, 0.1])
 
 
@@ -98,7 +100,8 @@ def cell_command(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))
 
     def run(error):
-        check = {"pin": "c2p", "edge": "rise_capacitance", "bias": 0.01, "charge_pf": 1.0, "ac_pf": 1.0, "error": error}
+        check = {"pin": "c2p", "edge": "rise_capacitance", "bias": 0.01,
+                 "charge_pf": 1.0, "ac_pf": 1.0, "error": error}
         monkeypatch.setattr(cli, "pin_capacitances", lambda cell, corner, ties: ({"c2p": (2.0, 2.0)}, [check]))
         cli.cmd_cell(Namespace(corner="typ_1p2V_3p3V_25C", cell="sg13g2_IOPadOut16mA"))
         return written

@@ -94,7 +94,8 @@ def test_foreign_liberty(tmp_path):
         merge([CASES / "foreign.lib"], tmp_path / "merged.lib", "merged")
 
 
-@pytest.mark.xfail(strict=True, reason="split_library takes any file that opens with a comment and ends with a brace as ours")
+@pytest.mark.xfail(strict=True, reason="split_library takes any file that opens with a comment "
+                                       "and ends with a brace as ours")
 def test_foreign_liberty_with_comment(tmp_path):
     with pytest.raises(MergeError):
         merge([CASES / "foreign_commented.lib"], tmp_path / "merged.lib", "merged")

@@ -62,7 +62,8 @@ def job(points=()):
 
 
 def last_step(time):
-    return SimulationError("fake deck", (), f"doAnalyses: TRAN:  Timestep too small; time = {time:.12e}, timestep = 1e-23")
+    message = f"doAnalyses: TRAN:  Timestep too small; time = {time:.12e}, timestep = 1e-23"
+    return SimulationError("fake deck", (), message)
 
 
 DATA = {"time": np.array([0.0, STOP]), "out": np.array([0.0, 3.3])}
@@ -182,3 +183,16 @@ def test_run_job_honours_build(fake_engine, tmp_path):
     pool.run_job(job(), build=tmp_path / "first")
     pool.run_job(job(), build=tmp_path / "second")
     assert (tmp_path / "second" / "run").is_dir()
+
+
+def test_keep_going_reports_failure(fake_engine, tmp_path):
+    fake_engine.outcomes[:] = [SimulationError("fake deck", (), "singular matrix"), DATA]
+    results = pool.run_job(replace(job([point(), point(stop=2 * STOP)]), keep_going=True), build=tmp_path / "build")
+    assert results == [{"error": "singular matrix"}, {"value": 3.3, "extensions": 0, "step_retries": 0}]
+    assert len(list((tmp_path / "build" / "cache").rglob("*.json"))) == 1
+
+
+def test_failure_stops_job(fake_engine, tmp_path):
+    fake_engine.outcomes[:] = [SimulationError("fake deck", (0.2, 1.0), "singular matrix")]
+    with pytest.raises(SimulationError, match="singular matrix"):
+        pool.run_job(job([point()]), build=tmp_path / "build")

@@ -27,8 +27,13 @@ def test_real_view_clean(kit_texts, cell):
     assert compare(cell, build_view(cell, *kit_texts), *kit_texts) == []
 
 
-def test_doubled_length(kit_texts, view):
-    text = changed(view, "Xclamp_g0 iovss gate pad iovss sg13_hv_nmos l=0.6um", "Xclamp_g0 iovss gate pad iovss sg13_hv_nmos l=1.2um")
+@pytest.mark.parametrize("device", [
+    "Xclamp_g0 iovss gate pad iovss sg13_hv_nmos l=0.6um",
+    "Xp_lvld_n_inv iovdd lvld_n o iovdd sg13_hv_pmos l=0.45um",
+])
+def test_doubled_length(kit_texts, view, device):
+    length = device.rsplit("l=", 1)[1].removesuffix("um")
+    text = changed(view, device, device.replace(f"l={length}um", f"l={2 * float(length):g}um"))
     assert any("['l']" in problem for problem in differences(kit_texts, text))
 
 
@@ -53,7 +58,8 @@ def test_nonzero_transit_time(kit_texts, view):
 
 
 def test_renamed_port(kit_texts, view):
-    text = changed(view, f".subckt {CELL} vss vdd iovss iovdd c2p pad", f".subckt {CELL} vss vdd iovss iovdd c2p padout")
+    ports = f".subckt {CELL} vss vdd iovss iovdd c2p pad"
+    text = changed(view, ports, ports.replace(" pad", " padout"))
     assert any("ports" in problem for problem in differences(kit_texts, text))
 
 
@@ -68,7 +74,8 @@ def test_changed_params_line(kit_texts, view):
     assert differences(kit_texts, text) != []
 
 
-@pytest.mark.xfail(strict=True, reason="viewcheck only checks models present in the view, so a dropped model goes unseen")
+@pytest.mark.xfail(strict=True, reason="viewcheck only checks the models present in the view, "
+                                       "so a dropped model goes unseen")
 def test_dropped_model(kit_texts, view):
     lines = [line for line in view.splitlines() if not line.startswith(".model nadir_dcorner ")]
     assert differences(kit_texts, "\n".join(lines) + "\n") != []
