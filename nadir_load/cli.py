@@ -5,7 +5,10 @@ from pathlib import Path
 
 from nadir_load import config
 from nadir_load.config import ROOT, ConfigError
+from nadir_load.engine.cache import CacheError
 from nadir_load.engine.session import SimulationError
+from nadir_load.liberty.merge import MergeError
+from nadir_load.liberty.writer import WriterError
 from nadir_load.kit import KitError
 
 BUILD = ROOT / "build"
@@ -64,6 +67,10 @@ def cmd_cell(args):
     for arc in cell.arcs:
         grid = config.load_grid(cell.name, corner.name, arc.related)
         arcs.append(characterise(cell, corner, arc, grid, refine))
+        left = arcs[-1]["refinement"]["remaining_misses"]
+        if left:
+            print(f"{cell.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
+                  f"interpolation with both axes at {refine.max_points} points", file=sys.stderr)
     capacitances, checks = pin_capacitances(cell, corner, ties=())
     bad = [check for check in checks if abs(check["error"]) > AC_BOUND]
     record = {"cell": cell.name, "corner": corner.name, "arcs": arcs,
@@ -124,7 +131,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (ConfigError, KitError, SimulationError) as err:
+    except (ConfigError, KitError, SimulationError, CacheError, WriterError, MergeError) as err:
         print(f"nadir_load: {err}", file=sys.stderr)
         return 2
     return 0

@@ -97,6 +97,8 @@ def load_corners(path=CONFIG / "corners.toml"):
     corners = {}
     for name, table in _read(path).items():
         where = f"{path}: [{name}]"
+        if not isinstance(table, dict):
+            raise ConfigError(f"{where}: not a table")
         _need(table, ["mos", "res", "dio", "process", "vdd", "vddio", "temp"], where)
         corners[name] = Corner(
             name=name,
@@ -126,6 +128,8 @@ def load_cells(path=CONFIG / "cells.toml"):
     cells = {}
     for name, table in _read(path).items():
         where = f"{path}: [{name}]"
+        if not isinstance(table, dict):
+            raise ConfigError(f"{where}: not a table")
         _need(table, ["ports", "inputs", "outputs", "function", "pad_pin", "drive_ohm", "arcs"], where)
         ports = tuple(table["ports"])
         for pin, rail in list(table["inputs"].items()) + list(table["outputs"].items()):
@@ -203,7 +207,7 @@ def load_refine(path=CONFIG / "grids.toml"):
     refine = Refine(
         relative=_number(table["relative"], "refine.relative"),
         absolute_ns=_number(table["absolute_ns"], "refine.absolute_ns"),
-        max_points=int(table["max_points"]),
+        max_points=int(_number(table["max_points"], "refine.max_points")),
     )
     if refine.relative <= 0 or refine.absolute_ns <= 0 or refine.max_points < 2:
         raise ConfigError(f"{path}: [refine] bounds must be positive")

@@ -64,7 +64,6 @@ def test_alters(pad16, typical, edge, levels):
     assert point.alters == (f"alter @vin[pulse] = [ {levels} 5e-10 2.5e-10 2.5e-10 1 2 ]", "alter cload = 2.7p")
 
 
-@pytest.mark.xfail(strict=True, reason="arc_point takes any input_edge other than 'rise' as a falling input")
 def test_unknown_input_edge(pad16, typical):
     with pytest.raises(ValueError):
         arc_point(pad16, typical, pad16.arcs[0], 0.2, 2.7, "up")

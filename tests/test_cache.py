@@ -79,8 +79,6 @@ def test_changed_include_changes_digest(includes):
     assert sum(before[name] != after[name] for name in before) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="file_digest keys its memo on mtime and size, so a same-size rewrite "
-                                       "inside one timestamp tick keeps the old digest")
 def test_same_size_rewrite_changes_digest(includes):
     path = includes / "sub" / "c.sp"
     before = included_files(DECK, includes)

@@ -40,8 +40,6 @@ def test_charge_capacitance(charge):
     assert figures == pytest.approx({"rise_capacitance": 2.0, "fall_capacitance": 2.0}, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason="the tail check takes its peak over the WINDOW after the input ramp, "
-                                       "so the switching current of the ramp is never the reference")
 def test_tail_current_just_inside(charge):
     assert PINCAP.measure(charge_run(charge, 2.0, residual=0.0099), charge)["fall_capacitance"] > 0
 
@@ -94,7 +92,7 @@ def test_pin_capacitances_pairs_biases(pad16, typical, tmp_path, monkeypatch):
 @pytest.fixture
 def cell_command(tmp_path, monkeypatch):
     written = []
-    arc = {"tables": {}}
+    arc = {"tables": {}, "refinement": {"remaining_misses": []}}
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: arc)
     monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))

@@ -56,7 +56,6 @@ def doubled(path, name):
     return path
 
 
-@pytest.mark.xfail(strict=True, reason="split_library keeps the last of two groups of one cell in a file")
 def test_cell_twice_in_one_file(tmp_path, write_cell):
     path = doubled(write_cell(tmp_path / "a.lib", WIDE), WIDE)
     with pytest.raises(MergeError, match="appears twice"):
@@ -72,7 +71,6 @@ def test_unclosed_last_cell(tmp_path, write_cell):
         merge([path], tmp_path / "merged.lib", "merged")
 
 
-@pytest.mark.xfail(strict=True, reason="split_library starts the next cell without noticing the open one")
 def test_unclosed_cell_before_another(tmp_path, write_cell):
     path = write_cell(tmp_path / "a.lib", NARROW)
     text = path.read_text()
@@ -94,8 +92,6 @@ def test_foreign_liberty(tmp_path):
         merge([CASES / "foreign.lib"], tmp_path / "merged.lib", "merged")
 
 
-@pytest.mark.xfail(strict=True, reason="split_library takes any file that opens with a comment "
-                                       "and ends with a brace as ours")
 def test_foreign_liberty_with_comment(tmp_path):
     with pytest.raises(MergeError):
         merge([CASES / "foreign_commented.lib"], tmp_path / "merged.lib", "merged")
@@ -103,7 +99,7 @@ def test_foreign_liberty_with_comment(tmp_path):
 
 def test_foreign_liberty_with_ours(tmp_path, write_cell):
     ours = write_cell(tmp_path / "a.lib", WIDE)
-    with pytest.raises(MergeError, match="header differs"):
+    with pytest.raises(MergeError, match="not a library written by nadir_load"):
         merge([ours, CASES / "foreign_commented.lib"], tmp_path / "merged.lib", "merged")
 
 

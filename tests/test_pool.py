@@ -118,8 +118,6 @@ def test_extensions_past_limit():
     assert (caught.value.deck, caught.value.point) == ("fake deck", (0.2, 1.0))
 
 
-@pytest.mark.xfail(strict=True, raises=NotImplementedError,
-                   reason="an unsettled charge run calls PinCapKind.extend, which raises NotImplementedError")
 def test_unsettled_charge_run(typical, pad16):
     charge = pincap_point(typical, pad16, "c2p")
     time = np.linspace(0, charge.stop, 2001)
@@ -178,7 +176,6 @@ def test_run_job_new_point_simulates(fake_engine, tmp_path):
     assert len(fake_engine.analyses) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="in-process run_job keeps the first build folder and ignores a later build")
 def test_run_job_honours_build(fake_engine, tmp_path):
     pool.run_job(job(), build=tmp_path / "first")
     pool.run_job(job(), build=tmp_path / "second")

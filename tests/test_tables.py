@@ -149,9 +149,7 @@ def test_refinement_stops_at_max_points(pad16, typical, netlists):
 
 @pytest.mark.parametrize("worst, other", [
     (1.5, 2.5),
-    pytest.param(2.5, 1.5, marks=pytest.mark.xfail(
-        strict=True, reason="with room for fewer midpoints than flagged intervals, "
-                            "the lowest are refined, not the worst")),
+    (2.5, 1.5),
 ])
 def test_short_room_refines_worst(pad16, typical, netlists, worst, other):
     grid = Grid(slew_ns=(0.1, 0.5), load_pf=(1.0, 2.0, 3.0))

@@ -68,14 +68,11 @@ def test_swapped_nodes(kit_texts, view):
     assert any("differs from the kit's" in problem for problem in differences(kit_texts, text))
 
 
-@pytest.mark.xfail(strict=True, reason="viewcheck skips dot lines inside a subckt, so a changed .params goes unseen")
 def test_changed_params_line(kit_texts, view):
     text = changed(view, ".params l=780n   w=780n", ".params l=1560n   w=780n")
     assert differences(kit_texts, text) != []
 
 
-@pytest.mark.xfail(strict=True, reason="viewcheck only checks the models present in the view, "
-                                       "so a dropped model goes unseen")
 def test_dropped_model(kit_texts, view):
     lines = [line for line in view.splitlines() if not line.startswith(".model nadir_dcorner ")]
     assert differences(kit_texts, "\n".join(lines) + "\n") != []

@@ -9,20 +9,12 @@ from pathlib import Path
 INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^\s'\"]+)|^\s*\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S", re.IGNORECASE)
 OSDI_RE = re.compile(r"^\s*osdi\s+['\"]?([^\s'\"]+)", re.IGNORECASE)
 
-_digests = {}
-
-
 class CacheError(RuntimeError):
     pass
 
 
 def file_digest(path):
-    path = Path(path)
-    stat = path.stat()
-    memo = (str(path), stat.st_mtime_ns, stat.st_size)
-    if memo not in _digests:
-        _digests[memo] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _digests[memo]
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def _expand(text):
@@ -104,5 +96,8 @@ class Cache:
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_name(f".{key}.{os.getpid()}.tmp")
-        temporary.write_text(json.dumps(figures, sort_keys=True))
-        temporary.replace(path)
+        try:
+            temporary.write_text(json.dumps(figures, sort_keys=True))
+            temporary.replace(path)
+        finally:
+            temporary.unlink(missing_ok=True)

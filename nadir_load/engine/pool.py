@@ -80,8 +80,8 @@ def _session():
 
 
 def run_job(job, build=None):
-    if "folder" not in _worker:
-        # in-process use, as in tests
+    if "folder" not in _worker or (build is not None and Path(build) != _worker["build"]):
+        # in-process use, as in tests and studies
         queue = multiprocessing.Queue()
         queue.put(os.getpid())
         _start_worker(queue, build or BUILD)
@@ -139,13 +139,17 @@ def _simulate(session, job, kind, point):
     session.load(job.name, job.deck)
     attempt = point
     for extension in range(MAX_EXTENSIONS + 1):
-        data, retries = _run(session, kind, attempt)
+        try:
+            data, retries = _run(session, kind, attempt)
+        except SimulationError as err:
+            raise SimulationError(job.name, point.label, err.message) from None
         try:
             figures = kind.measure(data, attempt)
         except Unsettled as err:
-            if extension == MAX_EXTENSIONS:
-                raise SimulationError(job.name, point.label, f"not settled after {MAX_EXTENSIONS} extensions: {err}")
-            attempt = kind.extend(attempt)
+            longer = kind.extend(attempt) if extension < MAX_EXTENSIONS else None
+            if longer is None:
+                raise SimulationError(job.name, point.label, f"not settled after {extension} extensions: {err}")
+            attempt = longer
             continue
         figures["extensions"] = extension
         figures["step_retries"] = retries

@@ -18,8 +18,8 @@ def _device(line):
 
 
 def _devices(lines):
-    # keep "a = b" parameter spellings together before splitting
-    return [_device(re.sub(r"\s*=\s*", "=", line)) for line in lines if not line.startswith(".")]
+    # keep "a = b" parameter spellings together before splitting; dot lines such as .params count too
+    return [_device(re.sub(r"\s*=\s*", "=", line)) for line in lines]
 
 
 def compare(cell, view_text, kit_text, diode_text):
@@ -59,6 +59,12 @@ def _compare_models(view_text, diode_text):
     problems = []
     kit_models = parse_models(diode_text)
     view_models = parse_models(view_text)
+    diodes = parse_subckts(diode_text, "diodes.lib")
+    for kit_name in RENAMED:
+        for line in diodes[kit_name].lines:
+            words = line.split()
+            if words[0][0] in "dD" and PREFIX + words[3] not in view_models:
+                problems.append(f"model {PREFIX + words[3]} is missing")
     for name, (kind, params) in view_models.items():
         if not name.startswith(PREFIX) or name[len(PREFIX):] not in kit_models:
             problems.append(f"model {name} has no kit model")

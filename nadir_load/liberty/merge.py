@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from nadir_load.liberty.writer import MARK
+
 CELL_RE = re.compile(r"^  cell \((\S+)\) \{$")
 
 
@@ -11,13 +13,17 @@ class MergeError(ValueError):
 def split_library(text, where):
     """Header lines (without the first comment), and the cell groups, of a library we wrote."""
     lines = text.splitlines()
-    if not lines or not lines[0].startswith("/*") or lines[-1] != "}":
+    if len(lines) < 3 or not lines[0].startswith("/*") or lines[2] != f"  {MARK}" or lines[-1] != "}":
         raise MergeError(f"{where}: not a library written by nadir_load")
     header, cells, current = [], {}, None
     for line in lines[1:-1]:
         match = CELL_RE.match(line)
         if match:
+            if current is not None:
+                raise MergeError(f"{where}: cell {current} is not closed before cell {match.group(1)}")
             current = match.group(1)
+            if current in cells:
+                raise MergeError(f"{where}: cell {current} appears twice")
             cells[current] = [line]
             continue
         if current is not None:

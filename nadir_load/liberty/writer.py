@@ -1,6 +1,7 @@
 from nadir_load.kit.header import format_attribute
 
 TEMPLATE = "nadir_slew_load"
+MARK = 'comment : "written by nadir_load";'
 POWER_PINS = (("vdd", "primary_power"), ("vss", "primary_ground"),
               ("iovdd", "primary_power"), ("iovss", "primary_ground"))
 RELATED = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
@@ -22,6 +23,7 @@ def header_lines(corner, header, first_line):
     lines = [
         f"/* {first_line} */",
         f"library ({library_name(corner)}) {{",
+        f"  {MARK}",
         "  delay_model : table_lookup;",
     ]
     lines += [f"  {format_attribute(name, value)}" for name, value in header.items()]

@@ -8,7 +8,7 @@ START = 0.5e-9               # input edge start, after the operating point
 SLEW_TO_RAMP = 1 / 0.8       # a 10%-90% slew of s is a 0-100% ramp of s / 0.8
 STEP_PER_EDGE = 40           # time steps across the fastest output edge
 STEPS = (2e-12, 2.5e-12, 4e-12, 5e-12, 10e-12, 20e-12)
-GRAIN = 100e-12              # stop times are whole multiples of this
+GRAIN = 100e-12              # stop times are whole multiples of this, so keys repeat
 RESTEP = 0.8
 NOMINAL_VDDIO = 3.3
 
@@ -29,8 +29,6 @@ def first_window(cell, corner, slew_ns, load_pf):
 
 def max_step(cell, corner, load_pf):
     """Largest time step, from the fastest output edge expected at this load."""
-    # Steps divide GRAIN: a stop time off the step grid left ngspice a last
-    # step of 1e-23 s and "timestep too small" at the very end of the run.
     edge = 0.15e-9 + 2.2 * drive_ohm(cell, corner) * load_pf * 1e-12
     fitting = [step for step in STEPS if step <= edge / STEP_PER_EDGE]
     return fitting[-1] if fitting else STEPS[0]
@@ -40,6 +38,8 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, input_edge, step_scale=1):
     """One input edge from a settled operating point; the inner nodes of the
     level shifter settle for several ns after the pad does, so a second edge
     in the same run would start from a state that an STA tool never sees."""
+    if input_edge not in ("rise", "fall"):
+        raise ValueError(f"input edge {input_edge!r} is neither rise nor fall")
     ramp = ramp_of(slew_ns)
     return _timed(Point(
         label=(slew_ns, load_pf, input_edge),

@@ -27,7 +27,7 @@ class PinCapKind:
         return ["vin#branch"]
 
     def extend(self, point):
-        raise NotImplementedError("the charge window is fixed")
+        return None              # the charge window is fixed
 
     def restep(self, point):
         step = point.max_step * 0.8
@@ -38,10 +38,10 @@ class PinCapKind:
         time, current = data["time"], -data["vin#branch"]
         swing = c["high"] - c["low"]
         fall_at = c["fall_at"]
-        # the last tenth of each window must carry no switching current
-        for end in (fall_at, c["stop"]):
+        # the last tenth of each window must carry under 1% of the edge's peak current
+        for begin, end in ((START, fall_at), (fall_at, c["stop"])):
             tail = (time >= end - 0.1 * WINDOW) & (time <= end)
-            peak = np.max(np.abs(current[(time >= end - WINDOW) & (time <= end)]))
+            peak = np.max(np.abs(current[(time >= begin) & (time <= end)]))
             if np.max(np.abs(current[tail])) > 0.01 * peak:
                 raise Unsettled(f"input current still flows at {end:.3g} s")
         rise = waveform.charge(time, current, START, fall_at) / swing
@@ -86,7 +86,7 @@ class PinCapAcKind:
         return ["vin#branch"]
 
     def extend(self, point):
-        raise NotImplementedError("an AC point has no window")
+        return None              # an AC point has no window
 
     def measure(self, data, point):
         admittance = -data["vin#branch"][0]

@@ -16,7 +16,10 @@ def netlist_path(cell_name, folder=NETLISTS):
 
 
 def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
-    text = (DECKS / f"{template}.sp").read_text()
+    path = DECKS / f"{template}.sp"
+    if not path.is_file():
+        raise KitError(f"no deck template {path}")
+    text = path.read_text()
     values = {
         "cell": cell.name,
         "corner": corner.name,

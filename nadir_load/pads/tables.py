@@ -4,14 +4,18 @@ from nadir_load.engine import pool
 from nadir_load.pads.arcs import TABLES, arc_job, pairs
 
 
+def bound(simulated, refine):
+    return max(refine.relative * abs(simulated), refine.absolute_ns)
+
+
 def misses(simulated, interpolated, refine):
     """Whether linear interpolation misses a simulated figure by more than the refinement bound."""
-    bound = max(refine.relative * abs(simulated), refine.absolute_ns)
-    return abs(interpolated - simulated) > bound
+    return abs(interpolated - simulated) > bound(simulated, refine)
 
 
 def interpolate(slews, loads, table, slew, load):
-    """Bilinear interpolation in index value, as an STA tool reads an NLDM table, clamped to the axes."""
+    """Bilinear interpolation in index value, as an STA tool reads an NLDM table; beyond an axis
+    the end interval is extended."""
     slews, loads, table = np.asarray(slews), np.asarray(loads), np.asarray(table)
     i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
     j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
@@ -60,21 +64,23 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
                 figures[point] = result
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
 
-        flagged = {"slew": set(), "load": set()}
+        flagged = {"slew": {}, "load": {}}        # interval -> its worst miss over the bound
         worst = []
         for (slew, load), intervals in checks:
             simulated = figures[_key(slew, load)]
             for name in TABLES:
                 guess = interpolate(slews, loads, tables[name], slew, load)
                 if misses(simulated[name], guess, refine):
+                    severity = abs(guess - simulated[name]) / bound(simulated[name], refine)
                     for axis, index in intervals.items():
-                        flagged[axis].add(index)
+                        flagged[axis][index] = max(severity, flagged[axis].get(index, 0))
                     worst.append({"table": name, "slew_ns": slew, "load_pf": load,
                                   "simulated": simulated[name], "interpolated": guess})
         added = False
         for axis, values in (("slew", slews), ("load", loads)):
-            room = refine.max_points - len(values)
-            mids = sorted((values[i] + values[i + 1]) / 2 for i in flagged[axis])[:max(room, 0)]
+            room = max(refine.max_points - len(values), 0)
+            chosen = sorted(flagged[axis], key=flagged[axis].get, reverse=True)[:room]
+            mids = [(values[i] + values[i + 1]) / 2 for i in chosen]
             if mids:
                 values.extend(mids)
                 values.sort()
