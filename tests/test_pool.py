@@ -108,7 +108,8 @@ def test_early_timestep_failure_not_retried():
 def test_extensions_up_to_limit():
     session = FakeSession(*[DATA] * (pool.MAX_EXTENSIONS + 1))
     figures = pool._simulate(session, job(), FakeKind(unsettled=pool.MAX_EXTENSIONS), point())
-    assert figures == {"value": 3.3, "extensions": pool.MAX_EXTENSIONS, "step_retries": 0}
+    assert without_cost(figures) == {"value": 3.3, "extensions": pool.MAX_EXTENSIONS, "step_retries": 0}
+    assert figures["transients"] == pool.MAX_EXTENSIONS + 1
 
 
 def test_extensions_past_limit():
@@ -124,6 +125,10 @@ def test_unsettled_charge_run(typical, pad16):
     session = FakeSession({"time": time, "vin#branch": -np.ones_like(time) * 1e-6})
     with pytest.raises(SimulationError, match="input current still flows"):
         pool._simulate(session, job(), PINCAP, charge)
+
+
+def without_cost(figures):
+    return {key: value for key, value in figures.items() if key not in ("transients", "analysis_s")}
 
 
 # SIMULATION ERROR
@@ -164,7 +169,8 @@ def fake_engine(fresh_worker, monkeypatch):
 def test_run_job_caches(fake_engine, tmp_path):
     first = pool.run_job(job([point()]), build=tmp_path / "build")
     again = pool.run_job(job([point()]), build=tmp_path / "build")
-    assert first == again == [{"value": 3.3, "extensions": 0, "step_retries": 0}]
+    assert first == again
+    assert [without_cost(entry) for entry in first] == [{"value": 3.3, "extensions": 0, "step_retries": 0}]
     assert len(fake_engine.analyses) == 1
     assert len(list((tmp_path / "build" / "cache").rglob("*.json"))) == 1
 
@@ -185,7 +191,8 @@ def test_run_job_honours_build(fake_engine, tmp_path):
 def test_keep_going_reports_failure(fake_engine, tmp_path):
     fake_engine.outcomes[:] = [SimulationError("fake deck", (), "singular matrix"), DATA]
     results = pool.run_job(replace(job([point(), point(stop=2 * STOP)]), keep_going=True), build=tmp_path / "build")
-    assert results == [{"error": "singular matrix"}, {"value": 3.3, "extensions": 0, "step_retries": 0}]
+    assert [without_cost(entry) for entry in results] == [
+        {"error": "singular matrix"}, {"value": 3.3, "extensions": 0, "step_retries": 0}]
     assert len(list((tmp_path / "build" / "cache").rglob("*.json"))) == 1
 
 

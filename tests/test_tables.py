@@ -35,6 +35,13 @@ def test_miss_just_below_absolute_bound():
     assert not misses(0.01, 0.0109, REFINE)
 
 
+def test_delay_crossing_zero():
+    # a 50% delay that crosses zero must settle on the 1 ps floor
+    assert not misses(-0.0004, 0.0005, REFINE)
+    assert misses(0.0, 0.00101, REFINE)
+    assert misses(0.0, -0.00101, REFINE)
+
+
 def test_negative_figure_bound():
     assert not misses(-1.0, -1.0199, REFINE)
     assert misses(-1.0, -1.0201, REFINE)

@@ -4,6 +4,7 @@ import multiprocessing
 import os
 import re
 import shutil
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -138,11 +139,15 @@ def last_step_failure(message, stop):
 def _simulate(session, job, kind, point):
     session.load(job.name, job.deck)
     attempt = point
+    runs, seconds = 0, 0.0
     for extension in range(MAX_EXTENSIONS + 1):
+        began = time.perf_counter()
         try:
             data, retries = _run(session, kind, attempt)
         except SimulationError as err:
             raise SimulationError(job.name, point.label, err.message) from None
+        seconds += time.perf_counter() - began
+        runs += 1 + retries
         try:
             figures = kind.measure(data, attempt)
         except Unsettled as err:
@@ -153,6 +158,8 @@ def _simulate(session, job, kind, point):
             continue
         figures["extensions"] = extension
         figures["step_retries"] = retries
+        figures["transients"] = runs      # for the benchmark only, never a table figure
+        figures["analysis_s"] = seconds
         return figures
 
 

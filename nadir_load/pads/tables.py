@@ -52,6 +52,7 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
     slews, loads = list(grid.slew_ns), list(grid.load_pf)
     figures = {}
     passes = 0
+    cost = {"transients": 0, "analysis_s": 0.0}
     while True:
         passes += 1
         checks = midpoint_checks(slews, loads)
@@ -60,7 +61,11 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
         if missing:
             extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
             job = arc_job(cell, corner, arc, missing, ties=ties, **extra)
-            for point, result in zip(missing, pairs(run([job])[0])):
+            raw = run([job])[0]
+            for entry in raw:
+                for key in cost:
+                    cost[key] += entry.get(key, 0)
+            for point, result in zip(missing, pairs(raw)):
                 figures[point] = result
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
 
@@ -93,4 +98,5 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
                 "tables": {name: table.tolist() for name, table in tables.items()},
                 "refinement": {"passes": passes, "simulated_points": len(figures),
                                "remaining_misses": worst},
+                "cost": cost,
             }
