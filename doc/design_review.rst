@@ -29,7 +29,7 @@ Findings R1 to R16
      - Copying the shipped header unchanged wrote 3.3 V and 25 C into every corner.
      - serious
      - Only units, thresholds and derating are read from the shipped header. Library name, operating_conditions, nom_voltage, nom_temperature, voltage_map and the voltage groups come from config/corners.toml.
-     - tests/test_liberty.py (a 1.8 V corner writes voltage_map (iovdd, 1.8)); signoff liberty at typ_1p2V_1p8V_25C
+     - tests/test_writer.py (a 1.8 V corner writes voltage_map (iovdd, 1.8)); signoff liberty at typ_1p2V_1p8V_25C
    * - R4
      - The current limit was density times width, and a signal wire's plain average current is zero.
      - serious
@@ -39,7 +39,7 @@ Findings R1 to R16
      - The p2c load axis ended at 200 fF, four times below p2c's own max_capacitance.
      - serious
      - The writer refuses a load axis that ends below 1.25 times the pin's max_capacitance. Until the limits stage writes max_capacitance, every board-load axis ends at 20 pF (config/grids.toml says why). The p2c axis comes with the cells that have p2c.
-     - tests/test_liberty.py, just below and at the bound
+     - tests/test_writer.py, just below and at the bound
    * - R6
      - A relative refinement bound cannot settle where a delay crosses zero.
      - minor
@@ -49,7 +49,7 @@ Findings R1 to R16
      - libngspice kept every run's vectors, 8.9 MB a pad run, and the workers would run out of memory.
      - blocker
      - Decks save only the measured nodes, every point ends with destroy all, and a circuit is removed with remcirc before the next is loaded.
-     - tests/test_engine.py holds a worker's resident memory within 10% over 50 runs
+     - tests/test_simulation.py holds a worker's resident memory within 10% over 50 runs
    * - R8
      - Two faults reached their checks only through a rebuild that re-simulated and crashed.
      - blocker

@@ -166,7 +166,7 @@ def _simulate(session, job, kind, point):
 # POOL
 
 def workers():
-    return max(1, int(os.environ.get("NADIR_JOBS", os.cpu_count() or 1)))
+    return max(1, int(os.environ.get("NADIR_JOBS", len(os.sched_getaffinity(0)))))
 
 
 def split(job, parts):
