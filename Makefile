@@ -30,7 +30,7 @@ $(VENV)/bin/python: requirements.txt
 netlist: $(VIEWS)
 
 build/netlist/%.sp: nadir_load/kit/netlist_view.py
-	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.cli netlist $* --out build/netlist
+	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.kit.netlist_view $* --out build/netlist
 
 viewcheck: $(VIEWS)
 	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.kit.viewcheck $(VIEWS)

@@ -28,14 +28,6 @@ def first_line(corner, cell):
             "from our own ngspice runs")
 
 
-# NETLIST VIEW
-
-def cmd_netlist(args):
-    from nadir_load.kit.netlist_view import write_view
-    for name in args.cells:
-        print(write_view(name, args.out))
-
-
 # CELL
 
 def pin_capacitances(cell, corner, ties):
@@ -115,10 +107,6 @@ def cmd_merge(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nadir_load")
     commands = parser.add_subparsers(dest="command", required=True)
-    netlist = commands.add_parser("netlist", help="write the netlist views")
-    netlist.add_argument("cells", nargs="+")
-    netlist.add_argument("--out", default=str(BUILD / "netlist"))
-    netlist.set_defaults(run=cmd_netlist)
     for name, run, text in (("cell", cmd_cell, "characterise one cell at one corner"),
                             ("liberty", cmd_liberty, "rewrite a cell's Liberty from its tables")):
         sub = commands.add_parser(name, help=text)

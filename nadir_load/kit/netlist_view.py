@@ -162,3 +162,23 @@ def write_view(cell, out_dir):
     temporary.write_text(text)
     temporary.replace(path)
     return path
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="netlist_view")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build/netlist")
+    args = parser.parse_args(argv)
+    try:
+        for name in args.cells:
+            print(write_view(name, args.out))
+    except KitError as err:
+        print(f"netlist_view: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
