@@ -75,7 +75,7 @@ def entry(error, table="cell_rise"):
 @pytest.mark.parametrize("order", [[-0.3, 0.2], [0.2, -0.3]])
 def test_report_worst(tmp_path, order):
     entries = [entry(error, table) for table in TABLES for error in order]
-    report(entries, tmp_path / "report.md", "abc1234")
+    report(entries, tmp_path / "report.md")
     assert f"| {CELL} | cell_rise | -5.0% | 25.0% | -30.0% |" in (tmp_path / "report.md").read_text()
 
 
