@@ -51,9 +51,11 @@ def pin_capacitances(cell, corner, ties):
 
 
 def cmd_cell(args):
+    from nadir_load.pads.decks import check_ports, netlist_path
     from nadir_load.pads.tables import characterise
     corner = config.corner(args.corner)
     cell = config.cell(args.cell)
+    check_ports(cell, netlist_path(cell.name))
     refine = config.load_refine()
     arcs = []
     for arc in cell.arcs:

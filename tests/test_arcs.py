@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from nadir_load import config
 from nadir_load.engine.pool import Unsettled
 from nadir_load.kit import KitError, models_dir
 from nadir_load.pads import arcs, decks
+from nadir_load.pads.decks import check_ports
 from nadir_load.pads.arcs import (ARC, GRAIN, START, arc_job, arc_point, drive_ohm, first_window,
                                   max_step, pairs)
 
@@ -171,3 +173,26 @@ def test_unfilled_placeholder(pad16, typical, netlists, monkeypatch):
 def test_ramp_of():
     assert arcs.ramp_of(0.2) == pytest.approx(0.25e-9)
     assert math.isclose(START + arcs.ramp_of(0.2) / 2, 0.625e-9)
+
+
+# PORTS AGAINST THE NETLIST
+
+def test_ports_match_view(view_folder, pad16):
+    check_ports(pad16, view_folder / "sg13g2_IOPadOut16mA.sp")
+
+
+def test_enable_pin_the_netlist_lacks(view_folder, pad16):
+    tri = replace(pad16, ports=pad16.ports[:5] + ("c2p_en",) + pad16.ports[5:])
+    with pytest.raises(KitError, match="differ from the netlist's"):
+        check_ports(tri, view_folder / "sg13g2_IOPadOut16mA.sp")
+
+
+def test_ports_in_other_order(view_folder, pad16):
+    swapped = replace(pad16, ports=pad16.ports[:4] + (pad16.ports[5], pad16.ports[4]))
+    with pytest.raises(KitError, match="differ from the netlist's"):
+        check_ports(swapped, view_folder / "sg13g2_IOPadOut16mA.sp")
+
+
+def test_ports_of_a_cell_not_in_the_file(view_folder, pad16):
+    with pytest.raises(KitError, match="no subckt sg13g2_IOPadOut4mA"):
+        check_ports(replace(pad16, name="sg13g2_IOPadOut4mA"), view_folder / "sg13g2_IOPadOut16mA.sp")

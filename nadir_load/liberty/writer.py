@@ -90,6 +90,8 @@ def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
         f"  cell ({cell.name}) {{",
         f"    area : {area:g};",
         "    pad_cell : true;",
+        "    dont_touch : true;",          # pads are placed by hand, never by synthesis
+        "    dont_use : true;",
     ]
     for name, kind in POWER_PINS:
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]

@@ -15,11 +15,25 @@ def netlist_path(cell_name, folder=NETLISTS):
     return path
 
 
+def check_ports(cell, path):
+    """The config's port order must be the netlist's, or the deck wires the cell wrongly."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell.name]:
+            ports = tuple(word for word in words[2:] if "=" not in word)
+            if ports != cell.ports:
+                raise KitError(f"{cell.name}: config ports {' '.join(cell.ports)} differ from "
+                               f"the netlist's {' '.join(ports)} in {path}")
+            return
+    raise KitError(f"{path}: no subckt {cell.name}")
+
+
 def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
     path = DECKS / f"{template}.sp"
     if not path.is_file():
         raise KitError(f"no deck template {path}")
     text = path.read_text()
+    netlist = netlist_path(cell.name, netlist_folder)
     values = {
         "cell": cell.name,
         "corner": corner.name,
@@ -30,7 +44,7 @@ def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLIS
         "mos": corner.mos,
         "res": corner.res,
         "dio": corner.dio,
-        "netlist": str(netlist_path(cell.name, netlist_folder)),
+        "netlist": str(netlist),
         "temp": f"{corner.temp:g}",
         "options": OPTIONS,
         "vdd": f"{corner.vdd:g}",
