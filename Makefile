@@ -13,7 +13,7 @@ cell_libs = $(foreach cell,$(CELLS),build/lib/$(1)/$(cell).lib)
 MERGED := $(foreach corner,$(CORNERS),build/lib/$(corner)/nadir_io_$(corner).lib)
 VIEWS := $(foreach cell,$(VIEW_CELLS),build/netlist/$(cell).sp)
 
-.PHONY: all venv netlist viewcheck lib sample kitcompare test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample kitcompare yosysmap test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -56,13 +56,16 @@ sample: $(call cell_libs,$(SAMPLE_CORNER))
 kitcompare: $(foreach cell,$(CELLS),build/netlist/$(cell).sp) | venv
 	$(PY) -m nadir_load.compare.kit_tables $(CELLS)
 
+yosysmap: $(MERGED) | venv
+	$(PY) -m nadir_load.compare.yosys_map $(MERGED)
+
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test lib viewcheck kitcompare signoff
+ci: test lib viewcheck yosysmap kitcompare signoff
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ The project needs the machine's `signoff` command, configured in signoff/nadir_i
 
 Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and no release is cut while that list holds a row.
 
-Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%).
+Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device), `make yosysmap` (Yosys maps synth/pad_ring.v with every written library) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%).
 
 ## CI
 
