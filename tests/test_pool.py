@@ -182,6 +182,29 @@ def test_run_job_new_point_simulates(fake_engine, tmp_path):
     assert len(fake_engine.analyses) == 2
 
 
+def first_peak_routine(values):
+    return max(values)
+
+
+def corrected_peak_routine(values):
+    return max(abs(value) for value in values)
+
+
+@pytest.mark.parametrize("change", ["settings", "sources"])
+def test_changed_measurement_runs_afresh(fake_engine, tmp_path, monkeypatch, change):
+    fake_engine.outcomes.append(DATA)
+    before, after = FakeKind(), FakeKind()
+    if change == "settings":
+        before.settings, after.settings = {"threshold": 0.5}, {"threshold": 0.4}
+    else:
+        before.sources, after.sources = (first_peak_routine,), (corrected_peak_routine,)
+    monkeypatch.setattr(pool, "kind_object", lambda name: before)
+    pool.run_job(job([point()]), build=tmp_path / "build")
+    monkeypatch.setattr(pool, "kind_object", lambda name: after)
+    pool.run_job(job([point()]), build=tmp_path / "build")
+    assert len(fake_engine.analyses) == 2
+
+
 def test_run_job_honours_build(fake_engine, tmp_path):
     pool.run_job(job(), build=tmp_path / "first")
     pool.run_job(job(), build=tmp_path / "second")
