@@ -7,9 +7,9 @@ from nadir_load import config
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import CacheError
 from nadir_load.engine.session import SimulationError
+from nadir_load.kit import KitError
 from nadir_load.liberty.merge import MergeError
 from nadir_load.liberty.writer import WriterError
-from nadir_load.kit import KitError
 
 BUILD = ROOT / "build"
 AC_BOUND = 0.05
