@@ -90,10 +90,11 @@ def test_pin_capacitances_pairs_biases(pad16, typical, tmp_path, monkeypatch):
 
 
 @pytest.fixture
-def cell_command(tmp_path, monkeypatch):
+def cell_command(tmp_path, monkeypatch, view_folder):
     written = []
     arc = {"tables": {}, "refinement": {"remaining_misses": []}}
     monkeypatch.setattr(cli, "BUILD", tmp_path)
+    monkeypatch.setattr(decks, "netlist_path", lambda name, folder=None: view_folder / f"{name}.sp")
     monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: arc)
     monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))
 
