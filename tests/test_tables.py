@@ -163,3 +163,27 @@ def test_short_room_refines_worst(pad16, typical, netlists, worst, other):
     refine = Refine(relative=0.02, absolute_ns=0.001, max_points=4)
     result, _ = arc_tables(pad16, typical, netlists, bump({worst: 0.5, other: 0.1}), grid, refine)
     assert worst in result["load_pf"] and other not in result["load_pf"]
+
+
+def test_load_curvature_refines_loads_only(pad16, typical, netlists):
+    # the centres miss too, but the load midpoints explain them
+    grid = Grid(slew_ns=(0.1, 0.5), load_pf=(1.0, 3.0))
+    result, _ = arc_tables(pad16, typical, netlists, lambda s, l: s + l ** 2, grid)
+    assert result["input_slew_ns"] == [0.1, 0.5]
+    assert len(result["load_pf"]) > 2
+
+
+def test_slew_curvature_refines_slews_only(pad16, typical, netlists):
+    grid = Grid(slew_ns=(0.1, 0.5), load_pf=(1.0, 3.0))
+    result, _ = arc_tables(pad16, typical, netlists, lambda s, l: 10 * s ** 2 + l, grid)
+    assert result["load_pf"] == [1.0, 3.0]
+    assert len(result["input_slew_ns"]) > 2
+
+
+def test_lone_centre_miss_refines_both(pad16, typical, netlists):
+    # a bump at the centre alone: no edge midpoint sees it
+    grid = Grid(slew_ns=(0.1, 0.5), load_pf=(1.0, 3.0))
+    centre = (round(0.3, 6), round(2.0, 6))
+    function = lambda s, l: l + (0.5 if (round(s, 6), round(l, 6)) == centre else 0.0)  # noqa: E731
+    result, _ = arc_tables(pad16, typical, netlists, function, grid)
+    assert 0.3 in result["input_slew_ns"] and 2.0 in result["load_pf"]

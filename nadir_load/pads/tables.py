@@ -70,6 +70,7 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
 
         flagged = {"slew": {}, "load": {}}        # interval -> its worst miss over the bound
+        centres = {}
         worst = []
         for (slew, load), intervals in checks:
             simulated = figures[_key(slew, load)]
@@ -77,10 +78,20 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
                 guess = interpolate(slews, loads, tables[name], slew, load)
                 if misses(simulated[name], guess, refine):
                     severity = abs(guess - simulated[name]) / bound(simulated[name], refine)
-                    for axis, index in intervals.items():
-                        flagged[axis][index] = max(severity, flagged[axis].get(index, 0))
+                    if len(intervals) == 2:
+                        key = (intervals["slew"], intervals["load"])
+                        centres[key] = max(severity, centres.get(key, 0))
+                    else:
+                        for axis, index in intervals.items():
+                            flagged[axis][index] = max(severity, flagged[axis].get(index, 0))
                     worst.append({"table": name, "slew_ns": slew, "load_pf": load,
                                   "simulated": simulated[name], "interpolated": guess})
+        # A centre that misses is charged to both of its intervals only when neither
+        # already misses on an edge; otherwise the edge's refinement re-checks it.
+        for (i, j), severity in centres.items():
+            if i not in flagged["slew"] and j not in flagged["load"]:
+                flagged["slew"][i] = max(severity, flagged["slew"].get(i, 0))
+                flagged["load"][j] = max(severity, flagged["load"].get(j, 0))
         added = False
         for axis, values in (("slew", slews), ("load", loads)):
             room = max(refine.max_points - len(values), 0)
