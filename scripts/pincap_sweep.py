@@ -1,4 +1,3 @@
-"""Full-swing charge over swing on c2p against small-signal AC capacitance integrated across the rail."""
 import argparse
 import sys
 from dataclasses import replace
@@ -16,7 +15,9 @@ STEPS = 480
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(
+        description="Full-swing charge over swing on c2p against small-signal AC capacitance "
+                    "integrated across the rail.")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--out", default="reports/pincap_sweep.md")
     args = parser.parse_args(argv)

@@ -1,4 +1,3 @@
-"""Double the length of each pre-driver transistor in turn and report how far the pad delay moves."""
 import argparse
 import re
 import sys
@@ -44,7 +43,8 @@ def doubled(view_text, device):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(
+        description="Double the length of each pre-driver transistor in turn and report how far the pad delay moves.")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--out", default="reports/predriver_sensitivity.md")
     args = parser.parse_args(argv)

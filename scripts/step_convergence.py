@@ -1,4 +1,3 @@
-"""Halve the maximum time step of the arc runs and report how far delay and slew move."""
 import argparse
 import sys
 from pathlib import Path
@@ -14,7 +13,8 @@ BOUND = 0.005
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(
+        description="Halve the maximum time step of the arc runs and report how far delay and slew move.")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--out", default="reports/step_convergence.md")
     args = parser.parse_args(argv)

@@ -1,4 +1,3 @@
-"""Run the kit netlist and our netlist view at the same rising c2p edges and compare them as far as the kit runs."""
 import argparse
 import os
 import shutil
@@ -63,7 +62,9 @@ def figures(data, ramp, rail):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(
+        description="Run the kit netlist and our netlist view at the same rising c2p edges "
+                    "and compare them as far as the kit runs.")
     parser.add_argument("--corner", default="typ_1p2V_3p3V_25C")
     parser.add_argument("--out", default="reports/view_vs_kit.md")
     args = parser.parse_args(argv)

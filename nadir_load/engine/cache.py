@@ -6,7 +6,8 @@ import re
 from pathlib import Path
 
 # .include FILE and .lib FILE SECTION reach a file; a lone .lib SECTION opens a section
-INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^\s'\"]+)|^\s*\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S", re.IGNORECASE)
+INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^\s'\"]+)"
+                        r"|^\s*\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S", re.IGNORECASE)
 OSDI_RE = re.compile(r"^\s*osdi\s+['\"]?([^\s'\"]+)", re.IGNORECASE)
 
 class CacheError(RuntimeError):
