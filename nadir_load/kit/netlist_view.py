@@ -103,6 +103,12 @@ def parse_models(text):
     return models
 
 
+def diode_model(line):
+    """Model name of a diode line (D<name> anode cathode model ...), else None."""
+    words = line.split()
+    return words[3] if words and words[0][0] in "dD" else None
+
+
 def diode_view(diode_text):
     subckts = parse_subckts(diode_text, "diodes.lib")
     models = parse_models(diode_text)
@@ -114,9 +120,9 @@ def diode_view(diode_text):
         out.append(f".subckt {view_name} {' '.join(subckt.ports)}")
         used = []
         for line in subckt.lines:
-            words = line.split()
-            if words[0][0] in "dD":
-                model = words[3]
+            model = diode_model(line)
+            if model is not None:
+                words = line.split()
                 if model not in models:
                     raise KitError(f"diodes.lib has no model {model}")
                 used.append(model)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from nadir_load.kit import KitError, io_netlist, models_dir
-from nadir_load.kit.netlist_view import PREFIX, RENAMED, hierarchy, parse_models, parse_subckts
+from nadir_load.kit.netlist_view import PREFIX, RENAMED, diode_model, hierarchy, parse_models, parse_subckts
 
 PARAM_RE = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
 
@@ -61,10 +61,9 @@ def _compare_models(view_text, diode_text):
     view_models = parse_models(view_text)
     diodes = parse_subckts(diode_text, "diodes.lib")
     for kit_name in RENAMED:
-        for line in diodes[kit_name].lines:
-            words = line.split()
-            if words[0][0] in "dD" and PREFIX + words[3] not in view_models:
-                problems.append(f"model {PREFIX + words[3]} is missing")
+        for model in filter(None, map(diode_model, diodes[kit_name].lines)):
+            if PREFIX + model not in view_models:
+                problems.append(f"model {PREFIX + model} is missing")
     for name, (kind, params) in view_models.items():
         if not name.startswith(PREFIX) or name[len(PREFIX):] not in kit_models:
             problems.append(f"model {name} has no kit model")

@@ -2,6 +2,7 @@ from string import Template
 
 from nadir_load.config import ROOT
 from nadir_load.kit import KitError, models_dir
+from nadir_load.kit.netlist_view import parse_subckts
 
 DECKS = ROOT / "decks"
 NETLISTS = ROOT / "build" / "netlist"
@@ -17,15 +18,13 @@ def netlist_path(cell_name, folder=NETLISTS):
 
 def check_ports(cell, path):
     """The config's port order must be the netlist's, or the deck wires the cell wrongly."""
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell.name]:
-            ports = tuple(word for word in words[2:] if "=" not in word)
-            if ports != cell.ports:
-                raise KitError(f"{cell.name}: config ports {' '.join(cell.ports)} differ from "
-                               f"the netlist's {' '.join(ports)} in {path}")
-            return
-    raise KitError(f"{path}: no subckt {cell.name}")
+    subckts = parse_subckts(path.read_text(), str(path))
+    if cell.name not in subckts:
+        raise KitError(f"{path}: no subckt {cell.name}")
+    ports = tuple(subckts[cell.name].ports)
+    if ports != cell.ports:
+        raise KitError(f"{cell.name}: config ports {' '.join(cell.ports)} differ from "
+                       f"the netlist's {' '.join(ports)} in {path}")
 
 
 def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
@@ -33,7 +32,6 @@ def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLIS
     if not path.is_file():
         raise KitError(f"no deck template {path}")
     text = path.read_text()
-    netlist = netlist_path(cell.name, netlist_folder)
     values = {
         "cell": cell.name,
         "corner": corner.name,
@@ -44,7 +42,7 @@ def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLIS
         "mos": corner.mos,
         "res": corner.res,
         "dio": corner.dio,
-        "netlist": str(netlist),
+        "netlist": str(netlist_path(cell.name, netlist_folder)),
         "temp": f"{corner.temp:g}",
         "options": OPTIONS,
         "vdd": f"{corner.vdd:g}",
