@@ -3,17 +3,20 @@
 VENV ?= $(if $(NADIR_VENV),$(NADIR_VENV),.venv)
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CORNERS ?= typ_1p2V_3p3V_25C typ_1p2V_1p8V_25C
-CELLS ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
+OUTPUT_CELLS := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
+CELLS_typ_1p2V_3p3V_25C ?= $(OUTPUT_CELLS) sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA
+CELLS_typ_1p2V_1p8V_25C ?= $(OUTPUT_CELLS)
 VIEW_CELLS := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
               sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA sg13g2_IOPadIn
-SAMPLE_CORNER := typ_1p2V_3p3V_25C
+# CI rebuilds this fixed sample from the kit and merges the committed files of every cell
+SAMPLE := build/lib/typ_1p2V_3p3V_25C/sg13g2_IOPadInOut4mA.lib build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib
 SOURCES := $(shell find nadir_load -name '*.py') $(wildcard decks/*.sp config/*.toml)
 
-cell_libs = $(foreach cell,$(CELLS),build/lib/$(1)/$(cell).lib)
+cell_libs = $(foreach cell,$(CELLS_$(1)),build/lib/$(1)/$(cell).lib)
 MERGED := $(foreach corner,$(CORNERS),build/lib/$(corner)/nadir_io_$(corner).lib)
 VIEWS := $(foreach cell,$(VIEW_CELLS),build/netlist/$(cell).sp)
 
-.PHONY: all venv netlist viewcheck lib sample kitcompare yosysmap test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -48,15 +51,32 @@ build/lib/$(1)/nadir_io_$(1).lib: $(call cell_libs,$(1))
 endef
 $(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(corner))))
 
-sample: $(call cell_libs,$(SAMPLE_CORNER))
-	mkdir -p lib/$(SAMPLE_CORNER)
-	cp $^ lib/$(SAMPLE_CORNER)/
+# lib/CORNER/CELL.lib, the committed library, refreshed from a whole fresh build
+sample: $(MERGED)
+	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(call cell_libs,$(corner)) lib/$(corner)/ &&) true
+
+rebuild-sample: $(SAMPLE)
+
+# build/lib/CORNER/nadir_io_CORNER.lib from the committed cell files
+committed: | venv
+	$(foreach corner,$(CORNERS),$(PY) -m nadir_load.cli merge --corner $(corner) --from lib &&) true
+
+# A cell's Liberty rewritten from its tables, with no simulation, merged with the committed files
+relib: | venv
+	$(PY) -m nadir_load.cli liberty --corner $(CORNER) --cell $(CELL)
+	$(PY) -m nadir_load.cli merge --corner $(CORNER) --from lib --with build/lib/$(CORNER)/$(CELL).lib
 
 # CHECKS
-kitcompare: $(foreach cell,$(CELLS),build/netlist/$(cell).sp) | venv
-	$(PY) -m nadir_load.compare.kit_tables $(CELLS)
+# every kit point simulated afresh, for the committed report
+kitcompare: $(foreach cell,$(CELLS_typ_1p2V_3p3V_25C),build/netlist/$(cell).sp) | venv
+	$(PY) -m nadir_load.compare.kit_tables $(CELLS_typ_1p2V_3p3V_25C)
 
-yosysmap: $(MERGED) | venv
+# CI's comparison: the committed tables interpolated, kit points outside their axes simulated
+kitcompare-committed: $(foreach cell,$(CELLS_typ_1p2V_3p3V_25C),build/netlist/$(cell).sp) | venv
+	$(PY) -m nadir_load.compare.kit_tables $(CELLS_typ_1p2V_3p3V_25C) --committed lib/typ_1p2V_3p3V_25C \
+		--out build/compare/kit_comparison_committed.md --data build/compare/kit_comparison_committed.json
+
+yosysmap: | venv
 	$(PY) -m nadir_load.compare.yosys_map $(MERGED)
 
 test: venv
@@ -65,7 +85,8 @@ test: venv
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test lib viewcheck yosysmap kitcompare signoff
+ci: test netlist viewcheck rebuild-sample committed yosysmap kitcompare-committed
+	signoff run signoff/nadir_io.toml
 
 clean:
 	rm -rf build

@@ -13,6 +13,11 @@ vvss vss 0 0
 viovdd iovdd 0 ${vddio}
 viovss iovss 0 0
 
+* SUBSTRATE
+* The body of the kit's rppd resistor is the node sub!, which no port reaches.
+.global sub!
+vsub sub! 0 0
+
 * STIMULUS AND LOAD
 vin ${related} 0 pulse(0 ${in_rail} 1n 0.1n 0.1n 10n 1)
 ${ties}

@@ -13,11 +13,16 @@ vvss vss 0 0
 viovdd iovdd 0 ${vddio}
 viovss iovss 0 0
 
+* SUBSTRATE
+* The body of the kit's rppd resistor is the node sub!, which no port reaches.
+.global sub!
+vsub sub! 0 0
+
 * BIAS AND SMALL SIGNAL
 vin ${related} 0 dc 0 ac 1
 ${ties}
 xdut ${ports} ${cell}
-cload ${pad_pin} 0 ${pad_load}
+${load}
 
 .save i(vin)
 .end

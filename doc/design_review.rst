@@ -38,7 +38,7 @@ Findings R1 to R16
    * - R5
      - The p2c load axis ended at 200 fF, four times below p2c's own max_capacitance.
      - serious
-     - The writer refuses a load axis that ends below 1.25 times the pin's max_capacitance. Until the limits stage writes max_capacitance, every board-load axis ends at 20 pF (config/grids.toml says why). The p2c axis comes with the cells that have p2c.
+     - The writer refuses a load axis that ends below 1.25 times the pin's max_capacitance. Until the limits stage writes max_capacitance, every board-load axis ends at 20 pF, and the p2c axis of sg13g2_IOPadInOut4mA runs from 1 fF to 3 pF, 3.7 times the kit's 0.81 pF (config/grids.toml says why).
      - tests/test_writer.py, just below and at the bound
    * - R6
      - A relative refinement bound cannot settle where a delay crosses zero.
@@ -53,13 +53,13 @@ Findings R1 to R16
    * - R8
      - Two faults reached their checks only through a rebuild that re-simulated and crashed.
      - blocker
-     - No fault build re-simulates. The pre-driver fault remakes the netlist view only. The other faults wait for their parts.
-     - signoff faults; pending rows project:faults:current_unit and project:faults:coupling_to_ground
+     - No fault build re-simulates. The pre-driver fault remakes the netlist view only. The enable-sense fault rewrites one cell's Liberty from its tables (make relib) and merges it with the committed files. The other faults wait for their parts.
+     - signoff faults (predriver_length, predriver_length_viewcheck, enable_sense); pending rows project:faults:current_unit and project:faults:coupling_to_ground
    * - R9
      - The full library is about 4,100 transients, not 2,500.
      - serious
-     - The budget is measured per CI stage on each change. CI builds the three output cells at two corners.
-     - stage times in each closing note
+     - The budget is measured per CI stage on each change. The library is committed in lib/, and CI rebuilds the fixed sample of finding R18 from the kit, merges the committed files and runs signoff on the merged libraries.
+     - stage times in each closing note; signoff rebuilt
    * - R10
      - CI had no chart sample and no time for the faults.
      - serious
@@ -95,6 +95,44 @@ Findings R1 to R16
      - serious
      - Not built yet.
      - pending rows project:charts:two_pole and project:faults:coupling_to_ground
+
+Findings R17 to R21
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - At the reduced supply the transition limit is set by the pad's own edge.
+     - serious
+     - Not built yet.
+     - pending row project:limits:max_capacitance
+   * - R18
+     - The CI sample and kit comparison were three times their budget.
+     - serious
+     - CI rebuilds sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply, merges the committed files of every cell, and its kit comparison interpolates the committed tables at the kit's index points, simulating only the points outside our axes (make kitcompare-committed). make kitcompare simulates every kit point for the committed report.
+     - signoff rebuilt; tests/test_kit_tables.py (interpolated and simulated points); stage times in each closing note
+   * - R19
+     - The longest-route bracket came from a law fitted with other aggressors.
+     - serious
+     - Not built yet.
+     - pending rows project:charts:longest_route and project:charts:aggressor_strength
+   * - R20
+     - The mA-as-A fault could not fail the limiting-current check.
+     - minor
+     - Not built yet.
+     - pending row project:faults:current_unit
+   * - R21
+     - Peak and RMS currents had no second check.
+     - minor
+     - Not built yet.
+     - pending row project:limits:output_currents
 
 Second review of the plan
 -------------------------

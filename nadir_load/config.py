@@ -29,12 +29,22 @@ class Corner:
         return self.vdd if kind == "core" else self.vddio
 
 
+THREE_STATE_TYPES = {"three_state_enable", "three_state_disable"}
+
+
 @dataclass(frozen=True)
 class Arc:
     related: str
     pin: str
     timing_type: str
     timing_sense: str
+    sides: tuple = ({},)         # levels of the other inputs; the slowest state is written
+    data: str = ""               # three-state arcs: the input that sets the driven level
+    drive_ohm: float = 0.0       # rough output resistance of this arc's driver, if not the cell's
+
+    @property
+    def three_state(self):
+        return self.timing_type in THREE_STATE_TYPES
 
 
 @dataclass(frozen=True)
@@ -47,6 +57,21 @@ class Cell:
     pad_pin: str
     drive_ohm: float
     arcs: tuple = field(default_factory=tuple)
+    three_state: dict = field(default_factory=dict)   # pin -> Liberty expression that is true when it floats
+    held: dict = field(default_factory=dict)          # measured pin -> levels of the other inputs
+
+    def direction(self, pin):
+        if pin in self.inputs and pin in self.outputs:
+            return "inout"
+        return "input" if pin in self.inputs else "output"
+
+    def capacitance_pins(self):
+        """Inputs, and three-state outputs, whose pin capacitance the Liberty carries."""
+        return list(self.inputs) + [pin for pin in self.three_state if pin not in self.inputs]
+
+    def enable_rises(self, pin):
+        """Whether the enable input of a three-state pin turns the driver on by rising."""
+        return self.three_state[pin].startswith("!")
 
     def rail_of(self, pin):
         if pin in self.inputs:
@@ -124,6 +149,66 @@ def corner(name, path=CONFIG / "corners.toml"):
 
 # CELLS
 
+def _levels(table, allowed, where):
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where}: levels must be a table of pin = 0 or 1")
+    if set(table) != set(allowed):
+        raise ConfigError(f"{where}: levels name {', '.join(sorted(table)) or 'no pin'}, "
+                          f"the other inputs are {', '.join(sorted(allowed)) or 'none'}")
+    for pin, level in table.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ConfigError(f"{where}: level of {pin} is {level!r}, not 0 or 1")
+    return dict(table)
+
+
+def _three_state(table, inputs, outputs, where):
+    states = {}
+    for pin, expression in table.items():
+        if pin not in outputs:
+            raise ConfigError(f"{where}: three_state on {pin}, which is not an output")
+        enable = str(expression).removeprefix("!")
+        if enable not in inputs or enable == pin:
+            raise ConfigError(f"{where}: three_state {expression!r} of {pin} must be an input or its negation")
+        states[pin] = str(expression)
+    return states
+
+
+def _arc(entry, table, states, where):
+    _need(entry, ["from", "to", "timing_type", "timing_sense"], where + " arc")
+    related, pin = entry["from"], entry["to"]
+    kind, sense = entry["timing_type"], entry["timing_sense"]
+    if related not in table["inputs"]:
+        raise ConfigError(f"{where}: arc from {related}, which is not an input")
+    if pin not in table["outputs"]:
+        raise ConfigError(f"{where}: arc to {pin}, which is not an output")
+    if kind not in TIMING_TYPES:
+        raise ConfigError(f"{where}: unknown timing_type {kind!r}")
+    if sense not in TIMING_SENSES:
+        raise ConfigError(f"{where}: unknown timing_sense {sense!r}")
+    data = entry.get("data", "")
+    if kind in THREE_STATE_TYPES:
+        if pin not in states:
+            raise ConfigError(f"{where}: {kind} arc to {pin}, which has no three_state")
+        if states[pin].removeprefix("!") != related:
+            raise ConfigError(f"{where}: {kind} arc from {related}, but {pin} floats on {states[pin]!r}")
+        if data not in table["inputs"] or data in (related, pin):
+            raise ConfigError(f"{where}: {kind} arc needs data, the input that sets the driven level")
+        # the enable edge that turns the driver on is the positive one for "!en"
+        wanted = "positive_unate" if (kind == "three_state_enable") == states[pin].startswith("!") \
+            else "negative_unate"
+        if sense != wanted:
+            raise ConfigError(f"{where}: {kind} arc on {states[pin]!r} must be {wanted}, not {sense}")
+    elif data:
+        raise ConfigError(f"{where}: data is for three-state arcs only")
+    others = [name for name in table["inputs"] if name not in (related, pin, data)]
+    sides = entry.get("sides", [{}])
+    if not isinstance(sides, list) or not sides:
+        raise ConfigError(f"{where}: arc {related}->{pin}: sides must be a list of level tables")
+    sides = tuple(_levels(side, others, f"{where} arc {related}->{pin} side") for side in sides)
+    drive = _number(entry.get("drive_ohm", 0.0), where + " arc drive_ohm")
+    return Arc(related, pin, kind, sense, sides, data, drive)
+
+
 def load_cells(path=CONFIG / "cells.toml"):
     cells = {}
     for name, table in _read(path).items():
@@ -137,18 +222,25 @@ def load_cells(path=CONFIG / "cells.toml"):
                 raise ConfigError(f"{where}: pin {pin} is not a port of the cell")
             if rail not in RAILS:
                 raise ConfigError(f"{where}: pin {pin} has rail {rail!r}, not one of {sorted(RAILS)}")
-        arcs = []
-        for entry in table["arcs"]:
-            _need(entry, ["from", "to", "timing_type", "timing_sense"], where + " arc")
-            if entry["from"] not in table["inputs"]:
-                raise ConfigError(f"{where}: arc from {entry['from']}, which is not an input")
-            if entry["to"] not in table["outputs"]:
-                raise ConfigError(f"{where}: arc to {entry['to']}, which is not an output")
-            if entry["timing_type"] not in TIMING_TYPES:
-                raise ConfigError(f"{where}: unknown timing_type {entry['timing_type']!r}")
-            if entry["timing_sense"] not in TIMING_SENSES:
-                raise ConfigError(f"{where}: unknown timing_sense {entry['timing_sense']!r}")
-            arcs.append(Arc(entry["from"], entry["to"], entry["timing_type"], entry["timing_sense"]))
+        states = _three_state(table.get("three_state", {}), table["inputs"], table["outputs"], where)
+        for pin in table["inputs"]:
+            if pin in table["outputs"] and pin not in states:
+                raise ConfigError(f"{where}: inout pin {pin} has no three_state")
+        arcs = tuple(_arc(entry, table, states, where) for entry in table["arcs"])
+        measured = list(table["inputs"]) + [pin for pin in states if pin not in table["inputs"]]
+        held_table = table.get("held", {})
+        if len(measured) > 1 or held_table:
+            unknown = set(held_table) - set(measured)
+            if unknown:
+                raise ConfigError(f"{where}: held names {', '.join(sorted(unknown))}, whose capacitance is not measured")
+            held = {}
+            for pin in measured:
+                if pin not in held_table:
+                    raise ConfigError(f"{where}: held has no levels for measuring {pin}")
+                others = [other for other in table["inputs"] if other != pin]
+                held[pin] = _levels(held_table[pin], others, f"{where} held.{pin}")
+        else:
+            held = {pin: {} for pin in measured}
         cells[name] = Cell(
             name=name,
             ports=ports,
@@ -157,7 +249,9 @@ def load_cells(path=CONFIG / "cells.toml"):
             function=dict(table["function"]),
             pad_pin=str(table["pad_pin"]),
             drive_ohm=_number(table["drive_ohm"], where + " drive_ohm"),
-            arcs=tuple(arcs),
+            arcs=arcs,
+            three_state=states,
+            held=held,
         )
     return cells
 

@@ -81,7 +81,7 @@ def test_pin_capacitances_pairs_biases(pad16, typical, tmp_path, monkeypatch):
               {"rise_capacitance": 3.0, "fall_capacitance": 3.3}]
     ac = [{"capacitance": 1.0, "bias": 0.01}, {"capacitance": 3.0, "bias": 1.19}]
     monkeypatch.setattr(pool, "run_all", lambda jobs: [charge, ac])
-    capacitances, checks = cli.pin_capacitances(pad16, typical, ties=())
+    capacitances, checks = cli.pin_capacitances(pad16, typical)
     assert capacitances == {"c2p": (2.0, 2.2)}
     assert [(check["bias"], check["edge"]) for check in checks] == [
         (0.01, "rise_capacitance"), (0.01, "fall_capacitance"),
@@ -101,7 +101,7 @@ def cell_command(tmp_path, monkeypatch, view_folder):
     def run(error):
         check = {"pin": "c2p", "edge": "rise_capacitance", "bias": 0.01,
                  "charge_pf": 1.0, "ac_pf": 1.0, "error": error}
-        monkeypatch.setattr(cli, "pin_capacitances", lambda cell, corner, ties: ({"c2p": (2.0, 2.0)}, [check]))
+        monkeypatch.setattr(cli, "pin_capacitances", lambda cell, corner: ({"c2p": (2.0, 2.0)}, [check]))
         cli.cmd_cell(Namespace(corner="typ_1p2V_3p3V_25C", cell="sg13g2_IOPadOut16mA"))
         return written
 

@@ -35,7 +35,7 @@ def test_kit_unknown_pin(library):
 
 
 def test_kit_unknown_arc(library):
-    with pytest.raises(CompareError, match="no arc nopin->pad"):
+    with pytest.raises(CompareError, match="no combinational arc nopin->pad"):
         kit_tables(library, CELL, "nopin", "pad")
 
 
@@ -69,14 +69,14 @@ def test_histogram_edges(value, label):
 
 
 def entry(error, table="cell_rise"):
-    return {"cell": CELL, "table": table, "error": error}
+    return {"cell": CELL, "kind": "combinational c2p->pad", "table": table, "error": error}
 
 
 @pytest.mark.parametrize("order", [[-0.3, 0.2], [0.2, -0.3]])
 def test_report_worst(tmp_path, order):
     entries = [entry(error, table) for table in TABLES for error in order]
     report(entries, tmp_path / "report.md")
-    assert f"| {CELL} | cell_rise | -5.0% | 25.0% | -30.0% |" in (tmp_path / "report.md").read_text()
+    assert f"| {CELL} | combinational c2p->pad | cell_rise | -5.0% | 25.0% | -30.0% |" in (tmp_path / "report.md").read_text()
 
 
 # COMPARE
@@ -105,6 +105,68 @@ def test_compare_places_entries(library, tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("error, status", [(BOUND, 0), (BOUND + 0.0001, 1)])
 def test_verdict_bound(tmp_path, monkeypatch, error, status):
-    monkeypatch.setattr(compare_module, "compare", lambda cells, run: [entry(error, table) for table in TABLES])
+    monkeypatch.setattr(compare_module, "compare", lambda cells, run, committed: [entry(error, table) for table in TABLES])
     argv = [CELL, "--out", str(tmp_path / "report.md"), "--data", str(tmp_path / "data.json")]
     assert compare_module.main(argv) == status
+
+
+# THREE-STATE AND PAD-TO-CORE ARCS
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+def test_kit_three_state_arcs_apart(library, timing_type):
+    enable = kit_tables(library, "sg13g2_IOPadTriOut16mA", "c2p_en", "pad", "three_state_enable")[2]
+    disable = kit_tables(library, "sg13g2_IOPadTriOut16mA", "c2p_en", "pad", "three_state_disable")[2]
+    assert enable["cell_rise"] != disable["cell_rise"]
+    chosen = enable if timing_type == "three_state_enable" else disable
+    assert chosen == kit_tables(library, "sg13g2_IOPadTriOut16mA", "c2p_en", "pad", timing_type)[2]
+
+
+def test_kit_pad_to_core_arc(library):
+    slews, loads, values = kit_tables(library, "sg13g2_IOPadInOut4mA", "pad", "p2c")
+    assert loads[-1] == pytest.approx(0.24) and slews[0] == pytest.approx(0.12)
+
+
+def test_kit_arc_of_a_type_it_lacks(library):
+    with pytest.raises(CompareError, match="no three_state_enable arc c2p->pad"):
+        kit_tables(library, CELL, "c2p", "pad", "three_state_enable")
+
+
+# COMMITTED TABLES, INTERPOLATED
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.1, 0.1, True), (1.0, 20.0, True), (0.0999, 1.0, False), (1.0001, 1.0, False),
+    (0.5, 0.0999, False), (0.5, 20.001, False),
+])
+def test_inside_axes(slew, load, expected):
+    assert compare_module.inside([0.1, 1.0], [0.1, 2.0, 20.0], slew, load) is expected
+
+
+def test_compare_reads_committed_tables(library, tmp_path, monkeypatch, write_cell):
+    # our table has slews 0.1 and 1.0 and loads 0.1, 2 and 20, with entry 1 + row + 0.25 column
+    write_cell(tmp_path / f"{CELL}.lib", CELL)
+    monkeypatch.setattr(decks, "netlist_path", lambda name, folder=None: tmp_path / f"{name}.sp")
+    slews, loads, values = kit_tables(library, CELL, "c2p", "pad")
+    asked = []
+
+    def run(jobs):
+        asked.extend(point.label[:2] for point in jobs[0].points)
+        names = {"rise": TABLES[:2], "fall": TABLES[2:]}
+        return [[{name: 50.0 for name in names[point.label[2]]} for point in jobs[0].points]]
+
+    entries = compare_module.compare([CELL], run, committed=tmp_path)
+    outside = {(s, l) for s in slews for l in loads if not (0.1 <= s <= 1.0)}
+    assert set(asked) == outside and outside
+    for item in entries:
+        point = (item["slew_ns"], item["load_pf"])
+        if point in outside:
+            assert item["source"] == "simulated" and item["ours"] == 50.0
+        else:
+            # off the grid in both axes: u along slew, v along load, in the load interval that holds it
+            u = (item["slew_ns"] - 0.1) / 0.9
+            low, high = (0.1, 2.0) if item["load_pf"] <= 2.0 else (2.0, 20.0)
+            column = 0 if high == 2.0 else 1
+            v = (item["load_pf"] - low) / (high - low)
+            corner = lambda row, col: 1.0 + row + 0.25 * col
+            expected = ((1 - u) * (1 - v) * corner(0, column) + u * (1 - v) * corner(1, column)
+                        + (1 - u) * v * corner(0, column + 1) + u * v * corner(1, column + 1))
+            assert item["source"] == "interpolated" and item["ours"] == pytest.approx(expected)

@@ -8,7 +8,8 @@ from liberty.parser import parse_liberty
 
 from nadir_load import config
 from nadir_load.kit import KitError, io_liberty
-from nadir_load.pads.arcs import TABLES, arc_job, pairs
+from nadir_load.pads.arcs import TABLES, arc_job, collect
+from nadir_load.pads.tables import interpolate
 from nadir_load.report import stamp
 
 BOUND = 0.25                 # median error, plain netlists
@@ -20,7 +21,14 @@ class CompareError(RuntimeError):
     pass
 
 
-def kit_tables(library, cell_name, related, pin):
+def arc_kind(arc):
+    """Histogram group of an arc: the pad-to-core arc apart from the core-to-pad ones."""
+    if arc.timing_type != "combinational":
+        return arc.timing_type
+    return f"combinational {arc.related}->{arc.pin}"
+
+
+def kit_tables(library, cell_name, related, pin, timing_type="combinational"):
     """Index values and tables of one kit arc, in ns and pF."""
     cells = [group for group in library.get_groups("cell") if group.args[0] == cell_name]
     if not cells:
@@ -30,6 +38,8 @@ def kit_tables(library, cell_name, related, pin):
         raise CompareError(f"{cell_name}: the kit Liberty has no pin {pin}")
     for timing in pins[0].get_groups("timing"):
         if str(timing["related_pin"]).strip('"') != related:
+            continue
+        if str(timing.get("timing_type", "combinational")).strip('"') != timing_type:
             continue
         tables = {}
         for name in TABLES:
@@ -43,7 +53,7 @@ def kit_tables(library, cell_name, related, pin):
         values = {name: [[float(v) for v in row] for row in group.get_array("values")]
                   for name, group in tables.items()}
         return slews, loads, values
-    raise CompareError(f"{cell_name}: the kit has no arc {related}->{pin}")
+    raise CompareError(f"{cell_name}: the kit has no {timing_type} arc {related}->{pin}")
 
 
 def errors(ours, kit):
@@ -68,58 +78,100 @@ def histogram(values):
     return list(zip(labels, counts))
 
 
-def compare(cell_names, run):
-    corner = config.corner(CORNER)
-    cells = config.load_cells()
-    path = io_liberty(CORNER)
+def _library(path):
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(Path(path).read_text())
     except Exception as err:
         raise KitError(f"{path}: cannot parse: {err}") from None
+
+
+def inside(slews, loads, slew, load):
+    return slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]
+
+
+def compare(cell_names, run, committed=None):
+    """Entries of ours against the kit's at the kit's index points. With committed, a folder of our
+    cell files, points inside our axes are read from our tables as a Liberty reader would, and only
+    the others are simulated."""
+    corner = config.corner(CORNER)
+    cells = config.load_cells()
+    library = _library(io_liberty(CORNER))
     plans, jobs = [], []
     for name in cell_names:
         cell = cells[name]
+        ours_library = _library(Path(committed) / f"{name}.lib") if committed else None
         for arc in cell.arcs:
-            slews, loads, values = kit_tables(library, name, arc.related, arc.pin)
+            slews, loads, values = kit_tables(library, name, arc.related, arc.pin, arc.timing_type)
             points = [(s, l) for s in slews for l in loads]
-            plans.append((name, arc, slews, loads, values, points))
-            jobs.append(arc_job(cell, corner, arc, points))
+            read = {}
+            if ours_library is not None:
+                axes = kit_tables(ours_library, name, arc.related, arc.pin, arc.timing_type)
+                for point in points:
+                    if inside(axes[0], axes[1], *point):
+                        read[point] = {table: interpolate(axes[0], axes[1], axes[2][table], *point)
+                                       for table in TABLES}
+            simulated = [point for point in points if point not in read]
+            plans.append((name, arc, slews, loads, values, points, read, simulated))
+            jobs.append(arc_job(cell, corner, arc, simulated) if simulated else None)
+    results = iter(run([job for job in jobs if job is not None]))
     entries = []
-    for (name, arc, slews, loads, values, points), figures in zip(plans, run(jobs)):
-        for index, ours in enumerate(pairs(figures)):
+    for (name, arc, slews, loads, values, points, read, simulated), job in zip(plans, jobs):
+        fresh = dict(zip(simulated, collect(next(results), arc))) if job is not None else {}
+        for index, point in enumerate(points):
             row, column = divmod(index, len(loads))
+            ours = read.get(point) or fresh[point]
             for table in TABLES:
                 kit = values[table][row][column]
-                entries.append({"cell": name, "arc": f"{arc.related}->{arc.pin}", "table": table,
-                                "slew_ns": slews[row], "load_pf": loads[column],
+                entries.append({"cell": name, "arc": f"{arc.related}->{arc.pin}", "kind": arc_kind(arc),
+                                "table": table, "slew_ns": slews[row], "load_pf": loads[column],
+                                "source": "interpolated" if point in read else "simulated",
                                 "ours": ours[table], "kit": kit, "error": errors(ours[table], kit)})
     return entries
 
 
-def report(entries, out):
+def report(entries, out, command="make kitcompare (python -m nadir_load.compare.kit_tables)"):
     overall = median_abs([entry["error"] for entry in entries])
+    kinds = sorted({entry["kind"] for entry in entries})
+    read = sum(entry.get("source") == "interpolated" for entry in entries)
+    if read:
+        how = (f"{read} of {len(entries)} entries of the kit's {CORNER} tables were read from our committed "
+               "tables by bilinear interpolation at the kit's index points, as a Liberty reader would, and "
+               "the others were simulated afresh. ")
+    else:
+        how = (f"Every entry of the kit's {CORNER} tables was simulated afresh at the kit's own index points, "
+               "so no figure rests on interpolation. ")
     lines = [
-        stamp("make kitcompare (python -m nadir_load.compare.kit_tables)"),
+        stamp(command),
         "# Our tables against the kit's at the nominal corner",
         "",
-        f"Every entry of the kit's {CORNER} tables was simulated afresh at the kit's own index points, "
-        "so no figure rests on interpolation. Error is ours over the kit's, less one.",
+        how + "Error is ours over the kit's, less one. "
+        "The kit's three_state_disable tables do not change with load and give the delay as the "
+        "transition too, so they follow another definition than ours (doc/method.rst), and they are "
+        "shown apart.",
         "",
         f"Median absolute error over {len(entries)} entries: {overall:.1%} (bound {BOUND:.0%}).",
         "",
-        "| Cell | Table | Median error | Median absolute error | Worst |",
-        "|---|---|---|---|---|",
+        "| Cell | Arc | Table | Median error | Median absolute error | Worst |",
+        "|---|---|---|---|---|---|",
     ]
     for cell in sorted({entry["cell"] for entry in entries}):
-        for table in TABLES:
-            chosen = [entry["error"] for entry in entries if entry["cell"] == cell and entry["table"] == table]
-            worst = max(chosen, key=abs)
-            lines.append(f"| {cell} | {table} | {statistics.median(chosen):+.1%} | "
-                         f"{median_abs(chosen):.1%} | {worst:+.1%} |")
-    for kind in ("delay", "transition"):
-        chosen = [entry["error"] for entry in entries if ("transition" in entry["table"]) == (kind == "transition")]
-        lines += ["", f"## Histogram of {kind} errors", "", "| Error | Entries |", "|---|---|"]
-        lines += [f"| {label} | {count} |" for label, count in histogram(chosen)]
+        for kind in kinds:
+            for table in TABLES:
+                chosen = [entry["error"] for entry in entries
+                          if entry["cell"] == cell and entry["kind"] == kind and entry["table"] == table]
+                if not chosen:
+                    continue
+                worst = max(chosen, key=abs)
+                lines.append(f"| {cell} | {kind} | {table} | {statistics.median(chosen):+.1%} | "
+                             f"{median_abs(chosen):.1%} | {worst:+.1%} |")
+    for kind in kinds:
+        for figure in ("delay", "transition"):
+            chosen = [entry["error"] for entry in entries
+                      if entry["kind"] == kind and ("transition" in entry["table"]) == (figure == "transition")]
+            if not chosen:
+                continue
+            lines += ["", f"## Histogram of {figure} errors, {kind}", "", "| Error | Entries |", "|---|---|"]
+            lines += [f"| {label} | {count} |" for label, count in histogram(chosen)]
     Path(out).write_text("\n".join(lines) + "\n")
     return overall
 
@@ -130,11 +182,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="reports/kit_comparison.md")
     parser.add_argument("--data", default="build/compare/kit_comparison.json")
+    parser.add_argument("--committed", help="folder of our cell files to interpolate; only kit points "
+                                            "outside their axes are simulated")
     args = parser.parse_args(argv)
-    entries = compare(args.cells, run_all)
+    entries = compare(args.cells, run_all, args.committed)
     Path(args.data).parent.mkdir(parents=True, exist_ok=True)
     Path(args.data).write_text(json.dumps(entries, indent=1))
-    overall = report(entries, args.out)
+    command = "python -m nadir_load.compare.kit_tables " + " ".join(argv if argv is not None else sys.argv[1:])
+    overall = report(entries, args.out, command)
     verdict = "pass" if overall <= BOUND else "FAIL"
     print(f"{verdict}: kit comparison median absolute error {overall:.1%}, bound {BOUND:.0%}")
     return 0 if overall <= BOUND else 1

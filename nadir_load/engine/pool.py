@@ -21,6 +21,7 @@ MAX_RESTEPS = 2
 # measurement kinds, imported in the worker
 KINDS = {
     "arc": "nadir_load.pads.arcs:ARC",
+    "disable": "nadir_load.pads.arcs:DISABLE",
     "pincap": "nadir_load.pads.capacitance:PINCAP",
     "pincap_ac": "nadir_load.pads.capacitance:PINCAP_AC",
 }

@@ -76,12 +76,27 @@ def _check_axis(arc, max_capacitance):
         raise WriterError(
             f"{arc['cell']} {arc['pin']}: load axis ends at {arc['load_pf'][-1]:g} pF, "
             f"below 1.25 times max_capacitance {max_capacitance:g} pF")
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for name in _tables(arc):
         table = arc["tables"].get(name)
         if table is None:
             raise WriterError(f"{arc['cell']} {arc['pin']}: no {name} table")
         if len(table) != len(arc["input_slew_ns"]) or any(len(row) != len(arc["load_pf"]) for row in table):
             raise WriterError(f"{arc['cell']} {arc['pin']}: {name} does not match its axes")
+
+
+def _tables(arc):
+    return ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _capacitance(cell, pin, capacitances):
+    if pin not in capacitances:
+        raise WriterError(f"{cell.name}: no capacitance measured for {pin}")
+    rise, fall = capacitances[pin]
+    return [
+        f"      capacitance : {(rise + fall) / 2:.6g};",
+        f"      rise_capacitance : {rise:.6g};",
+        f"      fall_capacitance : {fall:.6g};",
+    ]
 
 
 def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
@@ -95,35 +110,27 @@ def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
     ]
     for name, kind in POWER_PINS:
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
-    for pin, rail in cell.inputs.items():
-        if pin not in capacitances:
-            raise WriterError(f"{cell.name}: no capacitance measured for {pin}")
-        rise, fall = capacitances[pin]
+    pins = list(cell.inputs) + [pin for pin in cell.outputs if pin not in cell.inputs]
+    for pin in pins:
+        direction = cell.direction(pin)
+        rail = cell.rail_of(pin)
         power, ground = RELATED[rail]
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            f"      capacitance : {(rise + fall) / 2:.6g};",
-            f"      rise_capacitance : {rise:.6g};",
-            f"      fall_capacitance : {fall:.6g};",
-            f"      input_voltage : {rail};",
-            f"      related_power_pin : {power};",
-            f"      related_ground_pin : {ground};",
-            "    }",
-        ]
-    for pin, rail in cell.outputs.items():
-        power, ground = RELATED[rail]
-        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction};"]
         if pin == cell.pad_pin:
             lines.append("      is_pad : true;")
-        lines += [
-            f'      function : "{cell.function[pin]}";',
-            f"      output_voltage : {rail};",
-            f"      related_power_pin : {power};",
-            f"      related_ground_pin : {ground};",
-        ]
+        if direction != "input":
+            lines.append(f'      function : "{cell.function[pin]}";')
+        if pin in cell.three_state:
+            lines.append(f'      three_state : "{cell.three_state[pin]}";')
+        if pin in cell.capacitance_pins():
+            lines += _capacitance(cell, pin, capacitances)
+        if direction != "output":
+            lines.append(f"      input_voltage : {rail};")
+        if direction != "input":
+            lines.append(f"      output_voltage : {rail};")
+        lines += [f"      related_power_pin : {power};", f"      related_ground_pin : {ground};"]
         for arc in arcs:
-            if arc["pin"] != pin:
+            if arc["pin"] != pin or direction == "input":
                 continue
             _check_axis(arc, max_capacitance)
             lines += [
@@ -132,7 +139,7 @@ def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
                 f"        timing_sense : {arc['timing_sense']};",
                 f"        timing_type : {arc['timing_type']};",
             ]
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for name in _tables(arc):
                 lines += _table(name, arc)
             lines.append("      }")
         lines.append("    }")

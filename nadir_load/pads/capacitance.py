@@ -114,14 +114,20 @@ PINCAP = PinCapKind()
 PINCAP_AC = PinCapAcKind()
 
 
-def pincap_job(cell, corner, pin, ties=(), netlist_folder=decks.NETLISTS):
-    deck = decks.fill("pincap", cell, corner, pin, ties=ties, netlist_folder=netlist_folder, pad_load=PAD_LOAD)
-    return Job(name=f"pincap {cell.name} {pin} {corner.name}", kind="pincap", deck=deck,
+def _deck(template, cell, corner, pin, netlist_folder):
+    ties = decks.tie_lines(cell, corner, cell.held[pin])
+    load = f"cload {cell.pad_pin} 0 {PAD_LOAD}" if pin != cell.pad_pin else "* the measured pin carries no load"
+    return decks.fill(template, cell, corner, pin, ties=ties, netlist_folder=netlist_folder, load=load)
+
+
+def pincap_job(cell, corner, pin, netlist_folder=decks.NETLISTS):
+    return Job(name=f"pincap {cell.name} {pin} {corner.name}", kind="pincap",
+               deck=_deck("pincap", cell, corner, pin, netlist_folder),
                points=[pincap_point(corner, cell, pin)] + small_swing_points(corner, cell, pin),
                options=decks.OPTIONS)
 
 
-def pincap_ac_job(cell, corner, pin, ties=(), netlist_folder=decks.NETLISTS):
-    deck = decks.fill("pincap_ac", cell, corner, pin, ties=ties, netlist_folder=netlist_folder, pad_load=PAD_LOAD)
-    return Job(name=f"pincap_ac {cell.name} {pin} {corner.name}", kind="pincap_ac", deck=deck,
+def pincap_ac_job(cell, corner, pin, netlist_folder=decks.NETLISTS):
+    return Job(name=f"pincap_ac {cell.name} {pin} {corner.name}", kind="pincap_ac",
+               deck=_deck("pincap_ac", cell, corner, pin, netlist_folder),
                points=ac_points(corner, cell, pin), options=decks.OPTIONS)

@@ -27,6 +27,16 @@ def check_ports(cell, path):
                        f"the netlist's {' '.join(ports)} in {path}")
 
 
+def tie_lines(cell, corner, levels):
+    """Voltage sources that hold the cell's other inputs, at 0 or 1 of each pin's rail."""
+    return [f"vtie_{pin} {pin} 0 dc {level * corner.rail(cell.rail_of(pin)):g}" for pin, level in levels.items()]
+
+
+def tie_alters(cell, corner, levels):
+    return tuple(f"alter vtie_{pin} dc = {level * corner.rail(cell.rail_of(pin)):g}"
+                 for pin, level in sorted(levels.items()))
+
+
 def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
     path = DECKS / f"{template}.sp"
     if not path.is_file():

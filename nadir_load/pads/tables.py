@@ -1,7 +1,7 @@
 import numpy as np
 
 from nadir_load.engine import pool
-from nadir_load.pads.arcs import TABLES, arc_job, pairs
+from nadir_load.pads.arcs import TABLES, arc_job, collect
 
 
 def bound(simulated, refine):
@@ -47,7 +47,7 @@ def _key(slew, load):
     return (round(slew, 9), round(load, 9))
 
 
-def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, netlist_folder=None):
+def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_folder=None):
     """Tables of one arc on a grid refined at interval midpoints."""
     slews, loads = list(grid.slew_ns), list(grid.load_pf)
     figures = {}
@@ -60,12 +60,12 @@ def characterise(cell, corner, arc, grid, refine, ties=(), run=pool.run_all, net
         missing = sorted({_key(*point) for point in wanted} - set(figures))
         if missing:
             extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
-            job = arc_job(cell, corner, arc, missing, ties=ties, **extra)
+            job = arc_job(cell, corner, arc, missing, **extra)
             raw = run([job])[0]
             for entry in raw:
                 for key in cost:
                     cost[key] += entry.get(key, 0)
-            for point, result in zip(missing, pairs(raw)):
+            for point, result in zip(missing, collect(raw, arc)):
                 figures[point] = result
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
 

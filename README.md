@@ -16,7 +16,7 @@ Pass the tests:
 
     make test
 
-`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core).
+`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core). `make sample` copies a whole fresh build into lib/, the committed library.
 
 ## Sign-off
 
@@ -26,11 +26,11 @@ The project needs the machine's `signoff` command, configured in signoff/nadir_i
 
 Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and no release is cut while that list holds a row.
 
-Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device), `make yosysmap` (Yosys maps synth/pad_ring.v with every written library) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%).
+Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device), `make yosysmap` (Yosys maps synth/pad_ring.v with every written library) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%, every kit point simulated afresh). `make kitcompare-committed` makes the same comparison from the committed tables and simulates only the kit points outside their axes. The disable arcs, which signoff does not simulate, and the arcs of the bidirectional pad that signoff cannot drive are held against batch ngspice decks with .meas in the tests (nadir_load/compare/meas_batch.py).
 
 ## CI
 
-`bash .ci/run` installs what it uses, runs `make test`, builds both corners afresh, runs our own checks and then `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+`bash .ci/run` installs what it uses and runs `make test`. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
 
 ## Layout
 
@@ -38,8 +38,8 @@ Our own checks, which signoff does not make, run as `make viewcheck` (every netl
 |---|---|
 | config/ | corners, cells, table grids |
 | decks/ | SPICE deck templates, one per measurement kind |
-| nadir_load/ | engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), liberty (writer, merge), compare (kit tables) |
+| nadir_load/ | engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), liberty (writer, merge), compare (kit tables, batch decks, Yosys) |
 | scripts/ | one-off studies whose reports are in reports/ |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| lib/ | committed sample of the nominal-corner cell files, compared with a fresh build by signoff |
+| lib/ | the committed library, one file per cell and corner; CI's sample is compared with a fresh build by signoff |
 | tests/ | pytest cases, inputs written here (cases/), planted faults (faults/) |
