@@ -61,9 +61,10 @@ rebuild-sample: $(SAMPLE)
 committed: | venv
 	$(foreach corner,$(CORNERS),$(PY) -m nadir_load.cli merge --corner $(corner) --from lib &&) true
 
-# A cell's Liberty rewritten from its tables, with no simulation, merged with the committed files
+# A committed cell's Liberty written again from its own tables, with no simulation, and merged
+# with the other committed files
 relib: | venv
-	$(PY) -m nadir_load.cli liberty --corner $(CORNER) --cell $(CELL)
+	$(PY) -m nadir_load.cli liberty --corner $(CORNER) --cell $(CELL) --from-lib lib
 	$(PY) -m nadir_load.cli merge --corner $(CORNER) --from lib --with build/lib/$(CORNER)/$(CELL).lib
 
 # CHECKS

@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from nadir_load import config
@@ -9,6 +10,7 @@ from nadir_load.engine.cache import CacheError
 from nadir_load.engine.session import SimulationError
 from nadir_load.kit import KitError
 from nadir_load.liberty.merge import MergeError
+from nadir_load.liberty.reader import ReaderError
 from nadir_load.liberty.writer import WriterError
 
 BUILD = ROOT / "build"
@@ -57,10 +59,12 @@ def cmd_cell(args):
     corner = config.corner(args.corner)
     cell = config.cell(args.cell)
     check_ports(cell, netlist_path(cell.name))
-    refine = config.load_refine()
     arcs = []
     for arc in cell.arcs:
         grid = config.load_grid(cell.name, corner.name, arc.related)
+        refine = config.load_refine()
+        if grid.max_points:
+            refine = replace(refine, max_points=grid.max_points)
         arcs.append(characterise(cell, corner, arc, grid, refine))
         left = arcs[-1]["refinement"]["remaining_misses"]
         if left:
@@ -78,19 +82,28 @@ def cmd_cell(args):
     write_liberty(corner, cell, record)
 
 
-def write_liberty(corner, cell, record):
+def write_liberty(corner, cell, record, line=None):
     from nadir_load.kit.header import lef_area, read_header
     from nadir_load.liberty.writer import cell_lines, write_library
     capacitances = {pin: tuple(value) for pin, value in record["capacitance_pf"].items()}
     group = cell_lines(cell, corner, record["arcs"], capacitances, lef_area(cell.name))
     path = write_library(lib_path(corner.name, cell.name), corner, read_header(),
-                         first_line(corner.name, cell.name), [group])
+                         line or first_line(corner.name, cell.name), [group])
     print(path)
 
 
 def cmd_liberty(args):
     corner = config.corner(args.corner)
     cell = config.cell(args.cell)
+    if args.library:
+        from nadir_load.liberty.reader import read_cell
+        path = ROOT / args.library / corner.name / f"{cell.name}.lib"
+        if not path.is_file():
+            raise SystemExit(f"{path}: no such cell file")
+        line = (f"Rewritten by python -m nadir_load.cli liberty --corner {corner.name} --cell {cell.name} "
+                f"--from-lib {args.library}, from the tables of {args.library}/{corner.name}/{cell.name}.lib")
+        write_liberty(corner, cell, read_cell(path.read_text(), cell.name, path), line)
+        return
     path = tables_path(corner.name, cell.name)
     if not path.is_file():
         raise SystemExit(f"{path}: no tables; run make lib first")
@@ -122,6 +135,10 @@ def main(argv=None):
         sub.add_argument("--corner", required=True)
         sub.add_argument("--cell", required=True)
         sub.set_defaults(run=run)
+        if name == "liberty":
+            sub.add_argument("--from-lib", dest="library",
+                             help="a folder of CORNER/CELL.lib files of ours to read the tables from, in place of "
+                                  "build/tables")
     merge = commands.add_parser("merge", help="merge a corner's cell files into one library")
     merge.add_argument("--corner", required=True)
     merge.add_argument("--from", dest="source", default="build/lib",
@@ -132,7 +149,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (ConfigError, KitError, SimulationError, CacheError, WriterError, MergeError) as err:
+    except (ConfigError, KitError, SimulationError, CacheError, WriterError, MergeError, ReaderError) as err:
         print(f"nadir_load: {err}", file=sys.stderr)
         return 2
     return 0

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,6 +85,7 @@ class Cell:
 class Grid:
     slew_ns: tuple
     load_pf: tuple
+    max_points: int = 0          # this table's cap on points per axis, if not [refine]'s
 
 
 @dataclass(frozen=True)
@@ -287,10 +288,18 @@ def load_grid(cell_name, corner_name, pin, path=CONFIG / "grids.toml"):
     for key in ("slew", "load"):
         if entry[key] not in axes:
             raise ConfigError(f"{where}: unknown axis {entry[key]!r}")
-    return Grid(
+    grid = Grid(
         slew_ns=_axis(axes[entry["slew"]].get("input_slew_ns"), f"{where} slew"),
         load_pf=_axis(axes[entry["load"]].get("load_pf"), f"{where} load"),
     )
+    if "max_points" in entry:
+        cap = entry["max_points"]
+        if isinstance(cap, bool) or not isinstance(cap, int):
+            raise ConfigError(f"{where}: max_points {cap!r} is not a whole number")
+        if cap < max(len(grid.slew_ns), len(grid.load_pf)):
+            raise ConfigError(f"{where}: max_points {cap} is below the points its axes already have")
+        grid = replace(grid, max_points=cap)
+    return grid
 
 
 def load_refine(path=CONFIG / "grids.toml"):

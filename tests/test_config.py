@@ -139,3 +139,25 @@ def test_refine_missing_key(tmp_path, key):
     path.write_text(text)
     with pytest.raises(ConfigError, match=f"missing {key}"):
         config.load_refine(path)
+
+
+# A TABLE'S OWN CAP ON POINTS
+
+def test_real_grid_cap():
+    assert config.load_grid("sg13g2_IOPadInOut4mA", "typ_1p2V_3p3V_25C", "pad").max_points == 14
+    assert config.load_grid("sg13g2_IOPadInOut4mA", "typ_1p2V_3p3V_25C", "c2p").max_points == 0
+
+
+@pytest.mark.parametrize("cap, message", [("10", "below the points its axes already have"),
+                                          ("14.5", "is not a whole number"),
+                                          ("true", "is not a whole number")])
+def test_grid_cap_refused(tmp_path, cap, message):
+    path = edited(tmp_path, "grids.toml", "max_points = 14 }", f"max_points = {cap} }}")
+    with pytest.raises(ConfigError, match=message):
+        config.load_grid("sg13g2_IOPadInOut4mA", "typ_1p2V_3p3V_25C", "pad", path)
+
+
+def test_grid_cap_just_at_the_axis(tmp_path):
+    # both axes hold 11 points, so 11 is the least cap
+    path = edited(tmp_path, "grids.toml", "max_points = 14 }", "max_points = 11 }")
+    assert config.load_grid("sg13g2_IOPadInOut4mA", "typ_1p2V_3p3V_25C", "pad", path).max_points == 11

@@ -91,11 +91,12 @@ def _tables(arc):
 def _capacitance(cell, pin, capacitances):
     if pin not in capacitances:
         raise WriterError(f"{cell.name}: no capacitance measured for {pin}")
-    rise, fall = capacitances[pin]
+    # capacitance is the mean of the two figures as written, so a file read back writes the same
+    rise, fall = (f"{value:.6g}" for value in capacitances[pin])
     return [
-        f"      capacitance : {(rise + fall) / 2:.6g};",
-        f"      rise_capacitance : {rise:.6g};",
-        f"      fall_capacitance : {fall:.6g};",
+        f"      capacitance : {(float(rise) + float(fall)) / 2:.6g};",
+        f"      rise_capacitance : {rise};",
+        f"      fall_capacitance : {fall};",
     ]
 
 
