@@ -150,15 +150,19 @@ def corner(name, path=CONFIG / "corners.toml"):
 
 # CELLS
 
-def _levels(table, allowed, where):
+def _levels(table, allowed, where, open_pins=()):
+    """Levels 0 or 1 of the named pins; an inout pin in open_pins may be "open", left to the cell."""
     if not isinstance(table, dict):
         raise ConfigError(f"{where}: levels must be a table of pin = 0 or 1")
     if set(table) != set(allowed):
         raise ConfigError(f"{where}: levels name {', '.join(sorted(table)) or 'no pin'}, "
                           f"the other inputs are {', '.join(sorted(allowed)) or 'none'}")
     for pin, level in table.items():
+        if level == "open" and pin in open_pins:
+            continue
         if isinstance(level, bool) or level not in (0, 1):
-            raise ConfigError(f"{where}: level of {pin} is {level!r}, not 0 or 1")
+            allowed_words = "0, 1 or open" if pin in open_pins else "0 or 1"
+            raise ConfigError(f"{where}: level of {pin} is {level!r}, not {allowed_words}")
     return dict(table)
 
 
@@ -239,7 +243,8 @@ def load_cells(path=CONFIG / "cells.toml"):
                 if pin not in held_table:
                     raise ConfigError(f"{where}: held has no levels for measuring {pin}")
                 others = [other for other in table["inputs"] if other != pin]
-                held[pin] = _levels(held_table[pin], others, f"{where} held.{pin}")
+                inouts = [other for other in others if other in table["outputs"]]
+                held[pin] = _levels(held_table[pin], others, f"{where} held.{pin}", inouts)
         else:
             held = {pin: {} for pin in measured}
         cells[name] = Cell(

@@ -472,3 +472,23 @@ def test_inout_arcs_against_batch_deck(tmp_path, fresh_worker, views, inout, tim
     # signoff drives no inout pin, so these arcs of the bidirectional pad are held here
     engine, batch = against_batch(tmp_path, inout, timing_type, pin, slew, load, edge, views)
     assert all(map(meas_batch.agrees, engine, batch)), (engine, batch)
+
+
+# INOUT PIN LEFT TO THE DRIVER
+
+def test_inout_pin_left_open(inout, typical, netlists):
+    assert inout.held["c2p"] == {"c2p_en": 1, "pad": "open"}
+    deck = pincap_job(inout, typical, "c2p", netlist_folder=netlists).deck
+    assert "vtie_c2p_en c2p_en 0 dc 1.2" in deck and "vtie_pad" not in deck
+
+
+def test_open_level_on_an_input_only_pin(tmp_path):
+    path = edited(tmp_path, 'c2p_en = { c2p = 1, pad = "open" }', 'c2p_en = { c2p = "open", pad = "open" }')
+    with pytest.raises(ConfigError, match="level of c2p is 'open', not 0 or 1"):
+        config.load_cells(path)
+
+
+def test_open_level_misspelt(tmp_path):
+    path = edited(tmp_path, 'c2p_en = { c2p = 1, pad = "open" }', 'c2p_en = { c2p = 1, pad = "opne" }')
+    with pytest.raises(ConfigError, match="level of pad is 'opne', not 0, 1 or open"):
+        config.load_cells(path)

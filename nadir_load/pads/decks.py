@@ -28,8 +28,9 @@ def check_ports(cell, path):
 
 
 def tie_lines(cell, corner, levels):
-    """Voltage sources that hold the cell's other inputs, at 0 or 1 of each pin's rail."""
-    return [f"vtie_{pin} {pin} 0 dc {level * corner.rail(cell.rail_of(pin)):g}" for pin, level in levels.items()]
+    """Voltage sources that hold the cell's other inputs, at 0 or 1 of each pin's rail; an open pin is left alone."""
+    return [f"vtie_{pin} {pin} 0 dc {level * corner.rail(cell.rail_of(pin)):g}"
+            for pin, level in levels.items() if level != "open"]
 
 
 def tie_alters(cell, corner, levels):
