@@ -62,62 +62,33 @@ def test_real_three_state_cells(tri, inout):
 
 
 OUT16_ARC = '{ from = "c2p", to = "pad", timing_type = "combinational", timing_sense = "positive_unate" }]'
+ENABLE = 'timing_type = "three_state_enable", timing_sense = "positive_unate", data = "c2p" }'
+DISABLE_ARC = 'timing_type = "three_state_disable", timing_sense = "negative_unate", data = "c2p" }'
+HELD = "held = { c2p = { c2p_en = 1 }, c2p_en = { c2p = 1 }, "
+TRI_PAD = 'three_state = { pad = "!c2p_en" }\npad_pin = "pad"\ndrive_ohm = 120'
+INOUT_FUNCTION = 'function = { pad = "c2p", p2c = "pad" }'
+OPEN = 'c2p_en = { c2p = 1, pad = "open" }'
 
 
-def test_three_state_arc_on_a_cell_without_three_state(tmp_path):
-    path = edited(tmp_path, OUT16_ARC, OUT16_ARC[:-1] + ', { from = "c2p", to = "pad", timing_type = '
-                  '"three_state_enable", timing_sense = "positive_unate", data = "c2p" }]')
-    with pytest.raises(ConfigError, match="three_state_enable arc to pad, which has no three_state"):
-        config.load_cells(path)
-
-
-def test_enable_pin_that_is_not_an_input(tmp_path):
-    path = edited(tmp_path, 'three_state = { pad = "!c2p_en" }\npad_pin = "pad"\ndrive_ohm = 120',
-                  'three_state = { pad = "!oe" }\npad_pin = "pad"\ndrive_ohm = 120')
-    with pytest.raises(ConfigError, match="three_state '!oe' of pad must be an input"):
-        config.load_cells(path)
-
-
-@pytest.mark.parametrize("kind, wrong", [("three_state_enable", "negative_unate"),
-                                         ("three_state_disable", "positive_unate")])
-def test_three_state_sense(tmp_path, kind, wrong):
-    right = "positive_unate" if wrong == "negative_unate" else "negative_unate"
-    line = f'timing_type = "{kind}", timing_sense = "{right}", data = "c2p" }}'
-    path = edited(tmp_path, line, line.replace(right, wrong))
-    with pytest.raises(ConfigError, match=f"must be {right}, not {wrong}"):
-        config.load_cells(path)
-
-
-def test_three_state_arc_without_data(tmp_path):
-    line = 'timing_type = "three_state_disable", timing_sense = "negative_unate", data = "c2p" }'
-    path = edited(tmp_path, line, line.replace(', data = "c2p"', ""))
-    with pytest.raises(ConfigError, match="needs data"):
-        config.load_cells(path)
-
-
-def test_held_short_of_a_pin(tmp_path):
-    path = edited(tmp_path, "held = { c2p = { c2p_en = 1 }, c2p_en = { c2p = 1 }, ",
-                  "held = { c2p = { c2p_en = 1 }, ")
-    with pytest.raises(ConfigError, match="held has no levels for measuring c2p_en"):
-        config.load_cells(path)
-
-
-def test_held_level_not_a_logic_level(tmp_path):
-    path = edited(tmp_path, "held = { c2p = { c2p_en = 1 }", "held = { c2p = { c2p_en = 2 }")
-    with pytest.raises(ConfigError, match="level of c2p_en is 2, not 0 or 1"):
-        config.load_cells(path)
-
-
-def test_side_state_naming_the_wrong_pin(tmp_path):
-    path = edited(tmp_path, "sides = [{ c2p = 0, c2p_en = 0 }]", "sides = [{ c2p = 0, c2p_en = 0 }, { c2p = 1, oe = 0 }]")
-    with pytest.raises(ConfigError, match="levels name c2p, oe, the other inputs are c2p, c2p_en"):
-        config.load_cells(path)
-
-
-def test_inout_without_three_state(tmp_path):
-    path = edited(tmp_path, 'function = { pad = "c2p", p2c = "pad" }\nthree_state = { pad = "!c2p_en" }',
-                  'function = { pad = "c2p", p2c = "pad" }')
-    with pytest.raises(ConfigError, match="inout pin pad has no three_state"):
+@pytest.mark.parametrize("old, new, message", [
+    (OUT16_ARC, OUT16_ARC[:-1] + ', { from = "c2p", to = "pad", ' + ENABLE + "]",
+     "three_state_enable arc to pad, which has no three_state"),
+    (TRI_PAD, TRI_PAD.replace("!c2p_en", "!oe"), "three_state '!oe' of pad must be an input"),
+    (ENABLE, ENABLE.replace("positive_unate", "negative_unate"), "must be positive_unate, not negative_unate"),
+    (DISABLE_ARC, DISABLE_ARC.replace("negative_unate", "positive_unate"), "must be negative_unate, not positive_unate"),
+    (DISABLE_ARC, DISABLE_ARC.replace(', data = "c2p"', ""), "needs data"),
+    (HELD, "held = { c2p = { c2p_en = 1 }, ", "held has no levels for measuring c2p_en"),
+    (HELD, HELD.replace("c2p_en = 1", "c2p_en = 2"), "level of c2p_en is 2, not 0 or 1"),
+    ("sides = [{ c2p = 0, c2p_en = 0 }]", "sides = [{ c2p = 0, c2p_en = 0 }, { c2p = 1, oe = 0 }]",
+     "levels name c2p, oe, the other inputs are c2p, c2p_en"),
+    (INOUT_FUNCTION + '\nthree_state = { pad = "!c2p_en" }', INOUT_FUNCTION, "inout pin pad has no three_state"),
+    (OPEN, 'c2p_en = { c2p = "open", pad = "open" }', "level of c2p is 'open', not 0 or 1"),
+    (OPEN, OPEN.replace('"open"', '"opne"'), "level of pad is 'opne', not 0, 1 or open"),
+], ids=["arc without three_state", "enable not an input", "enable sense", "disable sense", "no data",
+        "held short", "held level", "side state pin", "inout", "open input", "open misspelt"])
+def test_bad_three_state_config(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(ConfigError, match=message):
         config.load_cells(path)
 
 
@@ -480,15 +451,3 @@ def test_inout_pin_left_open(inout, typical, netlists):
     assert inout.held["c2p"] == {"c2p_en": 1, "pad": "open"}
     deck = pincap_job(inout, typical, "c2p", netlist_folder=netlists).deck
     assert "vtie_c2p_en c2p_en 0 dc 1.2" in deck and "vtie_pad" not in deck
-
-
-def test_open_level_on_an_input_only_pin(tmp_path):
-    path = edited(tmp_path, 'c2p_en = { c2p = 1, pad = "open" }', 'c2p_en = { c2p = "open", pad = "open" }')
-    with pytest.raises(ConfigError, match="level of c2p is 'open', not 0 or 1"):
-        config.load_cells(path)
-
-
-def test_open_level_misspelt(tmp_path):
-    path = edited(tmp_path, 'c2p_en = { c2p = 1, pad = "open" }', 'c2p_en = { c2p = 1, pad = "opne" }')
-    with pytest.raises(ConfigError, match="level of pad is 'opne', not 0, 1 or open"):
-        config.load_cells(path)
