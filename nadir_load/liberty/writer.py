@@ -5,6 +5,7 @@ MARK = 'comment : "written by nadir_load";'
 POWER_PINS = (("vdd", "primary_power"), ("vss", "primary_ground"),
               ("iovdd", "primary_power"), ("iovss", "primary_ground"))
 RELATED = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class WriterError(ValueError):
@@ -76,16 +77,12 @@ def _check_axis(arc, max_capacitance):
         raise WriterError(
             f"{arc['cell']} {arc['pin']}: load axis ends at {arc['load_pf'][-1]:g} pF, "
             f"below 1.25 times max_capacitance {max_capacitance:g} pF")
-    for name in _tables(arc):
+    for name in TABLES:
         table = arc["tables"].get(name)
         if table is None:
             raise WriterError(f"{arc['cell']} {arc['pin']}: no {name} table")
         if len(table) != len(arc["input_slew_ns"]) or any(len(row) != len(arc["load_pf"]) for row in table):
             raise WriterError(f"{arc['cell']} {arc['pin']}: {name} does not match its axes")
-
-
-def _tables(arc):
-    return ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def _capacitance(cell, pin, capacitances):
@@ -140,7 +137,7 @@ def cell_lines(cell, corner, arcs, capacitances, area, max_capacitance=None):
                 f"        timing_sense : {arc['timing_sense']};",
                 f"        timing_type : {arc['timing_type']};",
             ]
-            for name in _tables(arc):
+            for name in TABLES:
                 lines += _table(name, arc)
             lines.append("      }")
         lines.append("    }")
