@@ -211,6 +211,8 @@ def _arc(entry, table, states, where):
         raise ConfigError(f"{where}: arc {related}->{pin}: sides must be a list of level tables")
     sides = tuple(_levels(side, others, f"{where} arc {related}->{pin} side") for side in sides)
     drive = _number(entry.get("drive_ohm", 0.0), where + " arc drive_ohm")
+    if drive < 0:
+        raise ConfigError(f"{where}: arc {related}->{pin}: drive_ohm {drive:g} is negative")
     return Arc(related, pin, kind, sense, sides, data, drive)
 
 

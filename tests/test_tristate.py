@@ -84,8 +84,9 @@ OPEN = 'c2p_en = { c2p = 1, pad = "open" }'
     (INOUT_FUNCTION + '\nthree_state = { pad = "!c2p_en" }', INOUT_FUNCTION, "inout pin pad has no three_state"),
     (OPEN, 'c2p_en = { c2p = "open", pad = "open" }', "level of c2p is 'open', not 0 or 1"),
     (OPEN, OPEN.replace('"open"', '"opne"'), "level of pad is 'opne', not 0, 1 or open"),
+    ("drive_ohm = 700", "drive_ohm = -700", "drive_ohm -700 is negative"),
 ], ids=["arc without three_state", "enable not an input", "enable sense", "disable sense", "no data",
-        "held short", "held level", "side state pin", "inout", "open input", "open misspelt"])
+        "held short", "held level", "side state pin", "inout", "open input", "open misspelt", "drive"])
 def test_bad_three_state_config(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
     with pytest.raises(ConfigError, match=message):

@@ -15,14 +15,13 @@ from nadir_load.pads.arcs import (DEPARTURE, HOLD_SIEMENS, PULL_PER_DRIVE, RELEA
 BOUND = 0.01                 # of the engine's figure
 BOUND_NS = 0.002
 FIGURES = ("delay_ns", "transition_ns")
-TIMEOUT_S = 600
 
 
 class CheckError(RuntimeError):
     pass
 
 
-def _levels(cell, arc, edge):
+def _levels(cell, arc):
     levels = {pin: 0 for pin in tied_pins(cell, arc)}
     levels.update(arc.sides[0])
     return levels
@@ -34,7 +33,7 @@ def disable_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks
     in_rail = corner.rail(cell.rail_of(arc.related))
     out_rail = corner.rail(cell.rail_of(arc.pin))
     enable_rises = cell.enable_rises(arc.pin)
-    levels = _levels(cell, arc, edge)
+    levels = _levels(cell, arc)
     levels[arc.data] = 0 if from_low else 1
     ramp = ramp_of(slew_ns)
     # one run covers both figures, at the delay run's step and past the transition run's window
@@ -57,7 +56,7 @@ def edge_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks.NE
     """A combinational or enable edge in a deck of its own: a PWL input and .meas at 10%, 50% and 90%."""
     in_rail = corner.rail(cell.rail_of(arc.related))
     out_rail = corner.rail(cell.rail_of(arc.pin))
-    levels = _levels(cell, arc, edge)
+    levels = _levels(cell, arc)
     if arc.timing_type == "combinational":
         input_rises = edge == "rise"
         output_rises = input_rises == (arc.timing_sense == "positive_unate")
@@ -99,13 +98,11 @@ def run_batch(deck, folder):
     folder = Path(folder)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     (folder / "batch.sp").write_text(deck)
+    # the run is bounded by its stop time and maximum step, not by a clock
     try:
-        done = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        done = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran past {TIMEOUT_S} s on {folder / 'batch.sp'}") from None
     if done.returncode != 0:
         raise CheckError(f"ngspice exited with {done.returncode}: {done.stderr.strip()[-500:]}")
     return parse(done.stdout)
