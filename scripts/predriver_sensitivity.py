@@ -6,7 +6,7 @@ from pathlib import Path
 
 from nadir_load import config
 from nadir_load.engine.pool import run_all
-from nadir_load.pads.arcs import arc_job, pairs
+from nadir_load.pads.arcs import arc_job, collect
 from nadir_load.report import stamp
 
 CELL = "sg13g2_IOPadOut16mA"
@@ -60,7 +60,7 @@ def main(argv=None):
             folder.mkdir()
             (folder / f"{CELL}.sp").write_text(view if name is None else doubled(view, name))
             jobs.append(arc_job(cell, corner, arc, [POINT], netlist_folder=folder))
-        results = [pairs(figures)[0] for figures in run_all(jobs)]
+        results = [collect(figures, arc)[0] for figures in run_all(jobs)]
     clean = results[0]
     lines = [
         stamp("PYTHONPATH=. .venv/bin/python scripts/predriver_sensitivity.py"),

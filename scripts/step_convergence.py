@@ -4,7 +4,7 @@ from pathlib import Path
 
 from nadir_load import config
 from nadir_load.engine.pool import run_all
-from nadir_load.pads.arcs import TABLES, arc_job, max_step, pairs
+from nadir_load.pads.arcs import TABLES, arc_job, collect, max_step
 from nadir_load.report import stamp
 
 CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
@@ -20,12 +20,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = config.corner(args.corner)
     cells = config.load_cells()
-    jobs = []
+    jobs, arcs = [], []
     for name in CELLS:
         cell = cells[name]
         for scale in (1, 2):
             jobs.append(arc_job(cell, corner, cell.arcs[0], POINTS, step_scale=scale))
-    results = [pairs(figures) for figures in run_all(jobs)]
+            arcs.append(cell.arcs[0])
+    results = [collect(figures, arc) for figures, arc in zip(run_all(jobs), arcs)]
     lines = [
         stamp(f"PYTHONPATH=. .venv/bin/python scripts/step_convergence.py --corner {corner.name}"),
         "# Time-step convergence of the arc runs",

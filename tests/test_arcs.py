@@ -10,7 +10,7 @@ from nadir_load.kit import KitError, models_dir
 from nadir_load.pads import arcs, decks
 from nadir_load.pads.decks import check_ports
 from nadir_load.pads.arcs import (ARC, GRAIN, START, arc_job, arc_point, drive_ohm, first_window,
-                                  max_step, pairs)
+                                  collect, max_step)
 
 NS = 1e-9
 
@@ -122,22 +122,22 @@ def test_measure_edge_still_moving(rising):
 
 # PAIRS
 
-def test_pairs_merge_edges():
+def test_pairs_merge_edges(pad16):
     rise = {"cell_rise": 1.6, "rise_transition": 0.8, "extensions": 0}
     fall = {"cell_fall": 1.3, "fall_transition": 0.9, "extensions": 1}
-    assert pairs([rise, fall, fall, rise]) == [{"cell_rise": 1.6, "rise_transition": 0.8,
-                                                 "cell_fall": 1.3, "fall_transition": 0.9}] * 2
+    assert collect([rise, fall, fall, rise], pad16.arcs[0]) == [{"cell_rise": 1.6, "rise_transition": 0.8,
+                                                                 "cell_fall": 1.3, "fall_transition": 0.9}] * 2
 
 
-def test_pairs_odd_count():
-    with pytest.raises(ValueError, match="pairs"):
-        pairs([{"cell_rise": 1.6, "rise_transition": 0.8}])
+def test_pairs_odd_count(pad16):
+    with pytest.raises(ValueError, match="blocks of 2"):
+        collect([{"cell_rise": 1.6, "rise_transition": 0.8}], pad16.arcs[0])
 
 
-def test_pairs_two_rises():
+def test_pairs_two_rises(pad16):
     rise = {"cell_rise": 1.6, "rise_transition": 0.8}
-    with pytest.raises(ValueError, match="lacks \\['cell_fall', 'fall_transition'\\]"):
-        pairs([rise, rise])
+    with pytest.raises(ValueError, match="an arc point has 2 cell_rise figures for 1 side states"):
+        collect([rise, rise], pad16.arcs[0])
 
 
 # DECKS

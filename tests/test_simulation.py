@@ -8,7 +8,7 @@ from nadir_load.engine import pool
 from nadir_load.engine.session import Session, SimulationError
 from nadir_load.kit import io_netlist
 from nadir_load.pads import decks
-from nadir_load.pads.arcs import arc_job, arc_point, pairs
+from nadir_load.pads.arcs import arc_job, arc_point, collect
 
 CELL = "sg13g2_IOPadOut16mA"
 MEMORY_SHARE = 0.10
@@ -66,7 +66,7 @@ def test_arc_point_and_cache(fresh_worker, view_folder, typical, pad16, monkeypa
     build = fresh_worker / "build"
     job = arc_job(pad16, typical, pad16.arcs[0], [(0.2, 2.7)], netlist_folder=view_folder)
     results = pool.run_job(job, build=build)
-    figures = pairs(results)[0]
+    figures = collect(results, pad16.arcs[0])[0]
     assert 1 < figures["cell_rise"] < 3 and 1 < figures["cell_fall"] < 3
     assert figures["rise_transition"] > 0 and figures["fall_transition"] > 0
 

@@ -272,16 +272,3 @@ def collect(figures, arc):
             point[delay], point[transition] = slowest[delay], slowest[transition]
         merged.append(point)
     return merged
-
-
-def pairs(figures):
-    """Merge the rise-input and fall-input figures of each point of a one-state arc."""
-    if len(figures) % 2:
-        raise ValueError("arc figures come in pairs")
-    merged = []
-    for rise, fall in zip(figures[0::2], figures[1::2]):
-        both = {key: value for key, value in {**rise, **fall}.items() if key in TABLES}
-        if set(both) != set(TABLES):
-            raise ValueError(f"an arc point lacks {sorted(set(TABLES) - set(both))}")
-        merged.append(both)
-    return merged
