@@ -16,9 +16,14 @@ NOMINAL = "typ_1p2V_3p3V_25C"
 
 
 def kit_max_capacitance(library, cell_name, pin):
+    """The kit's max_capacitance of a pin in pF, or None where the kit gives the pin none."""
     cells = [group for group in library.get_groups("cell") if group.args[0] == cell_name]
-    pins = [group for group in cells[0].get_groups("pin") if group.args[0] == pin] if cells else []
-    if not pins or pins[0].get("max_capacitance") is None:
+    if not cells:
+        raise CompareError(f"the kit Liberty has no cell {cell_name}")
+    pins = [group for group in cells[0].get_groups("pin") if group.args[0] == pin]
+    if not pins:
+        raise CompareError(f"{cell_name}: the kit Liberty has no pin {pin}")
+    if pins[0].get("max_capacitance") is None:
         return None
     return float(pins[0]["max_capacitance"])
 
