@@ -101,9 +101,9 @@ currentchecks: $(SAMPLE) | venv
 	$(PY) -m nadir_load.limits.branch_batch --corner typ_1p2V_3p3V_25C --cell sg13g2_IOPadInOut4mA
 	$(PY) -m nadir_load.limits.branch_batch --corner typ_1p2V_1p8V_25C --cell sg13g2_IOPadOut16mA
 
-# reports/load_limits.md, from the tables of a whole build
+# reports/load_limits.md, from the tables of a whole build at every corner of CORNERS
 limitsreport: | venv
-	$(PY) -m nadir_load.limits.report
+	$(PY) -m nadir_load.limits.report --corners $(CORNERS)
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,7 +1,14 @@
+import json
+import os
+import subprocess
+import sys
+
 import pytest
 from liberty.parser import parse_liberty
 
+from nadir_load import config
 from nadir_load.compare.kit_tables import CompareError
+from nadir_load.config import ROOT
 from nadir_load.kit import io_liberty
 from nadir_load.limits import report
 
@@ -140,3 +147,197 @@ def test_kit_max_capacitance(kit):
 def test_kit_without_the_cell_or_pin(kit, cell, pin, message):
     with pytest.raises(CompareError, match=message):
         report.kit_max_capacitance(kit, cell, pin)
+
+
+# A WHOLE BUILD
+
+CELLS = list(config.load_cells())
+SPARE = "sg13g2_IOPadOut16mA"
+TOGGLE = {f"{name}_{kind}_ma": 1.0 for name in ("pull_up", "pull_down", "pad") for kind in ("peak", "average", "rms")}
+CURRENT = {"rate_hz": 5e7, "limit_pf": 0.5, "binding": "transition", "toggle": TOGGLE,
+           "branches": {branch: {"limit_ma": 1.2, "limiting_element": "source strap, Metal2 0.2 um, share 0.5",
+                                 "q0_pc": 0.3, "k_pc_per_pf": 1.8, "load_pf": 13.2} for branch in ("pull_up", "pull_down")},
+           "per_mhz": {"pull_up_average_ma_per_mhz": 0.01, "pull_down_average_ma_per_mhz": 0.01}}
+
+
+def whole(cell_name, corner):
+    """A tables record with every field the report reads, for one configured cell."""
+    cell = config.cell(cell_name)
+    arcs = [dict(ours_arc(arc.related, arc.pin), timing_type=arc.timing_type) for arc in cell.arcs]
+    slews = {pin: [{"edge": name, "limit_ns": 2.5, "capped": True, "load_pf": 0.1, "arc": f"{pin}->pad"}
+                   for name in ("rise", "fall")] for pin in cell.inputs}
+    limits = {"capacitance_edges": {pin: [edge("rise", 0.5), edge("fall", 0.6)] for pin in cell.outputs},
+              "max_capacitance": {pin: 0.5 for pin in cell.outputs}, "own_pf": {}, "transition_edges": slews}
+    if cell.pad_pin in cell.outputs:
+        limits["current"] = json.loads(json.dumps(CURRENT))
+    return {"cell": cell_name, "corner": corner, "arcs": arcs, "limits": limits}
+
+
+def write_build(folder, corners=report.CORNERS, cells=CELLS):
+    for corner in corners:
+        for cell in cells:
+            path = folder / corner / f"{cell}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(whole(cell, corner)))
+
+
+@pytest.fixture
+def build(tmp_path):
+    write_build(tmp_path / "tables")
+    committed = tmp_path / "load_limits.md"
+    committed.write_text("the committed report\n")
+    return tmp_path
+
+
+def run_report(build, *extra):
+    return report.main(["--tables", str(build / "tables"), "--out", str(build / "load_limits.md"), *extra])
+
+
+def refused(build, capsys):
+    """The report's stderr, after checking that it refused and left the committed report alone."""
+    err = capsys.readouterr().err
+    assert "refused" in err and "Traceback" not in err
+    assert (build / "load_limits.md").read_text() == "the committed report\n"
+    return err
+
+
+def test_whole_build_written(build, capsys):
+    assert run_report(build) == 0
+    text = (build / "load_limits.md").read_text()
+    for corner in report.CORNERS:
+        for cell in CELLS:
+            assert f"| {cell} | {corner} |" in text
+    assert "## Against the kit at the nominal corner" in text and "## Current criterion" in text
+
+
+def test_one_cell_alone_refused(tmp_path, capsys):
+    write_build(tmp_path / "tables", corners=[report.NOMINAL], cells=[SPARE])
+    (tmp_path / "load_limits.md").write_text("the committed report\n")
+    assert run_report(tmp_path) == 2
+    err = refused(tmp_path, capsys)
+    assert err.count(": missing") == 2 * len(CELLS) - 1
+    for corner in report.CORNERS:
+        for cell in CELLS:
+            path = tmp_path / "tables" / corner / f"{cell}.json"
+            assert (f"{path}: missing" in err) is not (corner == report.NOMINAL and cell == SPARE)
+
+
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_one_file_short_refused(build, capsys, corner):
+    path = build / "tables" / corner / f"{SPARE}.json"
+    path.unlink()
+    assert run_report(build) == 2
+    err = refused(build, capsys)
+    assert f"{path}: missing" in err and err.count(": missing") == 1
+
+
+@pytest.mark.parametrize("corner, cell", [(report.NOMINAL, "sg13g2_IOPadOut99mA"),
+                                          ("slow_1p08V_1p62V_125C", SPARE)])
+def test_file_outside_the_configured_set_refused(build, capsys, corner, cell):
+    path = build / "tables" / corner / f"{cell}.json"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(json.dumps(whole(SPARE, corner)))
+    assert run_report(build) == 2
+    assert f"{path}: not a configured cell at a configured corner" in refused(build, capsys)
+
+
+def test_corners_from_the_command_line(build, capsys):
+    # the nominal corner alone makes the other corner's files strays
+    assert run_report(build, "--corners", report.NOMINAL) == 2
+    stray = build / "tables" / "typ_1p2V_1p8V_25C" / f"{SPARE}.json"
+    assert f"{stray}: not a configured cell at a configured corner" in refused(build, capsys)
+    for path in (build / "tables" / "typ_1p2V_1p8V_25C").iterdir():
+        path.unlink()
+    assert run_report(build, "--corners", report.NOMINAL) == 0
+    assert "typ_1p2V_1p8V_25C" not in (build / "load_limits.md").read_text()
+
+
+def test_unknown_corner_on_the_command_line(build, capsys):
+    assert run_report(build, "--corners", "typ_1p2V_9p9V_25C") == 2
+    err = capsys.readouterr().err
+    assert "unknown corner 'typ_1p2V_9p9V_25C'" in err
+    assert (build / "load_limits.md").read_text() == "the committed report\n"
+
+
+def test_makefile_passes_its_corners():
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("CORNERS", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    made = subprocess.run(["make", "-n", "--no-print-directory", "limitsreport"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, check=True)
+    [line] = [line for line in made.stdout.splitlines() if "nadir_load.limits.report" in line]
+    assert line.split("--corners")[1].split() == list(report.CORNERS)
+
+
+def test_record_of_another_cell_refused(build, capsys):
+    path = build / "tables" / report.NOMINAL / f"{SPARE}.json"
+    path.write_text(json.dumps(whole("sg13g2_IOPadOut4mA", report.NOMINAL)))
+    assert run_report(build) == 2
+    assert f"{path}: holds sg13g2_IOPadOut4mA at {report.NOMINAL}" in refused(build, capsys)
+
+
+# GARBLED AND SHORT TABLES FILES
+
+@pytest.mark.parametrize("text", ["", '{"cell": "sg13g2_IOPadOut16mA", "corner": "typ_1p', "[1, 2]", "\xff\xfe"])
+def test_garbled_file_refused(build, capsys, text):
+    path = build / "tables" / report.NOMINAL / f"{SPARE}.json"
+    path.write_bytes(text.encode("latin-1"))
+    assert run_report(build) == 2
+    assert f"{path}: garbled" in refused(build, capsys)
+
+
+def test_truncated_file_from_the_command_line(build):
+    path = build / "tables" / report.NOMINAL / f"{SPARE}.json"
+    path.write_text(path.read_text()[:300])
+    made = subprocess.run([sys.executable, "-m", "nadir_load.limits.report", "--tables", str(build / "tables"),
+                           "--out", str(build / "load_limits.md")], cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 2 and "Traceback" not in made.stderr
+    assert f"{path}: garbled, not whole JSON" in made.stderr
+    assert (build / "load_limits.md").read_text() == "the committed report\n"
+
+
+def drop(found, where):
+    *parents, last = where
+    for key in parents:
+        found = found[key]
+    del found[last]
+
+
+@pytest.mark.parametrize("where, named", [
+    (("limits",), "limits"),
+    (("limits", "transition_edges"), "limits.transition_edges"),
+    (("limits", "capacitance_edges", "pad", 0, "limit_pf"), "limits.capacitance_edges.pad[0].limit_pf"),
+    (("limits", "capacitance_edges", "pad", 1, "change_ps"), "limits.capacitance_edges.pad[1].change_ps"),
+    (("limits", "capacitance_edges", "pad", 1), "limits.capacitance_edges.pad (one rise and one fall edge)"),
+    (("limits", "max_capacitance", "pad"), "limits.max_capacitance.pad"),
+    (("limits", "transition_edges", "c2p", 0, "capped"), "limits.transition_edges.c2p[0].capped"),
+    (("limits", "current", "toggle", "pad_rms_ma"), "limits.current.toggle.pad_rms_ma"),
+    (("limits", "current", "branches", "pull_down"), "limits.current.branches.pull_down"),
+    (("arcs", 0, "tables", "fall_transition"), "arcs[0].tables.fall_transition"),
+    (("arcs", 0), "arcs (empty, or not a list)"),
+])
+def test_record_short_of_a_field_refused(build, capsys, where, named):
+    path = build / "tables" / report.NOMINAL / f"{SPARE}.json"
+    found = json.loads(path.read_text())
+    drop(found, where)
+    path.write_text(json.dumps(found))
+    assert run_report(build) == 2
+    assert f"{path}: lacks {named}" in refused(build, capsys)
+
+
+def test_field_of_the_wrong_kind_refused(build, capsys):
+    path = build / "tables" / report.NOMINAL / f"{SPARE}.json"
+    found = json.loads(path.read_text())
+    found["limits"]["capacitance_edges"]["pad"][0]["own_transition_ns"] = "0.3"
+    path.write_text(json.dumps(found))
+    assert run_report(build) == 2
+    assert f"{path}: lacks limits.capacitance_edges.pad[0].own_transition_ns (holds str, wanted int or float)" \
+        in refused(build, capsys)
+
+
+def test_edge_without_a_limit_needs_no_change():
+    found = whole(SPARE, report.NOMINAL)
+    edges = found["limits"]["capacitance_edges"]["pad"]
+    edges[1] = {key: value for key, value in edges[1].items() if key not in ("change_ps", "own_edge")}
+    edges[1]["limit_pf"] = None
+    del found["limits"]["max_capacitance"]["pad"]
+    assert report.lacking_fields(found) == []

@@ -1,18 +1,45 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from nadir_load import config
 from nadir_load.compare.kit_tables import CompareError, kit_tables
-from nadir_load.config import ROOT
-from nadir_load.kit import io_liberty
+from nadir_load.config import ROOT, ConfigError
+from nadir_load.kit import KitError, io_liberty
+from nadir_load.limits.currents import BRANCHES
+from nadir_load.limits.records import NUMBER, NUMBER_OR_NONE, RecordError, lacking, read_record
 from nadir_load.limits.transition import FLOOR_PF, OWN_EDGE_PS, TRANSITION
 from nadir_load.pads.tables import interpolate
 from nadir_load.report import stamp
 
 NOMINAL = "typ_1p2V_3p3V_25C"
+# the corners that make lib builds, as the Makefile's CORNERS (a test holds the two alike)
+CORNERS = ("typ_1p2V_3p3V_25C", "typ_1p2V_1p8V_25C")
+
+# FIELDS THE REPORT READS
+TEXT = (str,)
+FLAG = (bool,)
+CAPACITANCE_EDGE = {"edge": TEXT, "limit_pf": NUMBER_OR_NONE, "own_transition_ns": NUMBER, "rule_ns": NUMBER,
+                    "slew_ns": NUMBER}
+FOUND_EDGE = {"change_ps": NUMBER, "own_edge": FLAG}
+TRANSITION_EDGE = {"edge": TEXT, "limit_ns": NUMBER, "capped": FLAG, "load_pf": NUMBER, "arc": TEXT}
+RECORD = {"cell": TEXT, "corner": TEXT, "arcs": [{"pin": TEXT, "timing_type": TEXT}],
+          "limits": {"capacitance_edges": {"*": [CAPACITANCE_EDGE]}, "max_capacitance": {"*": NUMBER},
+                     "own_pf": {"*": NUMBER}, "transition_edges": {"*": [TRANSITION_EDGE]}}}
+OUTPUT_ARC = {"related": TEXT, "input_slew_ns": [NUMBER], "load_pf": [NUMBER],
+              "tables": {name: [[NUMBER]] for name in TRANSITION.values()}}
+CURRENT = {"rate_hz": NUMBER, "limit_pf": NUMBER, "binding": TEXT,
+           "branches": {branch: {"limit_ma": NUMBER, "limiting_element": TEXT, "q0_pc": NUMBER,
+                                 "k_pc_per_pf": NUMBER, "load_pf": NUMBER} for branch in BRANCHES},
+           "toggle": {f"{name}_{kind}_ma": NUMBER for name in BRANCHES for kind in ("peak", "average", "rms")}
+           | {"pad_peak_ma": NUMBER, "pad_rms_ma": NUMBER},
+           "per_mhz": {f"{name}_average_ma_per_mhz": NUMBER for name in BRANCHES}}
+
+
+class ReportError(RuntimeError):
+    pass
 
 
 def kit_max_capacitance(library, cell_name, pin):
@@ -39,6 +66,58 @@ def kit_ratio(library, record, pin, edge, load):
     ours = transition_at(arc["input_slew_ns"], arc["load_pf"], arc["tables"][TRANSITION[edge]], load)
     slews, loads, values = kit_tables(library, record["cell"], arc["related"], pin)
     return ours / transition_at(slews, loads, values[TRANSITION[edge]], load)
+
+
+def lacking_fields(record):
+    """The fields of a tables record that the report needs and does not find, each as a dotted path."""
+    found = lacking(record, RECORD)
+    if found:
+        return found
+    limits = record["limits"]
+    for pin, edges in limits["capacitance_edges"].items():
+        where = f"limits.capacitance_edges.{pin}"
+        if sorted(edge["edge"] for edge in edges) != ["fall", "rise"]:
+            found.append(f"{where} (one rise and one fall edge)")
+        for index, edge in enumerate(edges):
+            if edge["limit_pf"] is not None:
+                found += lacking(edge, FOUND_EDGE, f"{where}[{index}]")
+        if all(edge["limit_pf"] is not None for edge in edges) and pin not in limits["max_capacitance"]:
+            found.append(f"limits.max_capacitance.{pin}")
+        arcs = [index for index, arc in enumerate(record["arcs"])
+                if arc["pin"] == pin and arc["timing_type"] == "combinational"]
+        if arcs:
+            found += lacking(record["arcs"][arcs[0]], OUTPUT_ARC, f"arcs[{arcs[0]}]")
+        else:
+            found.append(f"arcs (a combinational arc to {pin})")
+    if limits.get("current") is not None:
+        found += lacking(limits["current"], CURRENT, "limits.current")
+    return found
+
+
+def read_build(folder, corners, cells):
+    """The tables records of every configured cell at every configured corner, in path order.
+    A file that is missing, garbled, short of a field or outside that set refuses the report."""
+    folder = Path(folder)
+    wanted = sorted(folder / corner / f"{cell}.json" for corner in corners for cell in cells)
+    problems = [f"{path}: not a configured cell at a configured corner"
+                for path in sorted(set(folder.glob("*/*.json")) - set(wanted))]
+    records = []
+    for path in wanted:
+        try:
+            record = read_record(path)
+        except RecordError as err:
+            problems.append(str(err))
+            continue
+        found = lacking_fields(record)
+        if found:
+            problems.append(f"{path}: lacks {', '.join(found)}")
+        elif (record["cell"], record["corner"]) != (path.stem, path.parent.name):
+            problems.append(f"{path}: holds {record['cell']} at {record['corner']}")
+        else:
+            records.append(record)
+    if problems:
+        raise ReportError("\n".join(problems))
+    return records
 
 
 def rows(records, library=None):
@@ -169,14 +248,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="limits_report")
     parser.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     parser.add_argument("--out", default=str(ROOT / "reports" / "load_limits.md"))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS),
+                        help="the corners of a whole build (the Makefile's CORNERS)")
     args = parser.parse_args(argv)
-    paths = sorted(Path(args.tables).glob("*/*.json"))
-    if not paths:
+    if not any(Path(args.tables).glob("*/*.json")):
         print(f"limits_report: no tables under {args.tables}; run make lib", file=sys.stderr)
         return 2
-    records = [json.loads(path.read_text()) for path in paths]
-    library = parse_liberty(io_liberty(NOMINAL).read_text())
-    capacitance, transition = rows(records, library)
+    try:
+        corners = [config.corner(name).name for name in args.corners]
+        records = read_build(args.tables, corners, config.load_cells())
+        library = parse_liberty(io_liberty(NOMINAL).read_text())
+        capacitance, transition = rows(records, library)
+    except ReportError as err:
+        print(f"limits_report: refused, {args.out} is left as it was:\n{err}", file=sys.stderr)
+        return 2
+    except (ConfigError, KitError, CompareError) as err:
+        print(f"limits_report: {err}; {args.out} is left as it was", file=sys.stderr)
+        return 2
     command = "python -m nadir_load.limits.report " + " ".join(argv if argv is not None else sys.argv[1:])
     write(capacitance, transition, args.out, command.strip())
     print(args.out)
