@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from nadir_load import config
@@ -89,3 +91,60 @@ def test_limiting_current_bound(monkeypatch, batch_ma, agrees):
     monkeypatch.setattr(branch_batch, "batch", lambda deck, names: {names[0]: half})
     [row] = branch_batch.limiting_current(None, None, {"pull_down": {"load_pf": 8.0, "limit_ma": 1.44}}, RATE)
     assert row["agrees"] is agrees and row["batch_ma"] == pytest.approx(batch_ma)
+
+
+# TABLES FILE OF THE CHECK
+
+def current_figures():
+    return {"rate_hz": RATE, "limit_pf": 1.1, "binding": "transition", "toggle": engine_figures(),
+            "branches": {branch: {"load_pf": 8.0, "limit_ma": 1.44} for branch in currents.BRANCHES}}
+
+
+@pytest.fixture
+def tables(tmp_path):
+    path = tmp_path / NOMINAL / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps({"cell": CELL, "corner": NOMINAL, "limits": {"current": current_figures()}}))
+    return path
+
+
+def run_check(tables):
+    return branch_batch.main(["--corner", NOMINAL, "--cell", CELL, "--tables", str(tables.parent.parent)])
+
+
+def test_whole_tables_file_reaches_the_checks(tables, monkeypatch, capsys):
+    asked = []
+    monkeypatch.setattr(branch_batch, "limiting_current", lambda *args: asked.append("current") or [])
+    monkeypatch.setattr(branch_batch, "statistics_check", lambda *args: asked.append("statistics") or [])
+    assert run_check(tables) == 0 and asked == ["current", "statistics"]
+
+
+@pytest.mark.parametrize("text", ['{"cell": "sg13g2_IOPadOut4mA", "limits": {"curr', "", "[]"])
+def test_garbled_tables_file(tables, capsys, text):
+    tables.write_text(text)
+    assert run_check(tables) == 2
+    err = capsys.readouterr().err
+    assert f"{tables}: garbled" in err and "no current figures" not in err and "Traceback" not in err
+
+
+def test_missing_tables_file(tables, capsys):
+    tables.unlink()
+    assert run_check(tables) == 2
+    assert f"{tables}: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("where, named", [
+    (("limits", "current"), "limits.current"),
+    (("limits", "current", "rate_hz"), "limits.current.rate_hz"),
+    (("limits", "current", "branches", "pull_up", "limit_ma"), "limits.current.branches.pull_up.limit_ma"),
+    (("limits", "current", "toggle", "pad_average_ma"), "limits.current.toggle.pad_average_ma"),
+])
+def test_tables_file_short_of_a_current_figure(tables, capsys, where, named):
+    found = json.loads(tables.read_text())
+    record = found
+    for key in where[:-1]:
+        record = record[key]
+    del record[where[-1]]
+    tables.write_text(json.dumps(found))
+    assert run_check(tables) == 2
+    assert f"{tables}: lacks {named}, so there are no current figures to check" in capsys.readouterr().err

@@ -3,6 +3,7 @@ import tempfile
 
 from nadir_load.compare.meas_batch import CheckError, run_batch
 from nadir_load.limits import currents
+from nadir_load.limits.records import NUMBER, RecordError, lacking, read_record
 from nadir_load.pads import decks
 from nadir_load.pads.arcs import START, first_window, max_step, ramp_of
 
@@ -12,6 +13,10 @@ PEAK_FLOOR = 0.001           # of the terminal's peak current
 BATCH_STEP = 0.75            # of the engine's step, so the second run samples other time points
 # the probe sources; i(v.xdut.name) reads the branch of a source inside the cell
 NAMES = {"pull_up": "i(v.xdut.vprobe_pull_up)", "pull_down": "i(v.xdut.vprobe_pull_down)", "pad": "@cload[i]"}
+# the current figures of a tables record that the checks read
+CURRENT = {"rate_hz": NUMBER, "limit_pf": NUMBER,
+           "branches": {branch: {"load_pf": NUMBER, "limit_ma": NUMBER} for branch in currents.BRANCHES},
+           "toggle": {f"{name}_{kind}_ma": NUMBER for name in NAMES for kind in ("peak", "average", "rms")}}
 
 
 def _deck(cell, corner, arc, load_pf, stimulus, stop, measures, folder=None):
@@ -112,7 +117,6 @@ def statistics_check(cell, corner, load_pf, rate_hz, engine, folder=None):
 
 def main(argv=None):
     import argparse
-    import json
     import sys
 
     from nadir_load import config
@@ -125,14 +129,14 @@ def main(argv=None):
     try:
         cell, corner = config.cell(args.cell), config.corner(args.corner)
         path = f"{args.tables}/{corner.name}/{cell.name}.json"
-        try:
-            with open(path) as handle:
-                found = json.load(handle)["limits"]["current"]
-        except (OSError, json.JSONDecodeError, KeyError, TypeError) as err:
-            raise CheckError(f"{path}: no current figures ({err})") from None
+        record = read_record(path)
+        missing = lacking(record, {"limits": {"current": CURRENT}})
+        if missing:
+            raise CheckError(f"{path}: lacks {', '.join(missing)}, so there are no current figures to check")
+        found = record["limits"]["current"]
         rows = limiting_current(cell, corner, found["branches"], found["rate_hz"])
         stats = statistics_check(cell, corner, found["limit_pf"], found["rate_hz"], found["toggle"])
-    except (ConfigError, CheckError, currents.CurrentError) as err:
+    except (ConfigError, CheckError, RecordError, currents.CurrentError) as err:
         print(f"branch_batch: {err}", file=sys.stderr)
         return 2
     failed = 0
