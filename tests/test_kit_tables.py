@@ -207,3 +207,19 @@ def test_report_lists_pin_capacitance(tmp_path):
     text = (tmp_path / "report.md").read_text()
     assert f"| {CELL} | c2p | 0.0320 | 0.0276 | +15.9% |" in text
     assert "read from our committed cell files" in text
+
+
+def section(text, heading):
+    return dict(line.strip("| ").split(" | ") for line in text.split(f"## {heading}\n")[1].split("\n## ")[0].splitlines()
+                if line.startswith("| ") and not line.startswith("| Error"))
+
+
+def test_histograms_keep_delay_and_transition_apart(tmp_path):
+    # delays 1% off and transitions 30% off, so a swap moves every entry to the other bucket
+    entries = [entry(0.30 if "transition" in table else 0.01, table) for table in TABLES for _ in range(3)]
+    report(entries, tmp_path / "report.md")
+    text = (tmp_path / "report.md").read_text()
+    delay = section(text, "Histogram of delay errors, combinational c2p->pad")
+    transition = section(text, "Histogram of transition errors, combinational c2p->pad")
+    assert delay["+0% to +5%"] == "6" and sum(map(int, delay.values())) == 6
+    assert transition["+25% to +50%"] == "6" and sum(map(int, transition.values())) == 6
