@@ -23,6 +23,16 @@ def test_missing_cell_option(command, capsys):
     assert "--cell" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("argv", [["merge"], ["merge", "--from", "lib"]])
+def test_merge_without_corner(build, capsys, argv):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(argv)
+    assert caught.value.code == 2
+    err = capsys.readouterr().err
+    assert "the following arguments are required: --corner" in err and "Traceback" not in err
+    assert not any(build.iterdir())
+
+
 def test_unknown_cell(build, capsys):
     assert cli.main(["liberty", "--corner", TYPICAL, "--cell", "sg13g2_IOPadOut99mA", "--from-lib", "lib"]) == 2
     assert "unknown cell 'sg13g2_IOPadOut99mA'" in capsys.readouterr().err
