@@ -14,9 +14,14 @@ RAILS = {"core", "pad"}
 CORNER_NAME = re.compile(r"^(typ|slow|fast)_(\d+p\d+)V_(\d+p\d+)V_(m?\d+)C$")
 CORNER_MOS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 
-# plausible axis ends, to catch a figure typed in the wrong unit
-MAX_LOAD_PF = 1000.0
-MAX_SLEW_NS = 100.0
+# AXIS BOUNDS
+# An axis that ends past its bound holds figures typed in another unit (fF read as pF,
+# ps read as ns). A load axis is named for its kind, board_ (a pad output) or core_ (p2c).
+LOAD_BOUNDS = {
+    "board": (100.0, "the kit's largest load index is 30 pF and our largest pad max_capacitance about 5 pF"),
+    "core": (10.0, "the max_capacitance of p2c is about 0.8 pF"),
+}
+SLEW_BOUND = (100.0, "the slowest pad slew index is 10 ns")
 
 
 class ConfigError(ValueError):
@@ -303,7 +308,7 @@ def cell(name, path=CONFIG / "cells.toml"):
 
 # GRIDS
 
-def _axis(values, where, most, unit):
+def _axis(values, where, bound, unit):
     if not isinstance(values, list) or len(values) < 2:
         raise ConfigError(f"{where}: an axis needs at least two values")
     numbers = [_number(value, where) for value in values]
@@ -311,10 +316,19 @@ def _axis(values, where, most, unit):
         raise ConfigError(f"{where}: index values must be positive")
     if any(b <= a for a, b in zip(numbers, numbers[1:])):
         raise ConfigError(f"{where}: index values must rise")
+    most, reason = bound
     if numbers[-1] > most:
-        raise ConfigError(f"{where}: {numbers[-1]:g} {unit} is above {most:g} {unit}; "
-                          f"the axis is read in {unit}")
+        raise ConfigError(f"{where}: {numbers[-1]:g} {unit} is above {most:g} {unit}, past any real axis "
+                          f"({reason}); the axis is read in {unit}, so its figures may be in another unit")
     return tuple(numbers)
+
+
+def load_bound(axis_name, where):
+    kind = axis_name.split("_")[0]
+    if kind not in LOAD_BOUNDS:
+        raise ConfigError(f"{where}: load axis {axis_name!r} must be named for its kind, "
+                          f"{' or '.join(f'{name}_...' for name in LOAD_BOUNDS)}, which sets its bound")
+    return LOAD_BOUNDS[kind]
 
 
 def load_grid(cell_name, corner_name, pin, path=CONFIG / "grids.toml"):
@@ -328,9 +342,10 @@ def load_grid(cell_name, corner_name, pin, path=CONFIG / "grids.toml"):
     for key in ("slew", "load"):
         if entry[key] not in axes:
             raise ConfigError(f"{where}: unknown axis {entry[key]!r}")
+    load_limit = load_bound(entry["load"], where)
     grid = Grid(
-        slew_ns=_axis(axes[entry["slew"]].get("input_slew_ns"), f"{where} slew", MAX_SLEW_NS, "ns"),
-        load_pf=_axis(axes[entry["load"]].get("load_pf"), f"{where} load", MAX_LOAD_PF, "pF"),
+        slew_ns=_axis(axes[entry["slew"]].get("input_slew_ns"), f"{where} slew", SLEW_BOUND, "ns"),
+        load_pf=_axis(axes[entry["load"]].get("load_pf"), f"{where} load", load_limit, "pF"),
     )
     if "max_points" in entry:
         cap = entry["max_points"]

@@ -207,27 +207,62 @@ def test_corner_supply_just_inside_its_name(tmp_path):
 
 # AXIS UNITS
 
+BOARD = "[0.1, 0.3, 0.9, 2.7, 8.0, 20.0]"
+CORE = "[0.001, 0.004, 0.01, 0.02, 0.04, 0.07, 0.15, 0.3, 0.6, 1.2, 3.0]"
+OUT16 = ("sg13g2_IOPadOut16mA", "typ_1p2V_3p3V_25C", "c2p")
+INPUT_PAD = ("sg13g2_IOPadIn", "typ_1p2V_3p3V_25C", "pad")
+
+
 def test_load_axis_typed_in_femtofarad(tmp_path):
-    path = edited(tmp_path, "grids.toml", "[0.1, 0.3, 0.9, 2.7, 8.0, 20.0]", "[100, 300, 900, 2700, 8000, 20000]")
-    with pytest.raises(ConfigError, match=r"load: 20000 pF is above 1000 pF; the axis is read in pF"):
-        config.load_grid("sg13g2_IOPadOut16mA", "typ_1p2V_3p3V_25C", "c2p", path)
+    path = edited(tmp_path, "grids.toml", BOARD, "[100, 300, 900, 2700, 8000, 20000]")
+    with pytest.raises(ConfigError, match=r"load: 20000 pF is above 100 pF, past any real axis \(the kit's "
+                                          r"largest load index is 30 pF .*\); the axis is read in pF"):
+        config.load_grid(*OUT16, path)
 
 
-def test_load_axis_end_just_inside(tmp_path):
-    path = edited(tmp_path, "grids.toml", "[0.1, 0.3, 0.9, 2.7, 8.0, 20.0]", "[0.1, 0.3, 0.9, 2.7, 8.0, 1000.0]")
-    assert config.load_grid("sg13g2_IOPadOut16mA", "typ_1p2V_3p3V_25C", "c2p", path).load_pf[-1] == 1000.0
+def test_femtofarad_loads_below_the_old_bound(tmp_path):
+    # the loads of the report that found the bound too loose: 10, 100 and 500 fF typed as pF
+    path = edited(tmp_path, "grids.toml", BOARD, "[10, 100, 500]")
+    with pytest.raises(ConfigError, match="500 pF is above 100 pF"):
+        config.load_grid(*OUT16, path)
 
 
-def test_load_axis_end_just_past(tmp_path):
-    path = edited(tmp_path, "grids.toml", "[0.1, 0.3, 0.9, 2.7, 8.0, 20.0]", "[0.1, 0.3, 0.9, 2.7, 8.0, 1000.1]")
-    with pytest.raises(ConfigError, match="above 1000 pF"):
-        config.load_grid("sg13g2_IOPadOut16mA", "typ_1p2V_3p3V_25C", "c2p", path)
+@pytest.mark.parametrize("old, cell, end", [(BOARD, OUT16, 100.0), (CORE, INPUT_PAD, 10.0)])
+def test_load_axis_end_just_inside(tmp_path, old, cell, end):
+    path = edited(tmp_path, "grids.toml", old, f"[0.1, 0.3, {end!r}]")
+    assert config.load_grid(*cell, path).load_pf[-1] == end
+
+
+@pytest.mark.parametrize("old, cell, end, message", [
+    (BOARD, OUT16, 100.1, r"100.1 pF is above 100 pF, past any real axis \(the kit's largest load index"),
+    (CORE, INPUT_PAD, 10.01, r"10.01 pF is above 10 pF, past any real axis \(the max_capacitance of p2c"),
+])
+def test_load_axis_end_just_past(tmp_path, old, cell, end, message):
+    path = edited(tmp_path, "grids.toml", old, f"[0.1, 0.3, {end!r}]")
+    with pytest.raises(ConfigError, match=message):
+        config.load_grid(*cell, path)
+
+
+def test_core_bound_on_a_board_figure(tmp_path):
+    # 20 pF, a fair board load, is past the bound of a core load
+    path = edited(tmp_path, "grids.toml", CORE, BOARD)
+    with pytest.raises(ConfigError, match="20 pF is above 10 pF"):
+        config.load_grid(*INPUT_PAD, path)
+
+
+@pytest.mark.parametrize("name", ["pad_load", "load", "boardload"])
+def test_load_axis_of_no_kind(tmp_path, name):
+    path = edited(tmp_path, "grids.toml", "[axes.board_load]", f"[axes.{name}]")
+    path.write_text(path.read_text().replace('load = "board_load"', f'load = "{name}"'))
+    with pytest.raises(ConfigError, match=rf"load axis '{name}' must be named for its kind, board_... or core_..."):
+        config.load_grid(*OUT16, path)
 
 
 def test_slew_axis_typed_in_picoseconds(tmp_path):
     path = edited(tmp_path, "grids.toml", "[0.02, 0.08, 0.2, 0.45, 0.9, 1.6, 2.5]",
                   "[20, 80, 200, 450, 900, 1600, 2500]")
-    with pytest.raises(ConfigError, match=r"slew: 2500 ns is above 100 ns; the axis is read in ns"):
+    with pytest.raises(ConfigError, match=r"slew: 2500 ns is above 100 ns, past any real axis \(the slowest pad "
+                                          r"slew index is 10 ns\); the axis is read in ns"):
         config.load_grid("sg13g2_IOPadOut16mA", "typ_1p2V_3p3V_25C", "c2p", path)
 
 
