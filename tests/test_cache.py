@@ -213,3 +213,48 @@ def test_digest_memo_is_per_file(tmp_path):
     first.write_text("r1 a b 1\n")
     second.write_text("r1 a b 2\n")
     assert cache.file_digest(first) != cache.file_digest(second)
+
+
+# KEYS ON CONTENT
+
+def test_path_outside_both_roots_changes_key(tmp_path):
+    for name in ("a", "b"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "model.sp").write_text("r1 a b 1k\n")
+    keys = []
+    for name in ("a", "b"):
+        deck = f"* deck\n.include {tmp_path / name}/model.sp\n.end\n"
+        keys.append(point_key(**dict(BASE, deck=deck, includes=included_files(deck, tmp_path))))
+    assert keys[0] != keys[1]
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("/x/engine/build/netlist/a.sp", "<checkout>/build/netlist/a.sp"),
+    ("'/x/engine'", "'<checkout>'"),
+    ("/x/engine2/a.sp", "/x/engine2/a.sp"),
+    ("/x/engine.old/a.sp", "/x/engine.old/a.sp"),
+    ("/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+     "<kit>/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"),
+])
+def test_placeless(text, expected):
+    assert cache.placeless(text, [("/x/engine", "<checkout>"), ("/pdk/ihp-sg13g2", "<kit>")]) == expected
+
+
+def test_places_longest_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(cache, "CHECKOUT", tmp_path / "checkout")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "checkout" / "pdk"))
+    assert cache.places()[0] == (str(tmp_path / "checkout" / "pdk" / "ihp-sg13g2"), "<kit>")
+    assert (str(tmp_path / "checkout"), "<checkout>") in cache.places()
+
+
+def test_kit_folder_keyed_by_token(tmp_path, monkeypatch):
+    # another kit install with the same files gives the same key
+    keys = []
+    for name in ("first", "second"):
+        kit = tmp_path / name / "ihp-sg13g2"
+        kit.mkdir(parents=True)
+        (kit / "model.lib").write_text("* models\n")
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / name))
+        deck = f"* deck\n.lib {kit}/model.lib tt\n.end\n"
+        keys.append(point_key(**dict(BASE, deck=deck, includes=included_files(deck, tmp_path))))
+    assert keys[0] == keys[1]

@@ -7,10 +7,15 @@ import re
 import sys
 from pathlib import Path
 
+from nadir_load.config import ROOT
+
 # .include FILE and .lib FILE SECTION reach a file; a lone .lib SECTION opens a section
 INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc)\s+['\"]?([^\s'\"]+)"
                         r"|^\s*\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\S", re.IGNORECASE)
 OSDI_RE = re.compile(r"^\s*osdi\s+['\"]?([^\s'\"]+)", re.IGNORECASE)
+
+CHECKOUT = ROOT
+KIT = "ihp-sg13g2"
 
 
 class CacheError(RuntimeError):
@@ -63,14 +68,37 @@ def code_digest(*objects):
     return hashlib.sha256("".join(inspect.getsource(o) for o in objects).encode()).hexdigest()
 
 
+def places():
+    """The checkout and the kit folder, each as typed and resolved, longest first, with the
+    token that stands for it in a key."""
+    found = {}
+    roots = [(CHECKOUT, "<checkout>")]
+    if os.environ.get("PDK_ROOT"):
+        roots.append((Path(os.environ["PDK_ROOT"]) / KIT, "<kit>"))
+    for root, token in roots:
+        for form in (Path(os.path.abspath(root)), Path(root).resolve()):
+            found.setdefault(str(form), token)
+    return sorted(found.items(), key=lambda item: -len(item[0]))
+
+
+def placeless(text, where=None):
+    """text with the checkout and kit folders replaced by their tokens, so that a copied
+    clone or another kit install finds the same keys; a longer folder name that merely
+    begins with one of them is left alone."""
+    for folder, token in where or places():
+        text = re.sub(re.escape(folder) + r"(?![\w.+-])", token, text)
+    return text
+
+
 def point_key(*, deck, alters, stop, includes, spiceinit, osdi, version, options, max_step, measure):
+    where = places()
     record = {
-        "deck": deck,
-        "alters": list(alters),
+        "deck": placeless(deck, where),
+        "alters": [placeless(alter, where) for alter in alters],
         "stop": stop,
-        "includes": includes,
-        "spiceinit": spiceinit,
-        "osdi": osdi,
+        "includes": {placeless(name, where): digest for name, digest in includes.items()},
+        "spiceinit": placeless(spiceinit, where),
+        "osdi": {placeless(name, where): digest for name, digest in osdi.items()},
         "version": version,
         "options": options,
         "max_step": max_step,
