@@ -1,12 +1,18 @@
 import json
 import os
 import pickle
+import signal
+import subprocess
+import sys
+import threading
+import time
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from nadir_load.config import ConfigError
+from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine import pool
 from nadir_load.engine.pool import Job, Point, Unsettled, last_step_failure, split
 from nadir_load.engine.session import SimulationError
@@ -316,3 +322,81 @@ def test_restep_anywhere_only_on_timestep_failures():
     session = FakeSession(SimulationError("fake deck", (), "singular matrix"), DATA)
     with pytest.raises(SimulationError, match="singular matrix"):
         pool._run(session, AnywhereKind(), point())
+
+
+# POOLS
+
+def alive(pid):
+    """A process that still runs; a killed worker can stay a zombie under an init that is slow to reap."""
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, ProcessLookupError):
+        return False
+    return state not in ("Z", "X")
+
+
+def small_pool(*args):
+    command = [sys.executable, str(ROOT / "tests" / "cases" / "small_pool.py"), *map(str, args)]
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2")
+    return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL)
+
+
+def test_workers_end_with_their_parent(tmp_path):
+    folder = tmp_path / "pids"
+    folder.mkdir()
+    parent = small_pool("orphan", tmp_path / "build", folder)
+    pids = []
+    try:
+        for _ in range(300):
+            pids = [int(path.stem) for path in folder.glob("*.pid")]
+            if len(pids) == 2 or parent.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert len(pids) == 2, "the pool did not start two workers"
+        parent.send_signal(signal.SIGKILL)
+        parent.wait()
+        for _ in range(100):
+            if not any(alive(pid) for pid in pids):
+                break
+            time.sleep(0.1)
+        assert not any(alive(pid) for pid in pids), f"workers {pids} outlived their parent"
+    finally:
+        if parent.poll() is None:
+            parent.kill()
+            parent.wait()
+        for pid in pids:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_pool_refused_off_the_main_thread(tmp_path):
+    caught = []
+
+    def start():
+        try:
+            pool.run_calls(os.getpid, [()], tmp_path / "build")
+        except RuntimeError as err:
+            caught.append(str(err))
+
+    thread = threading.Thread(target=start, name="side")
+    thread.start()
+    thread.join()
+    assert len(caught) == 1 and "must be started from the main thread, not from side" in caught[0]
+    assert not (tmp_path / "build" / "run").exists()
+
+
+def where(task):
+    return task, Path.cwd().name, (Path.cwd() / ".spiceinit").is_file()
+
+
+def test_second_pool_reuses_run_folders(tmp_path, monkeypatch):
+    monkeypatch.setenv("NADIR_JOBS", "2")
+    build = tmp_path / "build"
+    first = pool.run_calls(where, list(range(4)), build)
+    folders = sorted(path.name for path in (build / "run").iterdir())
+    second = pool.run_calls(where, list(range(4)), build)
+    assert folders == ["w0", "w1"]
+    assert sorted(path.name for path in (build / "run").iterdir()) == folders
+    for results in (first, second):
+        assert [task for task, _, _ in results] == [0, 1, 2, 3]
+        assert all(folder in folders and spiceinit for _, folder, spiceinit in results)

@@ -1,9 +1,12 @@
+import ctypes
 import importlib
 import json
 import multiprocessing
 import os
 import re
 import shutil
+import signal
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -66,6 +69,8 @@ def kind_object(name):
 
 # WORKER
 
+PR_SET_PDEATHSIG = 1
+
 _worker = {}
 
 
@@ -77,6 +82,17 @@ def _start_worker(slots, build):
     os.chdir(folder)
     _worker["folder"] = folder
     _worker["build"] = Path(build)
+
+
+def _start_pool_worker(slots, build, parent):
+    # Linux kills this worker when its parent ends, so a killed build leaves no
+    # worker behind. The parent may have ended before prctl took effect.
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) refused")
+    if os.getppid() != parent:
+        os._exit(1)
+    _start_worker(slots, build)
 
 
 def _session():
@@ -202,12 +218,18 @@ def split(job, parts):
 
 def _pool(count, build):
     """Worker processes, each with its own run folder build/run/wN and its own libngspice."""
+    if threading.current_thread() is not threading.main_thread():
+        # Workers start inside submit() on the calling thread, and Linux sends their
+        # death signal when that thread ends, not when the process does.
+        raise RuntimeError(f"a worker pool must be started from the main thread, not from "
+                           f"{threading.current_thread().name}; its workers would be killed when that "
+                           "thread ends")
     context = multiprocessing.get_context("spawn")
     slots = context.Queue()
     for index in range(count):
         slots.put(index)
-    return ProcessPoolExecutor(max_workers=count, mp_context=context,
-                               initializer=_start_worker, initargs=(slots, str(build)))
+    return ProcessPoolExecutor(max_workers=count, mp_context=context, initializer=_start_pool_worker,
+                               initargs=(slots, str(build), os.getpid()))
 
 
 def run_all(jobs, build=None):
