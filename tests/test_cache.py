@@ -1,9 +1,13 @@
 import json
 import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from nadir_load.config import ROOT
 from nadir_load.engine import cache
 from nadir_load.engine.cache import Cache, CacheError, included_files, osdi_files, point_key
 
@@ -216,6 +220,52 @@ def test_digest_memo_is_per_file(tmp_path):
 
 
 # KEYS ON CONTENT
+
+KEY_OF_A_POINT = """
+import shutil
+from nadir_load import config
+from nadir_load.config import ROOT
+from nadir_load.engine import pool
+from nadir_load.engine.cache import included_files, point_key
+from nadir_load.kit import spiceinit
+from nadir_load.pads.arcs import arc_job
+
+cell = config.cell("sg13g2_IOPadOut16mA")
+job = arc_job(cell, config.corner("typ_1p2V_3p3V_25C"), cell.arcs[0], [(0.2, 2.7)])
+assert str(ROOT) in job.deck
+folder = ROOT / "build" / "run" / "keys"
+folder.mkdir(parents=True, exist_ok=True)
+shutil.copy(spiceinit(), folder / ".spiceinit")
+record = pool.key_record(job, pool.kind_object(job.kind), folder, "ngspice-45", included_files(job.deck, folder))
+point = job.points[0]
+print(point_key(alters=point.alters, stop=point.stop, max_step=point.max_step, **record))
+"""
+
+
+def copy_project(target, view_folder):
+    for name in ("nadir_load", "decks", "config"):
+        shutil.copytree(ROOT / name, target / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (target / "build" / "netlist").mkdir(parents=True)
+    shutil.copy(view_folder / "sg13g2_IOPadOut16mA.sp", target / "build" / "netlist")
+    return target
+
+
+def key_in(checkout):
+    done = subprocess.run([sys.executable, "-c", KEY_OF_A_POINT], cwd=checkout, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(checkout)))
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+def test_key_same_in_two_copies(tmp_path, view_folder):
+    one = copy_project(tmp_path / "one", view_folder)
+    two = copy_project(tmp_path / "elsewhere" / "two", view_folder)
+    first = key_in(one)
+    assert len(first) == 64 and key_in(two) == first
+    view = two / "build" / "netlist" / "sg13g2_IOPadOut16mA.sp"
+    view.write_text(view.read_text() + "* edited\n")
+    assert key_in(two) != first
+
 
 def test_path_outside_both_roots_changes_key(tmp_path):
     for name in ("a", "b"):

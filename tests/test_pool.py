@@ -1,11 +1,13 @@
 import json
 import os
 import pickle
+import shutil
 import signal
 import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,8 +15,8 @@ import numpy as np
 import pytest
 
 from nadir_load.config import ROOT, ConfigError
-from nadir_load.engine import pool
-from nadir_load.engine.pool import Job, Point, Unsettled, last_step_failure, split
+from nadir_load.engine import cache, pool
+from nadir_load.engine.pool import Job, Point, Tally, Unsettled, last_step_failure
 from nadir_load.engine.session import SimulationError
 from nadir_load.pads.capacitance import PINCAP, pincap_point
 
@@ -137,7 +139,8 @@ def test_unsettled_charge_run(typical, pad16):
 
 
 def without_cost(figures):
-    return {key: value for key, value in figures.items() if key not in ("transients", "analysis_s", "entry")}
+    return {key: value for key, value in figures.items()
+            if key not in ("transients", "analysis_s", "entry", "cached")}
 
 
 # SIMULATION ERROR
@@ -146,18 +149,6 @@ def test_simulation_error_pickles():
     error = pickle.loads(pickle.dumps(SimulationError("arc deck", (0.2, 2.7), "singular matrix")))
     assert (error.deck, error.point, error.message) == ("arc deck", (0.2, 2.7), "singular matrix")
     assert str(error) == "arc deck: point (0.2, 2.7): singular matrix"
-
-
-# SPLIT
-
-def test_split_keeps_every_point_once():
-    points = [point(stop=index * 1e-9) for index in range(1, 8)]
-    pieces = split(job(points), 3)
-    assert [len(piece.points) for piece in pieces] == [3, 2, 2]
-    merged = [None] * len(points)
-    for part, piece in enumerate(pieces):
-        merged[part::3] = piece.points
-    assert merged == points
 
 
 def test_unknown_kind():
@@ -178,7 +169,7 @@ def fake_engine(fresh_worker, monkeypatch):
 def test_run_job_caches(fake_engine, tmp_path):
     first = pool.run_job(job([point()]), build=tmp_path / "build")
     again = pool.run_job(job([point()]), build=tmp_path / "build")
-    assert first == again
+    assert [dict(entry, cached=True) for entry in first] == again
     assert [without_cost(entry) for entry in first] == [{"value": 3.3, "extensions": 0, "step_retries": 0}]
     assert len(fake_engine.analyses) == 1
     assert len(list((tmp_path / "build" / "cache").rglob("*.json"))) == 1
@@ -324,6 +315,75 @@ def test_restep_anywhere_only_on_timestep_failures():
         pool._run(session, AnywhereKind(), point())
 
 
+# CACHED OR RUN
+
+@pytest.fixture
+def thread_pool(monkeypatch):
+    # run_all's calls on one thread of this process, where the fake engine lives
+    monkeypatch.setattr(pool, "_pool", lambda count, build: ThreadPoolExecutor(1))
+
+
+def points(count):
+    return [point(stop=index * STOP) for index in range(1, count + 1)]
+
+
+def test_result_marked_cached_or_run(fake_engine, tmp_path):
+    build = tmp_path / "build"
+    assert [entry["cached"] for entry in pool.run_job(job([point()]), build=build)] == [False]
+    assert [entry["cached"] for entry in pool.run_job(job([point()]), build=build)] == [True]
+    assert "cached" not in json.loads(only_entry(build).read_text())["figures"]
+
+
+def test_cached_rerun_reports_no_runs(fake_engine, thread_pool, tmp_path):
+    fake_engine.outcomes[:] = [DATA] * 3
+    pool.run_job(job(), build=tmp_path / "build")
+    said = []
+    first, second = Tally("first", 3, said.append), Tally("second", 3, said.append)
+    pool.run_all([job(points(3))], done=first)
+    results = pool.run_all([job(points(3))], done=second)
+    assert (first.cached, first.ran, first.transients) == (0, 3, 3)
+    assert (second.cached, second.ran, second.transients) == (3, 0, 0)
+    assert second.counts() == "3 from the cache, 0 run, 0 transients"
+    assert [entry["cached"] for entry in results[0]] == [True] * 3
+    assert len(fake_engine.analyses) == 3
+
+
+def test_run_all_keeps_point_order(fake_engine, thread_pool, tmp_path):
+    fake_engine.outcomes[:] = [{"time": DATA["time"], "out": np.array([0.0, value])} for value in (1.0, 2.0, 3.0)]
+    pool.run_job(job(), build=tmp_path / "build")
+    finished = []
+    results = pool.run_all([job(points(2)), job(points(3)[2:])], done=finished.append)
+    assert [[entry["value"] for entry in figures] for figures in results] == [[1.0, 2.0], [3.0]]
+    assert len(finished) == 3
+
+
+# PROGRESS
+
+@pytest.mark.parametrize("total, lines_at", [(3, [1, 2]), (10, list(range(1, 10))), (20, list(range(2, 20, 2))),
+                                             (1, [])])
+def test_progress_at_each_tenth(total, lines_at):
+    # the caller's pass line stands for the last tenth
+    said = []
+    tally = Tally("pass 1", total, said.append)
+    at = []
+    for done in range(1, total + 1):
+        tally({"cached": False, "transients": 2})
+        at += [done] * (len(said) - len(at))
+    assert at == lines_at
+    assert said == [f"pass 1: {done} of {total} points done, 0 from the cache, {done} run, {2 * done} transients"
+                    for done in lines_at]
+
+
+def test_progress_counts_cache_and_runs():
+    said = []
+    tally = Tally("pass 2", 4, said.append)
+    for result in ({"cached": True, "transients": 5}, {"cached": False, "transients": 2},
+                   {"cached": False, "error": "singular matrix"}, {"cached": True, "transients": 7}):
+        tally(result)
+    assert (tally.done, tally.cached, tally.ran, tally.transients) == (4, 2, 2, 2)
+    assert said[0] == "pass 2: 1 of 4 points done, 1 from the cache, 0 run, 0 transients"
+
+
 # POOLS
 
 def alive(pid):
@@ -400,3 +460,35 @@ def test_second_pool_reuses_run_folders(tmp_path, monkeypatch):
     for results in (first, second):
         assert [task for task, _, _ in results] == [0, 1, 2, 3]
         assert all(folder in folders and spiceinit for _, folder, spiceinit in results)
+
+
+# KEYS ON CONTENT
+
+def test_copied_build_hits_the_cache(fake_engine, tmp_path, monkeypatch):
+    one, two = tmp_path / "one", tmp_path / "two"
+    (one / "build" / "netlist").mkdir(parents=True)
+    (one / "build" / "netlist" / "cell.sp").write_text("r1 a b 1k\n")
+
+    def deck(checkout):
+        return f"* fake\n.include {checkout}/build/netlist/cell.sp\n.end\n"
+
+    monkeypatch.setattr(cache, "CHECKOUT", one)
+    first = pool.run_job(replace(job([point()]), deck=deck(one)), build=one / "build")
+    shutil.copytree(one, two)
+    monkeypatch.setattr(cache, "CHECKOUT", two)
+    again = pool.run_job(replace(job([point()]), deck=deck(two)), build=two / "build")
+    assert [entry["cached"] for entry in first + again] == [False, True]
+    assert again[0]["entry"] == first[0]["entry"]
+    assert len(fake_engine.analyses) == 1
+
+
+def test_included_files_read_once_per_worker(fake_engine, tmp_path, monkeypatch):
+    calls = []
+    read = pool.included_files
+    monkeypatch.setattr(pool, "included_files", lambda deck, folder: calls.append(deck) or read(deck, folder))
+    fake_engine.outcomes[:] = [DATA] * 4
+    for each in points(3):
+        pool.run_job(job([each]), build=tmp_path / "build")
+    assert len(calls) == 1
+    pool.run_job(replace(job([point()]), deck="* another\n.end\n"), build=tmp_path / "build")
+    assert len(calls) == 2

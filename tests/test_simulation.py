@@ -57,5 +57,5 @@ def test_arc_point_and_cache(fresh_worker, view_folder, typical, pad16, monkeypa
         raise AssertionError("simulated again instead of reading the cache")
 
     monkeypatch.setattr(pool, "_simulate", simulate)
-    assert pool.run_job(job, build=build) == results
+    assert pool.run_job(job, build=build) == [dict(entry, cached=True) for entry in results]
     assert len(list((build / "cache").rglob("*.json"))) == 2

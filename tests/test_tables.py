@@ -93,16 +93,18 @@ def test_midpoint_checks():
 
 # CHARACTERISE
 
-def runner(function):
+def runner(function, cached=False):
     calls = []
 
-    def run(jobs):
+    def run(jobs, done=None):
         figures = []
         for point in jobs[0].points:
             slew, load, edge = point.label
             value = function(slew, load)
             names = TABLES[:2] if edge == "rise" else TABLES[2:]
-            figures.append({name: value for name in names})
+            figures.append(dict({name: value for name in names}, cached=cached, transients=2))
+            if done is not None:
+                done(figures[-1])
         calls.append(len(figures))
         return [figures]
 
@@ -115,9 +117,10 @@ def netlists(tmp_path, pad16):
     return tmp_path
 
 
-def arc_tables(pad16, typical, netlists, function, grid, refine=REFINE):
-    run, calls = runner(function)
-    result = characterise(pad16, typical, pad16.arcs[0], grid, refine, run=run, netlist_folder=netlists)
+def arc_tables(pad16, typical, netlists, function, grid, refine=REFINE, cached=False, say=None):
+    run, calls = runner(function, cached)
+    result = characterise(pad16, typical, pad16.arcs[0], grid, refine, run=run, netlist_folder=netlists,
+                          say=say or (lambda text: None))
     return result, calls
 
 
@@ -206,3 +209,20 @@ def test_table_falling_with_load_refused(pad16, typical, netlists):
     grid = Grid(slew_ns=(0.1, 0.5), load_pf=(1.0, 3.0))
     with pytest.raises(TableError, match=r"cell_rise falls from .* between 1 and 3 pF at 0.5 ns"):
         arc_tables(pad16, typical, netlists, lambda s, l: 5 - l if s > 0.3 else l, grid)
+
+
+# PROGRESS
+
+@pytest.mark.parametrize("cached, counts", [(False, "0 from the cache, {done} run, {transients} transients"),
+                                            (True, "{done} from the cache, 0 run, 0 transients")])
+def test_progress_within_a_pass(pad16, typical, netlists, cached, counts):
+    # 9 grid points and 16 midpoints, two edges each: 50 points, a line at every 5
+    said = []
+    grid = Grid(slew_ns=(0.1, 0.5, 1.0), load_pf=(1.0, 2.0, 4.0))
+    result, _ = arc_tables(pad16, typical, netlists, lambda s, l: 1 + s + l, grid, cached=cached, say=said.append)
+    title = f"{pad16.name} {typical.name} c2p->pad combinational: pass 1"
+    assert said[:-1] == [f"{title}: {done} of 50 points done, " + counts.format(done=done, transients=2 * done)
+                         for done in range(5, 50, 5)]
+    assert said[-1].startswith(f"{title}, 25 grid points as 50 points (" + counts.format(done=50, transients=100)
+                               + "), 25 grid points done, grid 3 x 3, ")
+    assert "cached" not in result["tables"] and set(result["tables"]) == set(TABLES)

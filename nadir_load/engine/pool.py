@@ -8,7 +8,7 @@ import shutil
 import signal
 import threading
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -82,6 +82,7 @@ def _start_worker(slots, build):
     os.chdir(folder)
     _worker["folder"] = folder
     _worker["build"] = Path(build)
+    _worker["includes"] = {}
 
 
 def _start_pool_worker(slots, build, parent):
@@ -102,26 +103,40 @@ def _session():
     return _worker["session"]
 
 
+def _includes(deck):
+    # A pass sends one point per call; the model files are read and hashed once per worker.
+    memo = _worker.setdefault("includes", {})
+    key = (deck, str(_worker["folder"]))
+    if key not in memo:
+        memo[key] = included_files(deck, _worker["folder"])
+    return memo[key]
+
+
+def key_record(job, kind, folder, version, includes):
+    """Everything in a point's cache key but the point itself."""
+    spiceinit_text = (Path(folder) / ".spiceinit").read_text()
+    return {
+        "deck": job.deck,
+        "includes": includes,
+        "spiceinit": spiceinit_text,
+        "osdi": osdi_files(spiceinit_text),
+        "version": version,
+        "options": job.options,
+        "measure": code_digest(*kind.sources) + json.dumps(kind.settings, sort_keys=True),
+    }
+
+
 def run_job(job, build=None):
+    """Figures of every point of the job, each marked cached (from build/cache) or not (run now)."""
     if "folder" not in _worker or (build is not None and Path(build) != _worker["build"]):
         # in-process use, as in tests and studies
         queue = multiprocessing.Queue()
         queue.put(os.getpid())
         _start_worker(queue, build or BUILD)
     session = _session()
-    folder = _worker["folder"]
     cache = Cache(_worker["build"] / "cache")
     kind = kind_object(job.kind)
-    spiceinit_text = (folder / ".spiceinit").read_text()
-    common = {
-        "deck": job.deck,
-        "includes": included_files(job.deck, folder),
-        "spiceinit": spiceinit_text,
-        "osdi": osdi_files(spiceinit_text),
-        "version": session.version,
-        "options": job.options,
-        "measure": code_digest(*kind.sources) + json.dumps(kind.settings, sort_keys=True),
-    }
+    common = key_record(job, kind, _worker["folder"], session.version, _includes(job.deck))
     results = []
     for point in job.points:
         key = point_key(alters=point.alters, stop=point.stop, max_step=point.max_step, **common)
@@ -135,12 +150,13 @@ def run_job(job, build=None):
                     err = SimulationError(job.name, point.label, str(err))
                 if not job.keep_going:
                     raise err from None
-                results.append({"error": err.message})
+                results.append({"error": err.message, "cached": False})
                 continue
+            cached = False
         else:
-            figures, digest = entry["figures"], entry["digest"]
+            figures, digest, cached = entry["figures"], entry["digest"], True
         # the key and digest let a tables file tell later whether its entries changed
-        results.append(dict(figures, entry=f"{key}:{digest}"))
+        results.append(dict(figures, entry=f"{key}:{digest}", cached=cached))
     return results
 
 
@@ -211,9 +227,32 @@ def workers():
     return count
 
 
-def split(job, parts):
-    chunks = [job.points[index::parts] for index in range(parts)]
-    return [replace(job, points=chunk) for chunk in chunks if chunk]
+class Tally:
+    """Counts the finished points of one pass and says so at every tenth of them; the
+    caller's own line closes the pass."""
+
+    def __init__(self, title, total, say):
+        self.title, self.total, self.say = title, total, say
+        self.done = self.cached = self.transients = 0
+        self.tenths = 0
+
+    @property
+    def ran(self):
+        return self.done - self.cached
+
+    def counts(self):
+        return (f"{self.cached} from the cache, {self.ran} run, {self.transients} transients")
+
+    def __call__(self, result):
+        self.done += 1
+        if result.get("cached"):
+            self.cached += 1
+        else:
+            self.transients += result.get("transients", 0)
+        tenths = 10 * self.done // self.total if self.total else 10
+        if self.tenths < tenths < 10:
+            self.say(f"{self.title}: {self.done} of {self.total} points done, {self.counts()}")
+        self.tenths = tenths
 
 
 def _pool(count, build):
@@ -232,26 +271,36 @@ def _pool(count, build):
                                initargs=(slots, str(build), os.getpid()))
 
 
-def run_all(jobs, build=None):
-    """Run every job on the pool and return their figures in point order."""
+def _gather(pool, calls, done=None):
+    """Results of (function, argument) calls in order; done(result) as each ends. The first
+    failure cancels every call not yet started."""
+    futures = {pool.submit(function, argument): index for index, (function, argument) in enumerate(calls)}
+    results = [None] * len(calls)
+    try:
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+            if done is not None:
+                done(results[futures[future]])
+    except BaseException:
+        for future in futures:
+            future.cancel()
+        raise
+    return results
+
+
+def run_all(jobs, build=None, done=None):
+    """Run every job on the pool, one call per point so that a pass reports as it goes, and
+    return their figures in point order; done(figures) as each point ends."""
     build = Path(build or BUILD)
-    count = workers()
-    pieces = []
-    for number, job in enumerate(jobs):
-        parts = min(count, len(job.points)) or 1
-        for part, piece in enumerate(split(job, parts)):
-            pieces.append((number, part, parts, piece))
-    with _pool(count, build) as pool:
-        futures = [(number, part, parts, pool.submit(run_job, piece)) for number, part, parts, piece in pieces]
-        gathered = {}
-        for number, part, parts, future in futures:
-            gathered.setdefault(number, {})[part] = (parts, future.result())
-    results = []
-    for number, job in enumerate(jobs):
-        merged = [None] * len(job.points)
-        for part, (parts, figures) in gathered.get(number, {}).items():
-            merged[part::parts] = figures
-        results.append(merged)
+    pieces = [(number, replace(job, points=[point])) for number, job in enumerate(jobs) for point in job.points]
+    results = [[] for _ in jobs]
+    if not pieces:
+        return results
+    with _pool(min(workers(), len(pieces)), build) as pool:
+        answers = _gather(pool, [(run_job, piece) for _, piece in pieces],
+                          None if done is None else lambda answer: done(answer[0]))
+    for (number, _), [figures] in zip(pieces, answers):
+        results[number].append(figures)
     return results
 
 
@@ -261,5 +310,4 @@ def run_calls(function, tasks, build=None):
     build = Path(build or BUILD)
     count = min(workers(), len(tasks)) or 1
     with _pool(count, build) as pool:
-        futures = [pool.submit(function, task) for task in tasks]
-        return [future.result() for future in futures]
+        return _gather(pool, [(function, task) for task in tasks])

@@ -75,24 +75,25 @@ def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_fold
     passes = 0
     cost = {"transients": 0, "analysis_s": 0.0}
     began = time.monotonic()
+    title = f"{cell.name} {corner.name} {arc.related}->{arc.pin} {arc.timing_type}"
     while True:
         passes += 1
         checks = midpoint_checks(slews, loads)
         wanted = [(s, l) for s in slews for l in loads] + [point for point, _ in checks]
         missing = sorted({_key(*point) for point in wanted} - set(figures))
-        if missing:
-            extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
-            job = arc_job(cell, corner, arc, missing, **extra)
-            raw = run([job])[0]
+        extra = {"netlist_folder": netlist_folder} if netlist_folder else {}
+        job = arc_job(cell, corner, arc, missing, **extra) if missing else None
+        tally = pool.Tally(f"{title}: pass {passes}", len(job.points) if job else 0, say)
+        if job is not None:
+            raw = run([job], done=tally)[0]
             for entry in raw:
                 for key in cost:
                     cost[key] += entry.get(key, 0)
                 entries.add(entry.get("entry", ""))
             for point, result in zip(missing, collect(raw, arc)):
                 figures[point] = result
-        say(f"{cell.name} {corner.name} {arc.related}->{arc.pin} {arc.timing_type}: pass {passes}, "
-            f"{len(missing)} points run, {len(figures)} done, grid {len(slews)} x {len(loads)}, "
-            f"{cost['transients']} transients, {time.monotonic() - began:.0f} s")
+        say(f"{title}: pass {passes}, {len(missing)} grid points as {tally.done} points ({tally.counts()}), "
+            f"{len(figures)} grid points done, grid {len(slews)} x {len(loads)}, {time.monotonic() - began:.0f} s")
         tables = {name: np.array([[figures[_key(s, l)][name] for l in loads] for s in slews]) for name in TABLES}
         check_rising(slews, loads, tables)
 
