@@ -203,6 +203,9 @@ def main(argv=None):
     merge.set_defaults(run=cmd_merge)
     args = parser.parse_args(argv)
     try:
+        if args.command == "cell":
+            from nadir_load.engine import pool
+            pool.set_label(f"cell-{args.corner}-{args.cell}")
         args.run(args)
     except (ConfigError, KitError, SimulationError, CacheError, StaleError, WriterError, MergeError,
             ReaderError, TableError, LimitError) as err:

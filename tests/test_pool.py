@@ -395,16 +395,18 @@ def alive(pid):
     return state not in ("Z", "X")
 
 
-def small_pool(*args):
+def small_pool(*args, wait=True):
     command = [sys.executable, str(ROOT / "tests" / "cases" / "small_pool.py"), *map(str, args)]
     environment = dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2")
-    return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL)
+    if not wait:
+        return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL)
+    return subprocess.run(command, env=environment, capture_output=True, text=True, check=True).stdout.split()
 
 
 def test_workers_end_with_their_parent(tmp_path):
     folder = tmp_path / "pids"
     folder.mkdir()
-    parent = small_pool("orphan", tmp_path / "build", folder)
+    parent = small_pool("orphan", tmp_path / "build", folder, wait=False)
     pids = []
     try:
         for _ in range(300):
@@ -460,6 +462,58 @@ def test_second_pool_reuses_run_folders(tmp_path, monkeypatch):
     for results in (first, second):
         assert [task for task, _, _ in results] == [0, 1, 2, 3]
         assert all(folder in folders and spiceinit for _, folder, spiceinit in results)
+
+
+# LOGS
+
+def log_texts(build, name):
+    return {path.parent.name: path.read_text() for path in sorted((build / "run").glob(f"w*/{name}.log"))}
+
+
+def test_logs_named_after_the_label(tmp_path):
+    build = tmp_path / "build"
+    paths = small_pool("log", build, "cell-typ_1p2V_3p3V_25C-sg13g2_IOPadIn", "first", "second")
+    assert {Path(path).name for path in paths} == {"cell-typ_1p2V_3p3V_25C-sg13g2_IOPadIn.log"}
+    texts = log_texts(build, "cell-typ_1p2V_3p3V_25C-sg13g2_IOPadIn")
+    # one program's second pool appends to the log its first pool began
+    assert "".join(texts.values()).count("first") == 2 and "".join(texts.values()).count("second") == 2
+
+
+def test_same_label_starts_its_log_afresh(tmp_path):
+    build = tmp_path / "build"
+    small_pool("log", build, "fresh", "first")
+    small_pool("log", build, "fresh", "second")
+    texts = "".join(log_texts(build, "fresh").values())
+    assert "first" not in texts and texts.count("second") == 2
+
+
+def test_other_label_leaves_the_log_alone(tmp_path):
+    build = tmp_path / "build"
+    small_pool("log", build, "fresh", "first")
+    small_pool("log", build, "kit_tables", "second")
+    assert "".join(log_texts(build, "fresh").values()).count("first") == 2
+    assert "".join(log_texts(build, "kit_tables").values()).count("second") == 2
+
+
+@pytest.mark.parametrize("label", ["", "../cell", "a/b", ".hidden", "cell A", None])
+def test_label_not_a_file_name(label):
+    with pytest.raises(ConfigError, match="is not a plain file name"):
+        pool.set_label(label)
+
+
+@pytest.mark.parametrize("argv, name", [(["/x/nadir_load/limits/fresh.py"], "fresh"),
+                                        (["/x/site-packages/pytest/__main__.py"], "pytest"),
+                                        (["scripts/step_convergence.py"], "step_convergence")])
+def test_program_name(monkeypatch, argv, name):
+    monkeypatch.setattr(sys, "argv", argv)
+    assert pool.program_name() == name
+
+
+def test_in_process_runs_use_one_folder(fake_engine, tmp_path):
+    build = tmp_path / "build"
+    pool.run_job(job([point()]), build=build)
+    assert [path.name for path in (build / "run").iterdir()] == [pool.LOCAL]
+    assert pool._worker["log"] == build / "run" / pool.LOCAL / f"{pool.label()}.log"
 
 
 # KEYS ON CONTENT

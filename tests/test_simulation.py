@@ -1,3 +1,5 @@
+import logging
+
 import pytest
 
 from nadir_load import config
@@ -59,3 +61,5 @@ def test_arc_point_and_cache(fresh_worker, view_folder, typical, pad16, monkeypa
     monkeypatch.setattr(pool, "_simulate", simulate)
     assert pool.run_job(job, build=build) == [dict(entry, cached=True) for entry in results]
     assert len(list((build / "cache").rglob("*.json"))) == 2
+    [handler] = logging.getLogger("InSpice").handlers
+    assert handler.baseFilename == str(build / "run" / pool.LOCAL / f"{pool.label()}.log")

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import signal
+import sys
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import Cache, CacheError, code_digest, included_files, osdi_files, point_key
+from nadir_load.engine import session as session_module
 from nadir_load.engine.session import SimulationError
 from nadir_load.kit import spiceinit
 
@@ -67,25 +69,62 @@ def kind_object(name):
     return getattr(importlib.import_module(module), attribute)
 
 
+# RUN LABEL
+
+_label = {}
+_fresh_logs = set()      # (build, label) whose logs this process has started afresh
+
+
+def program_name():
+    """The running program's name, as python -m or a script gives it (fresh, kit_tables, pytest)."""
+    path = Path(sys.argv[0]) if sys.argv and sys.argv[0] else Path("python")
+    return path.parent.name if path.stem == "__main__" else path.stem
+
+
+def set_label(label):
+    """Name the ngspice logs of this program's runs, build/run/WORKER/LABEL.log."""
+    if not isinstance(label, str) or not re.fullmatch(r"[\w][\w.+-]*", label):
+        raise ConfigError(f"run label {label!r} is not a plain file name")
+    _label["name"] = label
+
+
+def label():
+    return _label.get("name") or program_name()
+
+
+def _start_logs(build, name, folders="w*"):
+    # Each program starts its own logs afresh once, so a rebuild of a cell does not
+    # append to the last one, and another program's logs are left alone.
+    if (str(build), name) in _fresh_logs:
+        return
+    for path in (Path(build) / "run").glob(f"{folders}/{name}.log"):
+        path.write_text("")
+    _fresh_logs.add((str(build), name))
+
+
 # WORKER
 
+LOCAL = "local"          # run folder of in-process runs
 PR_SET_PDEATHSIG = 1
 
 _worker = {}
 
 
-def _start_worker(slots, build):
-    index = slots.get()
-    folder = Path(build) / "run" / f"w{index}"
+def _settle(folder, build, name):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     os.chdir(folder)
     _worker["folder"] = folder
     _worker["build"] = Path(build)
+    _worker["log"] = folder / f"{name}.log"
     _worker["includes"] = {}
 
 
-def _start_pool_worker(slots, build, parent):
+def _start_worker(slots, build, name):
+    _settle(Path(build) / "run" / f"w{slots.get()}", build, name)
+
+
+def _start_pool_worker(slots, build, parent, name):
     # Linux kills this worker when its parent ends, so a killed build leaves no
     # worker behind. The parent may have ended before prctl took effect.
     libc = ctypes.CDLL(None, use_errno=True)
@@ -93,13 +132,17 @@ def _start_pool_worker(slots, build, parent):
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) refused")
     if os.getppid() != parent:
         os._exit(1)
-    _start_worker(slots, build)
+    _start_worker(slots, build, name)
 
 
 def _session():
     if "session" not in _worker:
         from nadir_load.engine.session import Session
-        _worker["session"] = Session()
+        _worker["session"] = Session(log=_worker["log"])
+        _worker["session_log"] = _worker["log"]
+    elif _worker.get("session_log") != _worker["log"]:
+        session_module._log_to(_worker["log"])
+        _worker["session_log"] = _worker["log"]
     return _worker["session"]
 
 
@@ -130,9 +173,9 @@ def run_job(job, build=None):
     """Figures of every point of the job, each marked cached (from build/cache) or not (run now)."""
     if "folder" not in _worker or (build is not None and Path(build) != _worker["build"]):
         # in-process use, as in tests and studies
-        queue = multiprocessing.Queue()
-        queue.put(os.getpid())
-        _start_worker(queue, build or BUILD)
+        build = Path(build or BUILD)
+        _start_logs(build, label(), LOCAL)
+        _settle(build / "run" / LOCAL, build, label())
     session = _session()
     cache = Cache(_worker["build"] / "cache")
     kind = kind_object(job.kind)
@@ -263,12 +306,14 @@ def _pool(count, build):
         raise RuntimeError(f"a worker pool must be started from the main thread, not from "
                            f"{threading.current_thread().name}; its workers would be killed when that "
                            "thread ends")
+    name = label()
+    _start_logs(build, name)
     context = multiprocessing.get_context("spawn")
     slots = context.Queue()
     for index in range(count):
         slots.put(index)
     return ProcessPoolExecutor(max_workers=count, mp_context=context, initializer=_start_pool_worker,
-                               initargs=(slots, str(build), os.getpid()))
+                               initargs=(slots, str(build), os.getpid(), name))
 
 
 def _gather(pool, calls, done=None):
