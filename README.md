@@ -16,7 +16,7 @@ Pass the tests:
 
     make test
 
-`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows one progress line per arc and refinement pass; ngspice's own messages go to build/run/wN/ngspice.log. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS; `make limitscheck` and `make currentchecks` check it.
+`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows a progress line at each tenth of a refinement pass and one at its end, with the points that came from the cache and the points that ran. ngspice's own messages go to build/run/wN/LABEL.log, where LABEL is cell-CORNER-CELL for one cell and the program's name for the other steps, and each run of a step starts its log afresh. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS; `make limitscheck` and `make currentchecks` check it.
 
 ## Sign-off
 
