@@ -7,7 +7,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -355,6 +355,27 @@ def test_run_all_keeps_point_order(fake_engine, thread_pool, tmp_path):
     results = pool.run_all([job(points(2)), job(points(3)[2:])], done=finished.append)
     assert [[entry["value"] for entry in figures] for figures in results] == [[1.0, 2.0], [3.0]]
     assert len(finished) == 3
+
+
+class HeldPool:
+    """Futures that never start, but for the first, which fails."""
+
+    def __init__(self):
+        self.futures = []
+
+    def submit(self, function, argument):
+        future = Future()
+        if not self.futures:
+            future.set_exception(SimulationError("fake deck", argument, "singular matrix"))
+        self.futures.append(future)
+        return future
+
+
+def test_failure_cancels_the_calls_not_started():
+    held = HeldPool()
+    with pytest.raises(SimulationError, match="singular matrix"):
+        pool._gather(held, [(None, index) for index in range(5)])
+    assert [future.cancelled() for future in held.futures] == [False] + [True] * 4
 
 
 # PROGRESS

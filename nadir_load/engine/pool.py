@@ -284,7 +284,7 @@ class Tally:
         return self.done - self.cached
 
     def counts(self):
-        return (f"{self.cached} from the cache, {self.ran} run, {self.transients} transients")
+        return f"{self.cached} from the cache, {self.ran} run, {self.transients} transients"
 
     def __call__(self, result):
         self.done += 1
