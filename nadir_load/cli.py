@@ -51,29 +51,8 @@ def input_files(cell):
 
 # CELL
 
-def pin_capacitances(cell, corner):
-    from nadir_load.engine.pool import run_all
-    from nadir_load.pads.capacitance import pincap_ac_job, pincap_job
-    pins = cell.capacitance_pins()
-    jobs = []
-    for pin in pins:
-        jobs += [pincap_job(cell, corner, pin), pincap_ac_job(cell, corner, pin)]
-    results = run_all(jobs)
-    capacitances, checks = {}, []
-    entries = [entry["entry"] for job in results for entry in job]
-    for index, pin in enumerate(pins):
-        charge, ac = results[2 * index], results[2 * index + 1]
-        capacitances[pin] = (charge[0]["rise_capacitance"], charge[0]["fall_capacitance"])
-        # small-swing charge at each rail against AC at the same bias
-        for small, point in zip(charge[1:], ac):
-            for edge in ("rise_capacitance", "fall_capacitance"):
-                error = small[edge] / point["capacitance"] - 1
-                checks.append({"pin": pin, "edge": edge, "bias": point["bias"],
-                               "charge_pf": small[edge], "ac_pf": point["capacitance"], "error": error})
-    return capacitances, checks, entries
-
-
 def cmd_cell(args):
+    from nadir_load.pads import capacitance
     from nadir_load.pads.decks import check_ports, netlist_path
     from nadir_load.pads.tables import characterise
     corner = config.corner(args.corner)
@@ -90,7 +69,7 @@ def cmd_cell(args):
         if left:
             print(f"{cell.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
                   f"interpolation with both axes at {refine.max_points} points", file=sys.stderr)
-    capacitances, checks, entries = pin_capacitances(cell, corner)
+    capacitances, checks, entries = capacitance.pin_capacitances(cell, corner)
     print(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done", file=sys.stderr)
     bad = [check for check in checks if abs(check["error"]) > AC_BOUND]
     entries += [entry for arc in arcs for entry in arc.pop("entries")]

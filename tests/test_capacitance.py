@@ -7,7 +7,7 @@ import pytest
 from nadir_load import cli
 from nadir_load.engine import pool
 from nadir_load.engine.pool import Point, Unsettled
-from nadir_load.pads import decks, tables
+from nadir_load.pads import capacitance, decks, tables
 from nadir_load.pads.capacitance import (AC_FREQUENCY, PINCAP, PINCAP_AC, SMALL_SWING, START, WINDOW,
                                          ac_points, pincap_point, small_swing_points)
 
@@ -81,7 +81,7 @@ def test_pin_capacitances_pairs_biases(pad16, typical, tmp_path, monkeypatch):
               {"rise_capacitance": 3.0, "fall_capacitance": 3.3, "entry": "k3:d3"}]
     ac = [{"capacitance": 1.0, "bias": 0.01, "entry": "k4:d4"}, {"capacitance": 3.0, "bias": 1.19, "entry": "k5:d5"}]
     monkeypatch.setattr(pool, "run_all", lambda jobs: [charge, ac])
-    capacitances, checks, entries = cli.pin_capacitances(pad16, typical)
+    capacitances, checks, entries = capacitance.pin_capacitances(pad16, typical)
     assert entries == ["k1:d1", "k2:d2", "k3:d3", "k4:d4", "k5:d5"]
     assert capacitances == {"c2p": (2.0, 2.2)}
     assert [(check["bias"], check["edge"]) for check in checks] == [
@@ -103,7 +103,7 @@ def cell_command(tmp_path, monkeypatch, view_folder):
     def run(error):
         check = {"pin": "c2p", "edge": "rise_capacitance", "bias": 0.01,
                  "charge_pf": 1.0, "ac_pf": 1.0, "error": error}
-        monkeypatch.setattr(cli, "pin_capacitances", lambda cell, corner: ({"c2p": (2.0, 2.0)}, [check], ["k2:d2"]))
+        monkeypatch.setattr(capacitance, "pin_capacitances", lambda cell, corner: ({"c2p": (2.0, 2.0)}, [check], ["k2:d2"]))
         cli.cmd_cell(Namespace(corner="typ_1p2V_3p3V_25C", cell="sg13g2_IOPadOut16mA"))
         return written
 

@@ -227,7 +227,7 @@ def main(argv=None):
     parser.add_argument("--committed", help="folder of our cell files to interpolate; only kit points "
                                             "outside their axes are simulated")
     args = parser.parse_args(argv)
-    from nadir_load.cli import pin_capacitances
+    from nadir_load.pads.capacitance import pin_capacitances
     entries = compare(args.cells, run_all, args.committed)
     pins = capacitances(args.cells, args.committed, pin_capacitances)
     Path(args.data).parent.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@ import math
 from dataclasses import replace
 import numpy as np
 
+from nadir_load.engine import pool
 from nadir_load.engine.pool import Job, Point, Unsettled
 from nadir_load.pads import decks, waveform
 
@@ -131,3 +132,24 @@ def pincap_ac_job(cell, corner, pin, netlist_folder=decks.NETLISTS):
     return Job(name=f"pincap_ac {cell.name} {pin} {corner.name}", kind="pincap_ac", template="decks/pincap_ac.sp",
                deck=_deck("pincap_ac", cell, corner, pin, netlist_folder),
                points=ac_points(corner, cell, pin), options=decks.OPTIONS)
+
+
+def pin_capacitances(cell, corner):
+    """Charge over swing on every measured pin, and the small-swing figures beside AC at each rail."""
+    pins = cell.capacitance_pins()
+    jobs = []
+    for pin in pins:
+        jobs += [pincap_job(cell, corner, pin), pincap_ac_job(cell, corner, pin)]
+    results = pool.run_all(jobs)
+    capacitances, checks = {}, []
+    entries = [entry["entry"] for job in results for entry in job]
+    for index, pin in enumerate(pins):
+        charge, ac = results[2 * index], results[2 * index + 1]
+        capacitances[pin] = (charge[0]["rise_capacitance"], charge[0]["fall_capacitance"])
+        # small-swing charge at each rail against AC at the same bias
+        for small, point in zip(charge[1:], ac):
+            for edge in ("rise_capacitance", "fall_capacitance"):
+                error = small[edge] / point["capacitance"] - 1
+                checks.append({"pin": pin, "edge": edge, "bias": point["bias"],
+                               "charge_pf": small[edge], "ac_pf": point["capacitance"], "error": error})
+    return capacitances, checks, entries
