@@ -3,10 +3,10 @@ import csv
 import sys
 from pathlib import Path
 
-from nadir_load.config import CONFIG, ROOT, ConfigError
+from nadir_load.config import CONFIG, ConfigError
 from nadir_load.limits.rules import load_rules
 
-TYPED = ROOT / "tests" / "cases" / "process_spec_2_15.csv"
+TYPED = CONFIG / "process_spec_2_15.csv"
 RELATIVE = 1e-9
 
 
