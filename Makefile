@@ -16,6 +16,23 @@ cell_libs = $(foreach cell,$(CELLS_$(1)),build/lib/$(1)/$(cell).lib)
 MERGED := $(foreach corner,$(CORNERS),build/lib/$(corner)/nadir_io_$(corner).lib)
 VIEWS := $(foreach cell,$(VIEW_CELLS),build/netlist/$(cell).sp)
 
+STAMP := PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.input_stamp
+LIB_TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(corner)/$(cell)))
+LIB_GOALS := all lib sample rebuild-sample fresh currentchecks signoff ci
+VIEW_GOALS := $(LIB_GOALS) netlist viewcheck kitcompare kitcompare-committed
+GOALS := $(or $(MAKECMDGOALS),all)
+
+# INPUT STAMPS
+# Every kit file is dated 1970 and a reinstalled kit keeps that date, so make cannot follow the
+# kit by time. build/stamp/CORNER/CELL.inputs and build/stamp/netlist.inputs hold the digest of
+# each input and are rewritten, as make reads this file, only when one of them changes.
+ifneq ($(filter $(VIEW_GOALS) build/lib/% build/netlist/%,$(GOALS)),)
+STAMPED := $(shell $(STAMP) --netlist $(if $(filter $(LIB_GOALS) build/lib/%,$(GOALS)),$(LIB_TARGETS)) 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(STAMPED))
+endif
+endif
+
 .PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -32,8 +49,15 @@ $(VENV)/bin/python: requirements.txt
 # NETLIST VIEW
 netlist: $(VIEWS)
 
-build/netlist/%.sp: nadir_load/kit/netlist_view.py
+build/netlist/%.sp: nadir_load/kit/netlist_view.py build/stamp/netlist.inputs
 	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.kit.netlist_view $* --out build/netlist
+
+# a stamp outside the configured corners and cells, written when first asked for
+build/stamp/netlist.inputs:
+	$(STAMP) --netlist
+
+build/stamp/%.inputs:
+	$(STAMP) $*
 
 viewcheck: $(VIEWS)
 	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.kit.viewcheck $(VIEWS)
@@ -42,7 +66,7 @@ viewcheck: $(VIEWS)
 lib: $(MERGED)
 
 # build/lib/CORNER/CELL.lib, one cell at one corner
-build/lib/%.lib: build/netlist/$$(notdir $$*).sp $(SOURCES) | venv
+build/lib/%.lib: build/netlist/$$(notdir $$*).sp build/stamp/%.inputs $(SOURCES) | venv
 	$(PY) -m nadir_load.cli cell --corner $(patsubst %/,%,$(dir $*)) --cell $(notdir $*)
 
 define merge_rule

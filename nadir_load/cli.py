@@ -1,10 +1,9 @@
 import argparse
 import json
 import sys
-from dataclasses import replace
 from pathlib import Path
 
-from nadir_load import config
+from nadir_load import config, input_stamp
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import CacheError
 from nadir_load.engine import inputs
@@ -18,14 +17,6 @@ from nadir_load.limits.bisection import LimitError
 from nadir_load.pads.tables import TableError
 
 BUILD = ROOT / "build"
-AC_BOUND = 0.05
-# the measurement code and templates behind a tables file; the writer is not among them,
-# so a changed writer can rewrite the Liberty from the tables
-MEASUREMENT = ("nadir_load/pads/arcs.py", "nadir_load/pads/capacitance.py", "nadir_load/pads/decks.py",
-               "nadir_load/pads/tables.py", "nadir_load/pads/waveform.py", "nadir_load/engine/pool.py",
-               "nadir_load/engine/session.py", "nadir_load/limits/bisection.py", "nadir_load/limits/clean.py",
-               "nadir_load/limits/transition.py", "nadir_load/limits/rules.py", "nadir_load/limits/currents.py",
-               "nadir_load/limits/conductors.py")
 
 
 def lib_path(corner, cell):
@@ -41,71 +32,14 @@ def first_line(corner, cell):
             "from our own ngspice runs")
 
 
-def input_files(cell):
-    from nadir_load.pads import decks
-    files = [ROOT / "config" / name for name in ("cells.toml", "corners.toml", "grids.toml", "limits.toml",
-                                                  "conductors.toml")]
-    files += sorted((ROOT / "decks").glob("*.sp")) + [ROOT / name for name in MEASUREMENT]
-    return files + [decks.netlist_path(cell.name)]
-
-
 # CELL
 
 def cmd_cell(args):
-    from nadir_load.pads import capacitance
-    from nadir_load.pads.decks import check_ports, netlist_path
-    from nadir_load.pads.tables import characterise
+    from nadir_load import produce
     corner = config.corner(args.corner)
     cell = config.cell(args.cell)
-    check_ports(cell, netlist_path(cell.name))
-    arcs = []
-    for arc in cell.arcs:
-        grid = config.load_grid(cell.name, corner.name, arc.related)
-        refine = config.load_refine()
-        if grid.max_points:
-            refine = replace(refine, max_points=grid.max_points)
-        arcs.append(characterise(cell, corner, arc, grid, refine))
-        left = arcs[-1]["refinement"]["remaining_misses"]
-        if left:
-            print(f"{cell.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
-                  f"interpolation with both axes at {refine.max_points} points", file=sys.stderr)
-    capacitances, checks, entries = capacitance.pin_capacitances(cell, corner)
-    print(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done", file=sys.stderr)
-    bad = [check for check in checks if abs(check["error"]) > AC_BOUND]
-    entries += [entry for arc in arcs for entry in arc.pop("entries")]
-    record = {"cell": cell.name, "corner": corner.name, "arcs": arcs,
-              "capacitance_pf": capacitances, "ac_check": checks,
-              "sources": inputs.record(input_files(cell), entries)}
-    if not bad:
-        record["limits"] = load_limits(cell, corner, arcs, capacitances)
-    path = tables_path(corner.name, cell.name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
-    if bad:
-        raise SystemExit(f"{cell.name}: charge over swing misses AC by more than {AC_BOUND:.0%}: {bad}")
+    record = produce.cell_tables(cell, corner, tables_path(corner.name, cell.name))
     write_liberty(corner, cell, record)
-
-
-def load_limits(cell, corner, arcs, capacitances):
-    from nadir_load.limits.rules import load_rules, transition_ns
-    from nadir_load.limits.transition import cell_limits, with_own_capacitance
-    rules = load_rules()
-    found = cell_limits(cell, corner, arcs, lambda pin: transition_ns(pin, rules))
-    found["transition_pf"] = dict(found["max_capacitance"])
-    if cell.pad_pin in cell.outputs and cell.pad_pin in found["max_capacitance"]:
-        from nadir_load.limits.conductors import load_conductors
-        from nadir_load.limits.currents import cell_currents
-        current = cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules, load_conductors())
-        found["current"] = current
-        found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
-    limits = with_own_capacitance(found, capacitances)
-    written = [f"{pin} max_capacitance {value:.4g} pF" for pin, value in limits["max_capacitance"].items()]
-    written += [f"{pin} max_transition {value:.4g} ns" for pin, value in limits["max_transition"].items()]
-    print(f"{cell.name} {corner.name}: {', '.join(written)}", file=sys.stderr)
-    for pin, miss in limits["no_limit"].items():
-        print(f"{cell.name} {corner.name}: {pin} has no max_capacitance; its own {miss['edge']} transition at "
-              f"0.01 pF is {miss['own_transition_ns']:.4g} ns, past the rule", file=sys.stderr)
-    return limits
 
 
 def write_liberty(corner, cell, record, line=None):
@@ -137,8 +71,8 @@ def cmd_liberty(args):
         record = json.loads(path.read_text())
     except json.JSONDecodeError as err:
         raise StaleError(f"{path}: garbled ({err}); run make lib") from None
-    found = inputs.changes(record.get("sources") if isinstance(record, dict) else None, input_files(cell),
-                           BUILD / "cache")
+    found = inputs.changes(record.get("sources") if isinstance(record, dict) else None,
+                           input_stamp.input_files(cell, corner), BUILD / "cache")
     if found:
         raise StaleError(f"{path}: made from other inputs than today's ({'; '.join(found)}); run make lib")
     write_liberty(corner, cell, record)

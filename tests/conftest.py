@@ -1,3 +1,4 @@
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -10,12 +11,13 @@ if str(ROOT) not in sys.path:
 
 from nadir_load import config  # noqa: E402
 from nadir_load.engine import pool  # noqa: E402
-from nadir_load.kit import io_netlist, models_dir, spiceinit  # noqa: E402
+from nadir_load.kit import KIT, io_netlist, models_dir, spiceinit  # noqa: E402
 from nadir_load.liberty.writer import cell_lines, write_library  # noqa: E402
 from nadir_load.pads.arcs import TABLES  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = "typ_1p2V_3p3V_25C"
+MODEL = "libs.tech/ngspice/models/cornerMOShv.lib"
 
 HEADER = {
     "time_unit": "1ns",
@@ -98,3 +100,23 @@ def fresh_worker(tmp_path, monkeypatch):
     monkeypatch.setattr(pool, "_worker", {})
     monkeypatch.chdir(tmp_path)
     return tmp_path
+
+
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """The kit's ngspice folder and sg13g2_io views in a copy, with their 1970 dates, as PDK_ROOT."""
+    root = tmp_path / "pdk"
+    for part in ("libs.tech/ngspice", "libs.ref/sg13g2_io/spice", "libs.ref/sg13g2_io/lib", "libs.ref/sg13g2_io/lef"):
+        shutil.copytree(Path(os.environ["PDK_ROOT"]) / KIT / part, root / KIT / part, symlinks=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root / KIT
+
+
+def edit(path, old, new):
+    """Edit a kit file and give it back its old time, as a reinstalled kit would."""
+    before = path.stat()
+    text = path.read_bytes()
+    assert old in text
+    path.write_bytes(text.replace(old, new, 1))
+    os.utime(path, ns=(before.st_atime_ns, before.st_mtime_ns))
+    assert path.stat().st_mtime == before.st_mtime < 86400

@@ -4,7 +4,7 @@ from argparse import Namespace
 import numpy as np
 import pytest
 
-from nadir_load import cli
+from nadir_load import cli, produce
 from nadir_load.engine import pool
 from nadir_load.engine.pool import Point, Unsettled
 from nadir_load.pads import capacitance, decks, tables
@@ -95,10 +95,10 @@ def cell_command(tmp_path, monkeypatch, view_folder):
     written = []
     arc = {"tables": {}, "refinement": {"remaining_misses": []}, "entries": ["k1:d1"]}
     monkeypatch.setattr(cli, "BUILD", tmp_path)
-    monkeypatch.setattr(decks, "netlist_path", lambda name, folder=None: view_folder / f"{name}.sp")
+    monkeypatch.setattr(decks, "NETLISTS", view_folder)
     monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: arc)
     monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))
-    monkeypatch.setattr(cli, "load_limits", lambda cell, corner, arcs, capacitances: {"max_capacitance": {}})
+    monkeypatch.setattr(produce, "load_limits", lambda *args: {"max_capacitance": {}})
 
     def run(error):
         check = {"pin": "c2p", "edge": "rise_capacitance", "bias": 0.01,

@@ -1,17 +1,22 @@
 import json
+import os
 from argparse import Namespace
 
 import numpy as np
 import pytest
 
-from nadir_load import cli
+from nadir_load import cli, config, input_stamp
 from nadir_load.engine import inputs
 from nadir_load.engine.cache import Cache
 from nadir_load.engine.inputs import StaleError
+from nadir_load.limits.currents import write_probed
 from nadir_load.pads.tables import TableError, check_rising
+
+from conftest import MODEL, edit
 
 CELL = "sg13g2_IOPadOut16mA"
 CORNER = "typ_1p2V_3p3V_25C"
+KIT_HOME = os.environ["PDK_ROOT"]
 
 
 # TABLES THAT FALL WITH LOAD
@@ -125,13 +130,14 @@ def test_record_needs_entries(tmp_path, entries):
 def tables_file(tmp_path, monkeypatch, view_folder):
     from nadir_load.pads import decks
     monkeypatch.setattr(cli, "BUILD", tmp_path)
-    monkeypatch.setattr(decks, "netlist_path", lambda name, folder=None: view_folder / f"{name}.sp")
+    monkeypatch.setattr(decks, "NETLISTS", view_folder)
     written = []
     monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))
-    from nadir_load import config
     cell = config.cell(CELL)
+    write_probed(cell, view_folder)
+    files = input_stamp.input_files(cell, config.corner(CORNER))
     record = {"cell": CELL, "corner": CORNER, "arcs": [], "capacitance_pf": {},
-              "sources": inputs.record(cli.input_files(cell), entries_in(tmp_path, [2.2, 2.3]))}
+              "sources": inputs.record(files, entries_in(tmp_path, [2.2, 2.3]))}
     path = cli.tables_path(CORNER, CELL)
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(record))
@@ -173,3 +179,33 @@ def test_liberty_from_garbled_tables(tables_file, capsys):
     path.write_text('{"cell": ')
     status, said = liberty(capsys)
     assert status == 2 and f"{path}: garbled" in said and written == []
+
+
+# CLI LIBERTY AFTER A KIT EDIT
+
+@pytest.mark.parametrize("relative, old, new", [
+    (MODEL, b"sg13g2_hv_nmos_mueo   = 1.0780", b"sg13g2_hv_nmos_mueo   = 1.0790"),
+    ("libs.tech/ngspice/models/sg13g2_esd.lib", b".ends diodevss_4kv", b".ENDS diodevss_4kv"),
+    ("libs.tech/ngspice/.spiceinit", b"* add OSDI", b"* add the OSDI"),
+    ("libs.tech/ngspice/osdi/psp103.osdi", b"\x00", b"\x01"),
+])
+def test_liberty_after_a_kit_edit(kit_copy, tables_file, capsys, relative, old, new):
+    path, written = tables_file
+    edit(kit_copy / relative, old, new)
+    status, said = liberty(capsys)
+    assert status == 2 and written == []
+    assert f"{path}: made from other inputs than today's (<kit>/{relative} changed)" in said
+
+
+def test_liberty_with_the_same_kit_elsewhere(kit_copy, tables_file, monkeypatch, capsys):
+    path, written = tables_file
+    monkeypatch.setenv("PDK_ROOT", str(KIT_HOME))
+    assert liberty(capsys) == (0, "")
+
+
+def test_liberty_with_a_kit_file_missing(kit_copy, tables_file, capsys):
+    path, written = tables_file
+    (kit_copy / "libs.tech/ngspice/models/sg13g2_esd.lib").unlink()
+    status, said = liberty(capsys)
+    assert status == 2 and written == []
+    assert "input file missing: <kit>/libs.tech/ngspice/models/sg13g2_esd.lib" in said

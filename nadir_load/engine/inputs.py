@@ -1,16 +1,28 @@
+import os
+from pathlib import Path
+
 from nadir_load.config import ROOT
 from nadir_load.engine.cache import Cache, file_digest
+from nadir_load.kit import KIT
 
 
 class StaleError(RuntimeError):
     pass
 
 
-def _name(path):
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
+def file_name(path):
+    """A file's name in a record or stamp: relative to the checkout, or <kit>/... inside the kit,
+    so a copied checkout or kit with the same contents reads the same."""
+    path = Path(os.path.normpath(path))
+    folders = [("", ROOT)]
+    if os.environ.get("PDK_ROOT"):
+        folders.append(("<kit>/", Path(os.path.normpath(Path(os.environ["PDK_ROOT"]) / KIT))))
+    for prefix, folder in folders:
+        try:
+            return prefix + path.relative_to(folder).as_posix()
+        except ValueError:
+            continue
+    return str(path)
 
 
 def record(files, entries):
@@ -19,7 +31,7 @@ def record(files, entries):
     entries = sorted(set(entries))
     if not entries or any(":" not in entry for entry in entries):
         raise StaleError("a tables file needs the cache entry of every figure in it")
-    return {"files": {_name(path): file_digest(path) for path in sorted(files)}, "entries": entries}
+    return {"files": {file_name(path): file_digest(path) for path in sorted(files)}, "entries": entries}
 
 
 def changes(sources, files, cache_folder):
@@ -27,7 +39,7 @@ def changes(sources, files, cache_folder):
     if not isinstance(sources, dict) or not sources.get("entries") or "files" not in sources:
         return ["it records no inputs"]
     found = []
-    today = {_name(path): path for path in files}
+    today = {file_name(path): path for path in files}
     for name in sorted(set(today) | set(sources["files"])):
         if name not in sources["files"]:
             found.append(f"{name} is new")

@@ -62,9 +62,8 @@ def probed_view(text, cell_name):
 
 
 def write_probed(cell, folder=None):
-    folder = Path(folder or decks.NETLISTS)
     view = decks.netlist_path(cell.name, folder)
-    path = folder / "probed" / f"{cell.name}.sp"
+    path = decks.probed_path(cell.name, folder)
     text = probed_view(view.read_text(), cell.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     if not path.is_file() or path.read_text() != text:

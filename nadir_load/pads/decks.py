@@ -1,3 +1,4 @@
+from pathlib import Path
 from string import Template
 
 from nadir_load.config import ROOT
@@ -9,11 +10,15 @@ NETLISTS = ROOT / "build" / "netlist"
 OPTIONS = "method=gear reltol=1e-4"
 
 
-def netlist_path(cell_name, folder=NETLISTS):
-    path = folder / f"{cell_name}.sp"
+def netlist_path(cell_name, folder=None):
+    path = Path(folder or NETLISTS) / f"{cell_name}.sp"
     if not path.is_file():
         raise KitError(f"netlist view missing: {path} (run make netlist)")
     return path
+
+
+def probed_path(cell_name, folder=None):
+    return Path(folder or NETLISTS) / "probed" / f"{cell_name}.sp"
 
 
 def check_ports(cell, path):
@@ -38,7 +43,7 @@ def tie_alters(cell, corner, levels):
                  for pin, level in sorted(levels.items()))
 
 
-def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLISTS, **extra):
+def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=None, netlist=None, **extra):
     path = DECKS / f"{template}.sp"
     if not path.is_file():
         raise KitError(f"no deck template {path}")
@@ -53,7 +58,7 @@ def fill(template, cell, corner, related, pin="", ties=(), netlist_folder=NETLIS
         "mos": corner.mos,
         "res": corner.res,
         "dio": corner.dio,
-        "netlist": str(netlist_path(cell.name, netlist_folder)),
+        "netlist": str(netlist or netlist_path(cell.name, netlist_folder)),
         "temp": f"{corner.temp:g}",
         "options": OPTIONS,
         "vdd": f"{corner.vdd:g}",

@@ -1,0 +1,71 @@
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from nadir_load import config, input_stamp
+from nadir_load.engine import inputs
+from nadir_load.limits import currents, transition
+from nadir_load.limits.conductors import load_conductors
+from nadir_load.limits.rules import load_rules, transition_ns
+from nadir_load.pads import capacitance, decks, tables
+
+AC_BOUND = 0.05
+
+
+# CELL
+
+def cell_tables(cell, corner, path):
+    """Arcs, pin capacitances and load limits of one cell at one corner, written to its tables file
+    at path with the inputs they were made from."""
+    decks.check_ports(cell, decks.netlist_path(cell.name))
+    if input_stamp.has_branches(cell):
+        currents.write_probed(cell)
+    files = input_stamp.input_files(cell, corner)
+
+    arcs = []
+    for arc in cell.arcs:
+        grid = config.load_grid(cell.name, corner.name, arc.related)
+        refine = config.load_refine()
+        if grid.max_points:
+            refine = replace(refine, max_points=grid.max_points)
+        arcs.append(tables.characterise(cell, corner, arc, grid, refine))
+        left = arcs[-1]["refinement"]["remaining_misses"]
+        if left:
+            print(f"{cell.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
+                  f"interpolation with both axes at {refine.max_points} points", file=sys.stderr)
+    capacitances, checks, entries = capacitance.pin_capacitances(cell, corner)
+    print(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done", file=sys.stderr)
+    bad = [found for found in checks if abs(found["error"]) > AC_BOUND]
+    entries += [entry for arc in arcs for entry in arc.pop("entries")]
+    record = {"cell": cell.name, "corner": corner.name, "arcs": arcs,
+              "capacitance_pf": capacitances, "ac_check": checks,
+              "sources": inputs.record(files, entries)}
+    if not bad:
+        record["limits"] = load_limits(cell, corner, arcs, capacitances)
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))
+    if bad:
+        raise SystemExit(f"{cell.name}: charge over swing misses AC by more than {AC_BOUND:.0%}: {bad}")
+    return record
+
+
+def load_limits(cell, corner, arcs, capacitances):
+    rules = load_rules()
+    found = transition.cell_limits(cell, corner, arcs, lambda pin: transition_ns(pin, rules))
+    found["transition_pf"] = dict(found["max_capacitance"])
+    if input_stamp.has_branches(cell) and cell.pad_pin in found["max_capacitance"]:
+        current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules,
+                                         load_conductors())
+        found["current"] = current
+        found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
+    limits = transition.with_own_capacitance(found, capacitances)
+    written = [f"{pin} max_capacitance {value:.4g} pF" for pin, value in limits["max_capacitance"].items()]
+    written += [f"{pin} max_transition {value:.4g} ns" for pin, value in limits["max_transition"].items()]
+    print(f"{cell.name} {corner.name}: {', '.join(written)}", file=sys.stderr)
+    for pin, miss in limits["no_limit"].items():
+        print(f"{cell.name} {corner.name}: {pin} has no max_capacitance; its own {miss['edge']} transition at "
+              f"0.01 pF is {miss['own_transition_ns']:.4g} ns, past the rule", file=sys.stderr)
+    return limits
