@@ -4,13 +4,40 @@ from dataclasses import replace
 from pathlib import Path
 
 from nadir_load import config, input_stamp
+from nadir_load.config import CONFIG, ConfigError
 from nadir_load.engine import inputs
-from nadir_load.limits import currents, transition
-from nadir_load.limits.conductors import load_conductors
-from nadir_load.limits.rules import load_rules, transition_ns
+from nadir_load.limits import check, currents, transition
+from nadir_load.limits.conductors import BRANCHES, branch_limit_ma, load_conductors
+from nadir_load.limits.rules import load_rules, toggle_rate_hz, transition_ns
 from nadir_load.pads import capacitance, decks, tables
 
 AC_BOUND = 0.05
+LIMITS = CONFIG / "limits.toml"
+CONDUCTORS = CONFIG / "conductors.toml"
+TYPED = check.TYPED
+
+
+# CHECKS BEFORE ANY RUN
+
+def checked_limits(cell):
+    """The load-limit rules and the output-stage conductors, held against the typed rows of section
+    2.15 and against the cell's own pins and branches, so a bad row stops the build before it runs."""
+    rules = load_rules(LIMITS)
+    try:
+        lines, failed = check.compare(rules, check.typed_rows(TYPED))
+    except check.CheckError as err:
+        raise ConfigError(str(err)) from None
+    if failed:
+        rows = "; ".join(line.removeprefix("FAIL ") for line in lines if line.startswith("FAIL "))
+        raise ConfigError(f"{LIMITS}: {failed} current rows disagree with the typed rows of {TYPED}: {rows}")
+    conductors = load_conductors(CONDUCTORS)
+    for pin in cell.outputs:
+        transition_ns(pin, rules)
+    if input_stamp.has_branches(cell):
+        toggle_rate_hz(rules)
+        for branch in BRANCHES:
+            branch_limit_ma(cell.name, branch, conductors, rules)
+    return rules, conductors
 
 
 # CELL
@@ -18,6 +45,7 @@ AC_BOUND = 0.05
 def cell_tables(cell, corner, path):
     """Arcs, pin capacitances and load limits of one cell at one corner, written to its tables file
     at path with the inputs they were made from."""
+    rules, conductors = checked_limits(cell)
     decks.check_ports(cell, decks.netlist_path(cell.name))
     if input_stamp.has_branches(cell):
         currents.write_probed(cell)
@@ -42,7 +70,7 @@ def cell_tables(cell, corner, path):
               "capacitance_pf": capacitances, "ac_check": checks,
               "sources": inputs.record(files, entries)}
     if not bad:
-        record["limits"] = load_limits(cell, corner, arcs, capacitances)
+        record["limits"] = load_limits(cell, corner, arcs, capacitances, rules, conductors)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -52,13 +80,11 @@ def cell_tables(cell, corner, path):
     return record
 
 
-def load_limits(cell, corner, arcs, capacitances):
-    rules = load_rules()
+def load_limits(cell, corner, arcs, capacitances, rules, conductors):
     found = transition.cell_limits(cell, corner, arcs, lambda pin: transition_ns(pin, rules))
     found["transition_pf"] = dict(found["max_capacitance"])
     if input_stamp.has_branches(cell) and cell.pad_pin in found["max_capacitance"]:
-        current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules,
-                                         load_conductors())
+        current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules, conductors)
         found["current"] = current
         found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
     limits = transition.with_own_capacitance(found, capacitances)
