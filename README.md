@@ -16,7 +16,7 @@ Pass the tests:
 
     make test
 
-`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows one progress line per arc and refinement pass; ngspice's own messages go to build/run/wN/ngspice.log. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS; `make limitscheck` and `make currentchecks` check it.
+`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. A cell's Liberty is remade when the content of any file behind its figures changes, the kit's model files included. Make keeps the digest of each in build/stamp, because every kit file carries the same 1970 date. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows one progress line per arc and refinement pass; ngspice's own messages go to build/run/wN/ngspice.log. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS. `make lib` holds both files against the rows typed from the process specification (config/process_spec_2_15.csv) before its first run, and `make limitscheck` and `make currentchecks` check them too.
 
 ## Sign-off
 
@@ -38,7 +38,7 @@ Our own checks, which signoff does not make, run as `make viewcheck` (every netl
 |---|---|
 | config/ | corners, cells, table grids, load-limit rules |
 | decks/ | SPICE deck templates, one per measurement kind |
-| nadir_load/ | engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
+| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
 | scripts/ | one-off studies whose reports are in reports/ |
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configuration, the locked limits and the pending list |
