@@ -1,4 +1,4 @@
-* nadir-load disable arc, batch check with .meas: ${cell} ${related} to ${pin} at ${corner}
+* nadir-load disable delay, batch check with .meas: ${cell} ${related} to ${pin} at ${corner}
 .lib ${models}/cornerMOSlv.lib ${mos}
 .lib ${models}/cornerMOShv.lib ${mos}
 .lib ${models}/cornerRES.lib ${res}
@@ -32,11 +32,6 @@ let departed = driven ${departure}
 meas tran input_at when v(${related})=${in_half} ${in_edge}=1
 meas tran output_at when v(${pin})=$$&departed ${out_edge}=1
 let delay_ns = (output_at - input_at) * 1e9
-let low = driven + 0.1 * (${pull_rail} - driven)
-let high = driven + 0.9 * (${pull_rail} - driven)
-meas tran low_at when v(${pin})=$$&low ${out_edge}=1
-meas tran high_at when v(${pin})=$$&high ${out_edge}=1
-let transition_ns = (high_at - low_at) * 1e9
-print delay_ns transition_ns
+print delay_ns
 .endc
 .end

@@ -119,7 +119,7 @@ def load_limits(cell, corner, arcs, capacitances):
         current = cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules, load_conductors())
         found["current"] = current
         found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
-    limits = with_own_capacitance(found, capacitances)
+    limits = with_own_capacitance(found, capacitances, arcs, lambda pin: transition_ns(pin, rules))
     written = [f"{pin} max_capacitance {value:.4g} pF" for pin, value in limits["max_capacitance"].items()]
     written += [f"{pin} max_transition {value:.4g} ns" for pin, value in limits["max_transition"].items()]
     print(f"{cell.name} {corner.name}: {', '.join(written)}", file=sys.stderr)
@@ -132,10 +132,11 @@ def load_limits(cell, corner, arcs, capacitances):
 def write_liberty(corner, cell, record, line=None):
     from nadir_load.kit.header import lef_area, read_header
     from nadir_load.liberty.writer import cell_lines, write_library
+    from nadir_load.limits.rules import library_defaults, load_rules
     capacitances = {pin: tuple(value) for pin, value in record["capacitance_pf"].items()}
     group = cell_lines(cell, corner, record["arcs"], capacitances, lef_area(cell.name), record.get("limits"))
     path = write_library(lib_path(corner.name, cell.name), corner, read_header(),
-                         line or first_line(corner.name, cell.name), [group])
+                         line or first_line(corner.name, cell.name), [group], library_defaults(load_rules()))
     print(path)
 
 

@@ -28,13 +28,6 @@ dict for {name pair} $transitions {
   set_input_transition -fall $fall [limit_port $name]
 }
 
-# OpenSTA checks max_transition on both the load and the driver side of a bidirect pin.
-# The cell's own arcs into such a pin are disabled, so that its check sees the board edge
-# from the port only and not the slow decay of the three-state disable arc.
-foreach pin [get_pins -quiet -filter "direction == bidirect" */*] {
-  set_disable_timing -to [get_property $pin lib_pin_name] [get_cells -of_objects $pin]
-}
-
 # REPORTS
 set count [expr {[llength [get_pins */*]] + 1}]
 puts "== violators"

@@ -20,8 +20,8 @@ def view(tmp_path):
 
 
 def test_batch_deck_of_the_input_pad(pad_in, view):
-    deck = meas_batch.batch_deck(pad_in, config.corner(REDUCED), pad_in.arcs[0], 6.0, 0.04, "rise",
-                                 netlist_folder=view)
+    [(deck, _)] = meas_batch.batch_decks(pad_in, config.corner(REDUCED), pad_in.arcs[0], 6.0, 0.04, "rise",
+                                         netlist_folder=view)
     assert "vin pad 0 pwl(0 0 5e-10 0 8e-09 1.8)" in deck and "* no other inputs" in deck
     assert "meas tran output_at when v(p2c)=0.6 rise=1" in deck and "meas tran input_at when v(pad)=0.9 rise=1" in deck
 

@@ -47,3 +47,28 @@ def test_transition_at_the_limit_against_batch_deck(tmp_path, fresh_worker, view
                                   netlist_folder=view)
     assert not meas_batch.agrees(batch[1], swapped[1])
 
+
+
+@pytest.mark.sim
+def test_load_read_on_a_fast_row_against_a_direct_bisection(tmp_path, fresh_worker):
+    # the 0.08 ns row of sg13g2_IOPadOut16mA at 1.8 V, read from its committed tables as the load
+    # report reads it, against a bisection on direct transients at that input slew
+    from nadir_load.kit.netlist_view import write_view
+    from nadir_load.limits.report import slew_loads
+    name, corner = "sg13g2_IOPadOut16mA", config.corner("typ_1p2V_1p8V_25C")
+    write_view(name, tmp_path / "netlist")
+    cell = config.cell(name)
+    path = ROOT / "lib" / corner.name / f"{name}.lib"
+    record = read_cell(path.read_text(), name, path)
+    [arc] = record["arcs"]
+    row = next(entry for entry in slew_loads(record, "pad", 1.2) if entry["slew_ns"] == pytest.approx(0.08))
+    # about 0.44 ns per pF here, so 1 ps of table error moves the read load by about 2 fF
+    assert row["fF_per_ps"] < 5
+    index = arc["input_slew_ns"].index(row["slew_ns"])
+    task = {"cell": cell, "corner": corner, "arc": cell.arcs[0], "edge": row["edge"], "rule": 1.2,
+            "slew": row["slew_ns"], "loads": arc["load_pf"],
+            "row": arc["tables"][transition.TRANSITION[row["edge"]]][index], "netlist_folder": tmp_path / "netlist"}
+    found = transition.capacitance_task(task)
+    assert found["limit_pf"] == pytest.approx(row["load_pf"], rel=0.05)
+    # the largest slew's written limit is the smaller
+    assert found["limit_pf"] > record["limits"]["max_capacitance"]["pad"]

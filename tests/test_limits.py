@@ -93,6 +93,21 @@ def test_capacitance_edge_of_a_negative_arc(monkeypatch, nominal):
     assert transition.edge_through(cell.arcs[0], "rise") == "rise"
 
 
+def test_enable_arc_is_named_by_its_output_edge():
+    tri = config.cell("sg13g2_IOPadTriOut16mA")
+    enable = next(arc for arc in tri.arcs if arc.timing_type == "three_state_enable")
+    assert transition.edge_through(enable, "rise") == "rise" and transition.edge_through(enable, "fall") == "fall"
+
+
+def test_least_load_over_two_arcs(monkeypatch):
+    edges = [{"arc": "c2p->pad combinational", "edge": "rise", "limit_pf": 1.90, "own_transition_ns": 0.3},
+             {"arc": "c2p->pad combinational", "edge": "fall", "limit_pf": 1.96, "own_transition_ns": 0.3},
+             {"arc": "c2p_en->pad three_state_enable", "edge": "rise", "limit_pf": 1.88, "own_transition_ns": 0.3},
+             {"arc": "c2p_en->pad three_state_enable", "edge": "fall", "limit_pf": 1.95, "own_transition_ns": 0.3}]
+    assert transition.least_load(edges) == (1.88, "rise")
+    assert transition.least_load(edges[::-1]) == (1.88, "rise")
+
+
 def test_pin_limited_by_its_own_edge(monkeypatch, out16, nominal):
     # 1.1967 ns at 0.01 pF rising by 0.0333 ns/pF: 5% of the 0.1 pF limit is 0.17 ps
     law = lambda load: 1.1967 + 0.0333 * load  # noqa: E731
@@ -162,7 +177,8 @@ def test_cell_limits_picks_least_edge_and_least_slew(out16, nominal):
 
 def test_limit_arcs_of_the_bidirectional_pad():
     outputs, inputs = transition.limit_arcs(config.cell("sg13g2_IOPadInOut4mA"))
-    assert sorted((arc.related, arc.pin) for arc in outputs) == [("c2p", "pad"), ("pad", "p2c")]
+    assert sorted((arc.related, arc.pin, arc.timing_type) for arc in outputs) == [
+        ("c2p", "pad", "combinational"), ("c2p_en", "pad", "three_state_enable"), ("pad", "p2c", "combinational")]
     assert sorted((arc.related, arc.timing_type) for arc in inputs) == [
         ("c2p", "combinational"), ("c2p_en", "three_state_enable"), ("pad", "combinational")]
 
@@ -212,7 +228,58 @@ def test_no_crossing_fails():
         CLEAN.measure(data, point)
 
 
+# READ FROM THE WRITTEN TABLES
+
+@pytest.mark.parametrize("row, expected", [
+    ([0.5, 1.0, 1.4], 0.3 + (1.2 - 1.0) / 0.4 * (0.9 - 0.3)),     # in the last interval
+    ([0.5, 1.2, 1.4], 0.3),                                         # on a point
+    ([1.1, 1.3, 1.5], 0.1 + 0.1 / 0.2 * 0.2),                       # in the first interval
+    ([1.25, 1.5, 1.7], 0.1 - 0.05 / 0.25 * 0.2),                    # read back before the first point
+    ([0.5, 0.8, 1.1], None),                                        # never
+])
+def test_row_crossing(row, expected):
+    found = transition.row_crossing([0.1, 0.3, 0.9], row, 1.2)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def crossing_arc(timing_type, rise_row, fall_row, loads=(0.1, 0.3, 0.9)):
+    rows = {"rise_transition": rise_row, "fall_transition": fall_row}
+    return {"related": "c2p_en" if timing_type != "combinational" else "c2p", "pin": "pad",
+            "timing_type": timing_type, "load_pf": list(loads), "input_slew_ns": [0.02, 2.5],
+            "tables": {name: [[0.1, 0.1, 0.1], row] for name, row in rows.items()}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_read_limit_least_over_arcs_and_edges(order):
+    # the enable fall reaches 1.2 ns first, at 0.6 pF; a faster slew row (0.1 ns) is never read
+    arcs = [crossing_arc("combinational", [0.5, 1.0, 1.3], [0.5, 0.9, 1.25]),
+            crossing_arc("three_state_enable", [0.5, 1.0, 1.35], [0.5, 0.8, 1.6])]
+    load, what = transition.read_limit(arcs[::order], "pad", 1.2)
+    assert load == pytest.approx(0.3 + 0.4 / 0.8 * 0.6)
+    assert what == "fall of c2p_en->pad three_state_enable"
+    assert transition.read_limit(arcs, "p2c", 1.2) == (None, None)
+
+
 # WRITTEN AS OPENSTA CHECKS IT
+
+@pytest.mark.parametrize("found_pf, bound", [(0.4, "runs"), (0.5, "tables as read")])
+def test_written_limit_held_to_the_tables(found_pf, bound):
+    # the tables reach 1.2 ns at 0.6 pF read as the whole pin load, so with 0.13 pF of the pin's own the
+    # runs' 0.5 pF (0.63 pF with it) is held to 0.6 pF, while 0.4 pF (0.53 pF) stands
+    arcs = [crossing_arc("combinational", [0.5, 0.8, 1.6], [0.5, 0.8, 1.4])]
+    found = {"max_capacitance": {"pad": found_pf}, "max_transition": {}}
+    written = transition.with_own_capacitance(found, {"pad": (0.13, 0.12)}, arcs, lambda pin: 1.2)
+    assert written["bound"] == {"pad": bound}
+    assert written["max_capacitance"]["pad"] == pytest.approx(min(found_pf + 0.13, 0.6))
+    assert written["read_pf"]["pad"] == {"load_pf": pytest.approx(0.6), "table": "rise of c2p->pad combinational"}
+    assert written["external_pf"] == {"pad": found_pf}
+
+
+def test_tables_past_the_rule_at_every_load():
+    arcs = [crossing_arc("combinational", [1.5, 1.6, 1.7], [1.5, 1.6, 1.7], loads=(0.1, 0.2, 0.9))]
+    found = {"max_capacitance": {"pad": 0.05}, "max_transition": {}}
+    with pytest.raises(LimitError, match="reaches 1.2 ns at no positive load"):
+        transition.with_own_capacitance(found, {}, arcs, lambda pin: 1.2)
 
 @pytest.mark.parametrize("own", [(0.128057, 0.128107), (0.128107, 0.128057)])
 def test_own_capacitance_added_on_a_pin_that_carries_one(own):

@@ -13,14 +13,18 @@ from nadir_load.kit import io_liberty
 from nadir_load.limits import report
 
 
-def edge(name, limit, own=0.3, change=12.0):
-    return {"edge": name, "limit_pf": limit, "own_transition_ns": own, "change_ps": change,
+COMBINATIONAL = "c2p->pad combinational"
+
+
+def edge(name, limit, own=0.3, change=12.0, arc=COMBINATIONAL):
+    return {"arc": arc, "edge": name, "limit_pf": limit, "own_transition_ns": own, "change_ps": change,
             "own_edge": change < 1.0, "rule_ns": 1.2, "slew_ns": 2.5}
 
 
 def record(edges, cell="sg13g2_IOPadOut16mA", corner="typ_1p2V_1p8V_25C"):
     return {"cell": cell, "corner": corner, "arcs": [],
             "limits": {"capacitance_edges": {"pad": edges}, "max_capacitance": {"pad": 4.1}, "own_pf": {},
+                       "external_pf": {"pad": 4.1}, "bound": {"pad": "runs"}, "read_pf": {},
                        "transition_edges": {"c2p": [
                            {"edge": "rise", "limit_ns": 2.5, "capped": True, "load_pf": 0.1, "arc": "c2p->pad"},
                            {"edge": "fall", "limit_ns": 1.9, "capped": False, "load_pf": 0.1, "arc": "c2p->pad"}]}}}
@@ -37,7 +41,7 @@ def test_limiting_edge_in_both_orders(edges):
 
 def test_pin_with_no_passing_load():
     [row], _ = report.rows([record([edge("rise", 4.4), edge("fall", None, own=1.25)])])
-    assert row["edge"] is None and row["own_transition"]["fall"] == 1.25
+    assert row["edge"] is None and row["arcs"][COMBINATIONAL]["fall"]["own_transition_ns"] == 1.25
 
 
 def test_record_without_limits():
@@ -49,7 +53,9 @@ def test_written_report(tmp_path):
     capacitance, transition = report.rows([record([edge("rise", 4.4), edge("fall", 4.1, change=0.5)])])
     report.write(capacitance, transition, tmp_path / "limits.md", "made by the tests")
     text = (tmp_path / "limits.md").read_text()
-    assert "| sg13g2_IOPadOut16mA | typ_1p2V_1p8V_25C | pad | 4.1 | - | 4.4 | 4.1 | fall | 0.3000 / 0.3000 | 0.5 | yes |" in text
+    assert ("| sg13g2_IOPadOut16mA | typ_1p2V_1p8V_25C | pad | 4.1 | runs | 4.1 | - | - | fall of "
+            "c2p->pad combinational | 0.3000 / 0.3000 | 0.5 | yes |") in text
+    assert "| sg13g2_IOPadOut16mA | typ_1p2V_1p8V_25C | pad | c2p->pad combinational | 4.4 | 4.1 |" in text
     assert "| sg13g2_IOPadOut16mA | typ_1p2V_1p8V_25C | c2p | 1.9 | no | c2p->pad |" in text
 
 
@@ -91,6 +97,8 @@ def nominal(edges, cell="sg13g2_IOPadOut16mA", pin="pad", related="c2p"):
     found["arcs"] = [ours_arc(related, pin)]
     found["limits"]["capacitance_edges"] = {pin: edges}
     found["limits"]["max_capacitance"] = {pin: 4.1}
+    found["limits"]["external_pf"] = {pin: 4.4 if pin == "pad" else 0.7995}
+    found["limits"]["bound"] = {pin: "runs"}
     return found
 
 
@@ -119,6 +127,7 @@ def test_kit_section_written(kit, tmp_path):
                nominal([edge("rise", 0.7995), edge("fall", 1.1)], cell="sg13g2_IOPadIn", pin="p2c", related="pad"),
                record([edge("rise", 4.4), edge("fall", 4.7)])]
     records[1]["limits"]["max_capacitance"] = {"p2c": 0.7995}
+    records[1]["limits"]["external_pf"] = {"p2c": 0.7995}
     capacitance, transition = report.rows(records, kit)
     report.write(capacitance, transition, tmp_path / "limits.md", "made by the tests")
     text = (tmp_path / "limits.md").read_text()
@@ -167,7 +176,10 @@ def whole(cell_name, corner):
     slews = {pin: [{"edge": name, "limit_ns": 2.5, "capped": True, "load_pf": 0.1, "arc": f"{pin}->pad"}
                    for name in ("rise", "fall")] for pin in cell.inputs}
     limits = {"capacitance_edges": {pin: [edge("rise", 0.5), edge("fall", 0.6)] for pin in cell.outputs},
-              "max_capacitance": {pin: 0.5 for pin in cell.outputs}, "own_pf": {}, "transition_edges": slews}
+              "max_capacitance": {pin: 0.5 for pin in cell.outputs}, "own_pf": {},
+              "external_pf": {pin: 0.5 for pin in cell.outputs}, "bound": {pin: "runs" for pin in cell.outputs},
+              "read_pf": {pin: {"load_pf": 0.52, "table": "rise of c2p->pad combinational"} for pin in cell.outputs},
+              "transition_edges": slews}
     if cell.pad_pin in cell.outputs:
         limits["current"] = json.loads(json.dumps(CURRENT))
     return {"cell": cell_name, "corner": corner, "arcs": arcs, "limits": limits}
@@ -307,7 +319,9 @@ def drop(found, where):
     (("limits", "transition_edges"), "limits.transition_edges"),
     (("limits", "capacitance_edges", "pad", 0, "limit_pf"), "limits.capacitance_edges.pad[0].limit_pf"),
     (("limits", "capacitance_edges", "pad", 1, "change_ps"), "limits.capacitance_edges.pad[1].change_ps"),
-    (("limits", "capacitance_edges", "pad", 1), "limits.capacitance_edges.pad (one rise and one fall edge)"),
+    (("limits", "capacitance_edges", "pad", 1),
+     "limits.capacitance_edges.pad (one rise and one fall edge of c2p->pad combinational)"),
+    (("limits", "bound", "pad"), "limits.bound.pad"),
     (("limits", "max_capacitance", "pad"), "limits.max_capacitance.pad"),
     (("limits", "transition_edges", "c2p", 0, "capped"), "limits.transition_edges.c2p[0].capped"),
     (("limits", "current", "toggle", "pad_rms_ma"), "limits.current.toggle.pad_rms_ma"),
@@ -341,3 +355,42 @@ def test_edge_without_a_limit_needs_no_change():
     edges[1]["limit_pf"] = None
     del found["limits"]["max_capacitance"]["pad"]
     assert report.lacking_fields(found) == []
+
+
+# LOAD AT THE RULE ON EACH INPUT-SLEW ROW
+
+def slew_record(rise_rows, fall_rows, loads=(0.1, 0.3, 0.9)):
+    arc = {"related": "c2p", "pin": "pad", "timing_type": "combinational", "input_slew_ns": [0.08, 2.5],
+           "load_pf": list(loads), "tables": {"rise_transition": rise_rows, "fall_transition": fall_rows}}
+    return {"cell": SPARE, "corner": report.NOMINAL, "arcs": [arc, dict(arc, timing_type="three_state_disable")]}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_slew_loads_least_edge_on_each_row(swap):
+    # 0.08 ns row, in the last interval: rise reaches 1.2 ns at 0.75 pF, fall at 0.72 pF; 2.5 ns row,
+    # in the first interval: rise at 0.2 pF, fall at 0.15 pF
+    rise = [[0.3, 0.6, 1.4], [1.0, 1.4, 1.6]]
+    fall = [[0.3, 0.5, 1.5], [1.1, 1.5, 1.6]]
+    found = report.slew_loads(slew_record(*((fall, rise) if swap else (rise, fall))), "pad", 1.2)
+    assert [entry["arc"] for entry in found] == ["c2p->pad combinational"] * 2
+    fast, slow = found
+    assert fast["load_pf"] == pytest.approx(0.3 + 0.7 / 1.0 * 0.6) and fast["edge"] == ("rise" if swap else "fall")
+    assert fast["fF_per_ps"] == pytest.approx(0.6 / 1.0)
+    assert slow["load_pf"] == pytest.approx(0.1 + 0.1 / 0.4 * 0.2) and slow["edge"] == ("rise" if swap else "fall")
+    assert slow["fF_per_ps"] == pytest.approx(0.2 / 0.4)
+
+
+def test_slew_row_that_never_reaches_the_rule(tmp_path):
+    rows = [[0.3, 0.6, 0.9], [1.0, 1.4, 1.6]]
+    found = report.slew_loads(slew_record(rows, rows), "pad", 1.2)
+    assert found[0]["load_pf"] is None and found[1]["load_pf"] == pytest.approx(0.2)
+    row = {"cell": SPARE, "corner": report.NOMINAL, "pin": "pad", "slew_loads": found}
+    lines = [line for line in report_lines(tmp_path, row) if "| c2p->pad combinational | 0.08: -;" in line]
+    assert lines == [f"| {SPARE} | typ_1p2V_1p8V_25C | pad | c2p->pad combinational | 0.08: -; 2.5: 0.2, fall, 0.5 |"]
+
+
+def report_lines(tmp_path, slew_row):
+    capacitance, transition = report.rows([record([edge("rise", 4.4), edge("fall", 4.1)])])
+    capacitance[0]["slew_loads"] = slew_row["slew_loads"]
+    report.write(capacitance, transition, tmp_path / "limits.md", "made by the tests")
+    return (tmp_path / "limits.md").read_text().splitlines()

@@ -110,3 +110,31 @@ def test_unknown_table(tmp_path):
 def test_pin_without_rule():
     with pytest.raises(ConfigError, match="no transition row for pin c2p"):
         transition_ns("c2p", load_rules(CONFIG / "limits.toml"))
+
+
+# LIBRARY DEFAULTS
+
+def test_committed_default_max_transition():
+    from nadir_load.limits.rules import library_defaults
+    assert library_defaults(load_rules()) == {"default_max_transition": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("pad, p2c", [(1.2, 1.0), (1.0, 1.2)])
+def test_defaults_refused_when_output_rules_differ(tmp_path, pad, p2c):
+    from nadir_load.limits.rules import library_defaults
+    text = ROW.replace("value = 1.2", f"value = {pad}") + ROW.replace('"pad"', '"p2c"').replace(
+        "value = 1.2", f"value = {p2c}")
+    with pytest.raises(ConfigError, match="different transition limits .*one default_max_transition"):
+        library_defaults(load_rules(written(tmp_path, text)))
+
+
+def test_defaults_in_picoseconds_agree(tmp_path):
+    from nadir_load.limits.rules import library_defaults
+    text = ROW + ROW.replace('"pad"', '"p2c"').replace("value = 1.2", "value = 1200").replace('"ns"', '"ps"')
+    assert library_defaults(load_rules(written(tmp_path, text))) == {"default_max_transition": pytest.approx(1.2)}
+
+
+def test_defaults_without_a_transition_row(tmp_path):
+    from nadir_load.limits.rules import library_defaults
+    with pytest.raises(ConfigError, match="no transition row"):
+        library_defaults(load_rules(written(tmp_path, "")))

@@ -2,7 +2,7 @@ import pytest
 
 from nadir_load import config
 from nadir_load.compare.sta_limits import (
-    FACTORS, LimitError, design_instances, judge, limited_pins, main, parse_report, plan, run_sta,
+    FACTORS, InputError, LimitError, design_instances, judge, limited_pins, main, parse_report, plan, run_sta,
     write_variables)
 from nadir_load.liberty.writer import cell_lines, write_library
 
@@ -13,9 +13,12 @@ PAD_CAPACITANCE = (0.14, 0.12)      # rise above fall, to show which one OpenSTA
 
 
 def cell_arcs(cell):
+    """Arcs whose transitions stay below every limit of LIMITS up to their axis ends."""
     arcs = []
     for arc in cell.arcs:
         record = arc_record(cell.name)
+        record["tables"] = {name: [[0.2 + 0.1 * row + 0.02 * column for column in range(3)] for row in range(2)]
+                            for name in record["tables"]}
         record.update(related=arc.related, pin=arc.pin, timing_type=arc.timing_type, timing_sense=arc.timing_sense)
         arcs.append(record)
     return arcs
@@ -25,7 +28,7 @@ def cell_arcs(cell):
 def library(tmp_path):
     """A library of every pad cell with synthetic arcs; changes: (cell, kind, pin) -> limit, None for none."""
 
-    def build(changes=None, corner_name=TYPICAL):
+    def build(changes=None, corner_name=TYPICAL, defaults=None, tables=None):
         corner = config.corner(corner_name)
         groups = []
         for cell in config.load_cells().values():
@@ -35,8 +38,13 @@ def library(tmp_path):
                 if value is not None:
                     limits[kind][pin] = value
             capacitances = {pin: PAD_CAPACITANCE if pin == "pad" else (0.03, 0.03) for pin in cell.capacitance_pins()}
-            groups.append(cell_lines(cell, corner, cell_arcs(cell), capacitances, 14400, limits))
-        return write_library(tmp_path / f"{corner_name}.lib", corner, HEADER, "written by the tests", groups)
+            arcs = cell_arcs(cell)
+            for arc in arcs:
+                if (cell.name, arc["pin"]) in (tables or {}):
+                    arc["tables"] = {name: tables[(cell.name, arc["pin"])] for name in arc["tables"]}
+            groups.append(cell_lines(cell, corner, arcs, capacitances, 14400, limits))
+        return write_library(tmp_path / f"{corner_name}.lib", corner, HEADER, "written by the tests", groups,
+                             defaults)
 
     return build
 
@@ -125,6 +133,66 @@ def test_unequal_limits_both_orders(tmp_path, library, capsys, low_first):
                    ("sg13g2_IOPadTriOut16mA", "max_transition", "c2p_en"): high / 2})
     assert main(["--corner", TYPICAL, "--lib", str(lib), "--out", str(tmp_path / "sta")]) == 0
     assert closing_line(capsys) == "32 passed, 0 failed"
+
+
+# DEFAULT MAX TRANSITION ON THE OUTPUT PINS
+
+DEFAULT = {"default_max_transition": 1.2}
+
+
+def test_outputs_checked_against_the_default(tmp_path, library, capsys):
+    lib = library(defaults=DEFAULT)
+    items, missing = plan(lib, TYPICAL)
+    slews = [item for item in items if item["setting"] is None]
+    # four pads and two p2c pins take the default; the bidirectional pad has its own max_transition
+    assert sorted({item["pin"].split("/")[0].rsplit("_", 1)[0] + "/" + item["pin"].split("/")[1]
+                   for item in slews}) == ["u_in/p2c", "u_inout4/p2c", "u_out16/pad", "u_out30/pad", "u_out4/pad",
+                                           "u_triout16/pad"]
+    assert missing == [] and all(item["limit"] == 1.2 and item["status"] == "MET" for item in slews)
+    assert main(["--corner", TYPICAL, "--lib", str(lib), "--out", str(tmp_path / "sta")]) == 0
+    assert closing_line(capsys) == "44 passed, 0 failed"
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, False), (1.01, True)])
+def test_output_slew_just_inside_and_past_the_default(tmp_path, library, factor, fails):
+    # the pad's transition reaches factor times 1.2 ns at 0.99 times its 3 pF max_capacitance,
+    # a load that OpenSTA reads between the table's 2 pF and 20 pF points
+    load = 0.99 * 3.0
+    value = 0.5 + (factor * 1.2 - 0.5) * 18.0 / (load - 2.0)
+    table = [[0.5, 0.5, value], [0.5, 0.5, value]]
+    lib = library(defaults=DEFAULT, tables={("sg13g2_IOPadOut4mA", "pad"): table})
+    items, missing = plan(lib, TYPICAL)
+    [item] = [item for item in items if item["pin"] == "u_out4_inside/pad" and item["setting"] is None]
+    assert item["expected"] == pytest.approx(factor * 1.2, rel=1e-5)
+    assert bool(missing) is fails
+    if fails:
+        assert missing[0].startswith("FAIL u_out4_inside/pad: at a port load of 2.97 pF, inside max_capacitance")
+    violators, checks = run_items(tmp_path, lib, [item for item in items if item["pin"].startswith("u_out4_")])
+    entry = next(entry for entry in checks if (entry["kind"], entry["pin"]) == ("max_transition", item["pin"]))
+    assert entry["value"] == pytest.approx(factor * 1.2, abs=1e-5)
+    assert entry["status"] == ("VIOLATED" if fails else "MET")
+
+
+def test_bidirectional_driver_slower_than_its_port(tmp_path, library, capsys):
+    # the pad's own driver gives about 2.4 ns at the inside load, past the pad's 2 ns max_transition
+    table = [[2.0, 2.4, 2.6], [2.0, 2.4, 2.6]]
+    lib = library(tables={("sg13g2_IOPadInOut4mA", "pad"): table})
+    items, missing = plan(lib, TYPICAL)
+    [item] = [item for item in items if (item["pin"], item["kind"]) == ("u_inout4_inside/pad", "max_transition")]
+    assert item["expected"] > 2.0 and item["status"] == "VIOLATED"
+    assert [line.split(":")[0] for line in missing] == ["FAIL u_inout4_inside/pad"]
+    assert main(["--corner", TYPICAL, "--lib", str(lib), "--out", str(tmp_path / "sta")]) == 1
+    assert closing_line(capsys) == "32 passed, 1 failed"
+
+
+@pytest.mark.parametrize("text, message", [("default_max_transition : 1.2x;", "is not a number"),
+                                           ("default_max_transition : 1.2;\n  default_max_transition : 1.3;",
+                                            "2 default_max_transition lines")])
+def test_garbled_default(tmp_path, library, text, message):
+    lib = library(defaults=DEFAULT)
+    lib.write_text(lib.read_text().replace("default_max_transition : 1.2;", text))
+    with pytest.raises(InputError, match=message):
+        plan(lib, TYPICAL)
 
 
 def test_pin_without_limit(tmp_path, library, capsys):
@@ -237,3 +305,47 @@ def test_unexpected_violation():
     violators, checks = parse_report(REPORT)
     results = judge(report_items()[:1], violators, checks)
     assert results[-1] == (False, "FAIL u_out4_past/c2p max_transition: unexpected violation")
+
+
+# THE PAD SLEW RULE IN OPENSTA
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pad_slew_just_inside_and_past_the_rule(tmp_path, order):
+    # sg13g2_IOPadOut16mA at 1.8 V from its committed tables, driven by a 0.08 ns c2p edge, on the loads at
+    # which its 0.08 ns row reaches 0.99 and 1.01 times the 1.2 ns rule; the past load is also past its
+    # max_capacitance, which the largest input slew sets
+    from nadir_load.kit.header import lef_area
+    from nadir_load.liberty.reader import read_cell
+    from nadir_load.limits.rules import library_defaults, load_rules
+    from nadir_load.limits.transition import TRANSITION, row_crossing
+    name, corner = "sg13g2_IOPadOut16mA", config.corner("typ_1p2V_1p8V_25C")
+    committed = config.ROOT / "lib" / corner.name / f"{name}.lib"
+    record = read_cell(committed.read_text(), name, committed)
+    [arc] = record["arcs"]
+    row = arc["input_slew_ns"].index(0.08)
+    defaults = library_defaults(load_rules())
+    loads = {side: min(row_crossing(arc["load_pf"], arc["tables"][table][row], factor * 1.2)
+                       for table in TRANSITION.values())
+             for side, factor in FACTORS.items()}
+    group = cell_lines(config.cell(name), corner, record["arcs"], record["capacitance_pf"], lef_area(name),
+                       record["limits"])
+    lib = write_library(tmp_path / "pad.lib", corner, HEADER, "written by the tests", [group], defaults)
+    sides = list(FACTORS)[::order]
+    variables = tmp_path / "sta" / "variables.tcl"
+    variables.parent.mkdir()
+    variables.write_text("\n".join([
+        f"set liberty_file {{{lib}}}", f"set design_file {{{config.ROOT / 'tests' / 'cases' / 'pad_slew.v'}}}",
+        "set top pad_slew", "set small_load 0.001", "set fast_transition 0.08",
+        "set loads {" + " ".join(f"{side}_pad {loads[side]:.9g}" for side in sides) + "}",
+        "set transitions {}", f"source {{{config.ROOT / 'sta' / 'check_limits.tcl'}}}", ""]))
+    violators, checks = parse_report(run_sta(variables))
+    found = {(entry["kind"], entry["pin"]): entry for entry in checks}
+    maximum = record["limits"]["max_capacitance"]["pad"]
+    assert loads["inside"] < maximum < loads["past"]
+    for side, factor in FACTORS.items():
+        slew = found[("max_transition", f"u_{side}/pad")]
+        assert slew["limit"] == pytest.approx(1.2) and slew["value"] == pytest.approx(factor * 1.2, abs=2e-6)
+        assert slew["status"] == ("VIOLATED" if side == "past" else "MET")
+        assert found[("max_capacitance", f"u_{side}/pad")]["status"] == slew["status"]
+    assert sorted((entry["kind"], entry["pin"]) for entry in violators) == [
+        ("max_capacitance", "u_past/pad"), ("max_transition", "u_past/pad")]

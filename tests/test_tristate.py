@@ -197,8 +197,12 @@ def test_disable_job_points(tri, typical, netlists):
     assert [point.label for point in job.points] == [(0.2, 2.7, "rise"), (0.2, 2.7, "rise", "transition"),
                                                      (0.2, 2.7, "fall"), (0.2, 2.7, "fall", "transition")]
     delay, transition = job.points[:2]
-    # the transition run takes its step and window from the pull's RC, ten times the driver's
-    assert transition.max_step > delay.max_step and transition.stop > delay.stop
+    # the transition run is the enable point of the same output edge, alter for alter
+    enable = arc_job(tri, typical, arc_of(tri, "three_state_enable"), [(0.2, 2.7)], netlist_folder=netlists)
+    assert job.deck == enable.deck
+    assert transition.alters == enable.points[0].alters and transition.analysis == enable.points[0].analysis
+    assert delay.alters != transition.alters
+    assert job.points[3].alters == enable.points[1].alters
 
 
 def test_run_that_the_arc_lacks(tri, typical):
@@ -239,17 +243,24 @@ def zero_to_z_slope(tri, typical):
 
 
 def test_disable_transition(zero_to_z_slope):
-    # driven at 0.3 V, the pad ramps to 3.3 V from 1 ns to 5 ns after the start: 10% to 90% of the way is 3.2 ns
+    # the floating pad held at 0 V rises to 3.3 V from 1 ns to 2 ns after the start: 10% to 90% is 0.8 ns
     stop = zero_to_z_slope.context["stop"]
-    data = pad_wave(zero_to_z_slope, [0, START + 1 * NS, START + 5 * NS, stop], [0.3, 0.3, 3.3, 3.3])
-    assert DISABLE.measure(data, zero_to_z_slope) == pytest.approx({"rise_transition": 3.2}, abs=1e-6)
+    data = pad_wave(zero_to_z_slope, [0, START + 1 * NS, START + 2 * NS, stop], [0.0, 0.0, 3.3, 3.3])
+    assert DISABLE.measure(data, zero_to_z_slope) == pytest.approx({"rise_transition": 0.8}, abs=1e-6)
+
+
+def test_disable_transition_pad_that_did_not_float(zero_to_z_slope):
+    # 0.34 V before the edge is just past 10% of the swing from the pull's 0 V
+    stop = zero_to_z_slope.context["stop"]
+    data = pad_wave(zero_to_z_slope, [0, START + 1 * NS, START + 2 * NS, stop], [0.34, 0.34, 3.3, 3.3])
+    with pytest.raises(WaveformError, match="floating pad sits at 0.34 V"):
+        DISABLE.measure(data, zero_to_z_slope)
 
 
 def test_disable_transition_short_of_the_rail(zero_to_z_slope):
-    # 94.9% of the way at the stop time
     stop = zero_to_z_slope.context["stop"]
-    data = pad_wave(zero_to_z_slope, [0, START + 1 * NS, stop], [0.3, 0.3, 0.3 + 0.949 * 3.0])
-    with pytest.raises(Unsettled, match="short of 95% of the way"):
+    data = pad_wave(zero_to_z_slope, [0, START + 1 * NS, stop], [0.0, 0.0, 0.9 * 3.3])
+    with pytest.raises(Unsettled, match="wanted 3.3 V"):
         DISABLE.measure(data, zero_to_z_slope)
 
 
@@ -350,6 +361,12 @@ def test_batch_parse():
     assert meas_batch.parse(text) == pytest.approx((1.7818, 7.5486))
 
 
+def test_batch_parse_named_figures():
+    assert meas_batch.parse("delay_ns = 1.5\n", ("delay_ns",)) == pytest.approx((1.5,))
+    with pytest.raises(meas_batch.CheckError, match="0 transition_ns lines"):
+        meas_batch.parse("delay_ns = 1.5\n", ("transition_ns",))
+
+
 @pytest.mark.parametrize("text, message", [
     ("transition_ns = 7.5\n", "0 delay_ns lines"),
     ("delay_ns = 1.2\ndelay_ns = 1.3\ntransition_ns = 7.5\n", "2 delay_ns lines"),
@@ -370,7 +387,7 @@ def test_batch_bound():
 
 def test_batch_deck_of_an_arc_with_two_side_states(inout, typical):
     with pytest.raises(meas_batch.CheckError, match="2 side states"):
-        meas_batch.batch_deck(inout, typical, two_states(inout), 0.3, 0.06, "rise")
+        meas_batch.batch_decks(inout, typical, two_states(inout), 0.3, 0.06, "rise")
 
 
 def test_batch_arc_the_cell_lacks(tri):
@@ -379,17 +396,21 @@ def test_batch_arc_the_cell_lacks(tri):
 
 
 def test_batch_disable_deck(tri, typical, netlists):
-    deck = meas_batch.batch_deck(tri, typical, arc_of(tri, "three_state_disable"), 0.2, 2.7, "fall",
-                                 netlist_folder=netlists)
+    (deck, names), (enable, figure) = meas_batch.batch_decks(tri, typical, arc_of(tri, "three_state_disable"),
+                                                             0.2, 2.7, "fall", netlist_folder=netlists)
+    assert names == ("delay_ns",) and figure == ("transition_ns",)
     assert "ven c2p_en 0 pwl(0 1.2 5e-10 1.2 7.5e-10 0)" in deck
     assert "vtie_c2p c2p 0 dc 1.2" in deck and "rpull pad pullrail 1200" in deck
     assert "meas tran output_at when v(pad)=$&departed fall=1" in deck and "let departed = driven - 0.33" in deck
-    assert "let high = driven + 0.9 * (0 - driven)" in deck
+    assert "transition" not in deck.split(".control")[1]
+    # the 1 to Z edge takes its transition from the enable edge to 0, c2p low and the pad held high first
+    assert "vin c2p_en 0 pwl(0 0 5e-10 0 7.5e-10 1.2)" in enable and "vtie_c2p c2p 0 dc 0" in enable
+    assert "bpull pad 0 i = v(pullctl) * (v(pad) - 3.3)" in enable
 
 
 def test_batch_enable_deck(tri, typical, netlists):
-    deck = meas_batch.batch_deck(tri, typical, arc_of(tri, "three_state_enable"), 0.2, 2.7, "fall",
-                                 netlist_folder=netlists)
+    [(deck, _)] = meas_batch.batch_decks(tri, typical, arc_of(tri, "three_state_enable"), 0.2, 2.7, "fall",
+                                         netlist_folder=netlists)
     assert "vin c2p_en 0 pwl(0 0 5e-10 0 7.5e-10 1.2)" in deck and "vtie_c2p c2p 0 dc 0" in deck
     assert "vpullctl pullctl 0 pwl(0 0.01 1e-10 0.01 2e-10 0 1 0)" in deck
     assert "bpull pad 0 i = v(pullctl) * (v(pad) - 3.3)" in deck
@@ -397,8 +418,8 @@ def test_batch_enable_deck(tri, typical, netlists):
 
 
 def test_batch_pad_to_core_deck(inout, typical, netlists):
-    deck = meas_batch.batch_deck(inout, typical, arc_of(inout, "combinational", "p2c"), 0.6, 0.1, "rise",
-                                 netlist_folder=netlists)
+    [(deck, _)] = meas_batch.batch_decks(inout, typical, arc_of(inout, "combinational", "p2c"), 0.6, 0.1,
+                                         "rise", netlist_folder=netlists)
     assert "vin pad 0 pwl(0 0 5e-10 0 1.25e-09 3.3)" in deck and "vtie_c2p_en c2p_en 0 dc 0" in deck
     assert "meas tran output_at when v(p2c)=0.6 rise=1" in deck and "meas tran input_at when v(pad)=1.65 rise=1" in deck
 
@@ -432,8 +453,11 @@ def against_batch(tmp_path, cell, timing_type, pin, slew, load, edge, views):
 def test_disable_against_batch_deck(tmp_path, fresh_worker, views, tri, edge):
     engine, batch = against_batch(tmp_path, tri, "three_state_disable", "pad", 0.2, 2.7, edge, views)
     assert all(map(meas_batch.agrees, engine, batch)), (engine, batch)
-    # the transition is the pull's RC: 2.2 times 1.2 kohm times the load and the pad's own 0.16 pF
-    assert engine[1] == pytest.approx(2.2 * 1.2 * (2.7 + 0.16), rel=0.02)
+    # the transition is the enable edge's to the same level, far below the pull's RC of
+    # 2.2 times 1.2 kohm times the load and the pad's own 0.16 pF
+    enable, _ = against_batch(tmp_path, tri, "three_state_enable", "pad", 0.2, 2.7, edge, views)
+    assert engine[1] == pytest.approx(enable[1], rel=1e-9)
+    assert engine[1] < 0.5 * 2.2 * 1.2 * (2.7 + 0.16)
 
 
 @pytest.mark.sim

@@ -142,3 +142,22 @@ def test_limits_read_back(pad16, typical, tmp_path):
     path = write_library(tmp_path / "cell.lib", typical, HEADER, "written by the tests", [group])
     record = read_cell(path.read_text(), pad16.name, path)
     assert record["limits"] == {"max_capacitance": {"pad": 4.2137}, "max_transition": {"c2p": 2.5}}
+
+
+# DESIGN-RULE DEFAULTS
+
+def test_default_max_transition_in_the_header(pad16, typical, tmp_path):
+    group = lines_for(pad16, typical, arc_record(pad16.name), max_capacitance=4.2)
+    path = write_library(tmp_path / "cell.lib", typical, HEADER, "written by the tests", [group],
+                         {"default_max_transition": 1.2})
+    header = path.read_text().split("  cell (")[0]
+    assert "  default_max_transition : 1.2;" in header.splitlines()
+
+
+@pytest.mark.parametrize("defaults, message", [({"default_max_capacitance": 0.3}, "not a design-rule default"),
+                                               ({"default_max_transition": 0.0}, "not a positive number"),
+                                               ({"default_max_transition": "1.2"}, "not a positive number")])
+def test_default_refused(pad16, typical, tmp_path, defaults, message):
+    group = lines_for(pad16, typical, arc_record(pad16.name))
+    with pytest.raises(WriterError, match=message):
+        write_library(tmp_path / "cell.lib", typical, HEADER, "written by the tests", [group], defaults)

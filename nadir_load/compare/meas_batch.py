@@ -28,7 +28,7 @@ def _levels(cell, arc):
 
 
 def disable_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks.NETLISTS):
-    """The disable definition in a deck of its own: a PWL edge, a resistor pull and .meas."""
+    """The disable delay in a deck of its own: a PWL edge, a resistor pull and .meas."""
     from_low = edge == "rise"
     in_rail = corner.rail(cell.rail_of(arc.related))
     out_rail = corner.rail(cell.rail_of(arc.pin))
@@ -36,8 +36,8 @@ def disable_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks
     levels = _levels(cell, arc)
     levels[arc.data] = 0 if from_low else 1
     ramp = ramp_of(slew_ns)
-    # one run covers both figures, at the delay run's step and past the transition run's window
-    stop = START + ramp + first_window(cell, corner, slew_ns, load_pf, arc, "transition")
+    # twice the delay run's window, as far as the engine's first extension
+    stop = START + ramp + 2 * first_window(cell, corner, slew_ns, load_pf, arc, "delay")
     return decks.fill(
         "disable_meas", cell, corner, arc.related, arc.pin, netlist_folder=netlist_folder,
         ties=decks.tie_lines(cell, corner, levels),
@@ -84,17 +84,22 @@ def edge_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks.NE
     )
 
 
-def batch_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks.NETLISTS):
+def batch_decks(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks.NETLISTS):
+    """(deck, figures it prints) for each batch run of one edge. A disable arc takes its delay from
+    its own deck and its transition from the enable edge to the same level."""
     if edge not in ("rise", "fall"):
         raise CheckError(f"edge {edge!r} is neither rise nor fall")
     if len(arc.sides) != 1:
         raise CheckError(f"{cell.name} {arc.related}->{arc.pin} has {len(arc.sides)} side states; "
                          "the batch deck runs one")
-    build = disable_deck if arc.timing_type == "three_state_disable" else edge_deck
-    return build(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder)
+    if arc.timing_type != "three_state_disable":
+        return [(edge_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder), FIGURES)]
+    enable = find_arc(cell, "three_state_enable", arc.pin)
+    return [(disable_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder), ("delay_ns",)),
+            (edge_deck(cell, corner, enable, slew_ns, load_pf, edge, netlist_folder), ("transition_ns",))]
 
 
-def run_batch(deck, folder, raw=False):
+def run_batch(deck, folder, raw=False, names=FIGURES):
     folder = Path(folder)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     (folder / "batch.sp").write_text(deck)
@@ -105,13 +110,13 @@ def run_batch(deck, folder, raw=False):
         raise CheckError("ngspice is not on PATH") from None
     if done.returncode != 0:
         raise CheckError(f"ngspice exited with {done.returncode}: {done.stderr.strip()[-500:]}")
-    return done.stdout if raw else parse(done.stdout)
+    return done.stdout if raw else parse(done.stdout, names)
 
 
-def parse(text):
-    """delay_ns and transition_ns, each printed once."""
+def parse(text, names=FIGURES):
+    """The figures named, delay_ns and transition_ns by default, each printed once."""
     figures = []
-    for name in FIGURES:
+    for name in names:
         found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise CheckError(f"ngspice printed {len(found)} {name} lines, wanted one")
@@ -138,13 +143,15 @@ def find_arc(cell, timing_type, pin):
 
 def check(cell, corner, arc, slew_ns, load_pf, edge, run, netlist_folder=decks.NETLISTS):
     """(delay, transition) of one edge from the engine and from the batch deck, in ns."""
-    deck = batch_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder)
+    runs = batch_decks(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder)
     job = arc_job(cell, corner, arc, [(slew_ns, load_pf)], netlist_folder=netlist_folder)
     point = collect(run([job])[0], arc)[0]
     engine = (point["cell_rise"], point["rise_transition"]) if edge == "rise" else \
         (point["cell_fall"], point["fall_transition"])
-    with tempfile.TemporaryDirectory() as folder:
-        batch = run_batch(deck, folder)
+    batch = ()
+    for deck, names in runs:
+        with tempfile.TemporaryDirectory() as folder:
+            batch += run_batch(deck, folder, names=names)
     return engine, batch
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from nadir_load import config
 from nadir_load.liberty.reader import ReaderError, read_cell
 from nadir_load.liberty.writer import library_name
+from nadir_load.pads.tables import interpolate
 
 DESIGN = config.ROOT / "tests" / "cases" / "limits_ring.v"
 SCRIPT = config.ROOT / "sta" / "check_limits.tcl"
@@ -21,6 +22,7 @@ SECTIONS = {"max slew": "max_transition", "max capacitance": "max_capacitance"}
 VALUE_LABELS = {"max_transition": "slew", "max_capacitance": "capacitance"}
 UNITS = {"max_transition": "ns", "max_capacitance": "pF"}
 
+DEFAULT_RE = re.compile(r"^\s*default_max_transition : (\S+);$", re.MULTILINE)
 INSTANCE_RE = re.compile(r"^\s*(sg13g2_\w+)\s+(u_\w+_(inside|past))\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
 CONNECTION_RE = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
 BLOCK_RE = re.compile(r"Pin (\S+) ([\^v])\n(max slew|max capacitance) +(\S+)\n(slew|capacitance) +(\S+)\n"
@@ -51,10 +53,71 @@ def design_instances(design=DESIGN):
     return instances
 
 
+def output_slew(record, pin, transitions, load):
+    """The slew OpenSTA gives an output pin: the worst, over every arc into it and both edges, of its
+    transition tables read at the related pin's input transition and the pin's whole load, which is
+    the port load and, for each edge, the pin's own rise or fall capacitance."""
+    own = record["capacitance_pf"].get(pin, [0.0, 0.0])
+    found = [interpolate(arc["input_slew_ns"], arc["load_pf"], arc["tables"][name], transitions[arc["related"]],
+                         load + own[index])
+             for arc in record["arcs"] if arc["pin"] == pin
+             for index, name in enumerate(("rise_transition", "fall_transition"))]
+    if not found:
+        raise InputError(f"{record['cell']}: no arc into {pin}")
+    return max(found)
+
+
+def default_transition(text, lib):
+    found = DEFAULT_RE.findall(text)
+    if len(found) > 1:
+        raise InputError(f"{lib}: {len(found)} default_max_transition lines")
+    try:
+        return float(found[0]) if found else None
+    except ValueError:
+        raise InputError(f"{lib}: default_max_transition {found[0]!r} is not a number") from None
+
+
+def slew_items(cell, record, sides, limits_items, default, lib):
+    """Slews of the output pins in each instance, from the written tables. A bidirectional pin's own
+    max_transition item takes the larger of its port's transition and its driver's slew. Each output
+    pin that takes the library's default_max_transition gets an item of its own, with the status it
+    must have. An inside instance whose slew is past its limit is a FAIL line: its max_capacitance
+    lets the limit break."""
+    items, failures = [], []
+    for side, (instance, ports) in sides.items():
+        mine = [item for item in limits_items if item["pin"].startswith(f"{instance}/")]
+        settings = {(item["kind"], item["pin"].split("/")[1]): item["setting"] for item in mine}
+        transitions = {pin: settings.get(("max_transition", pin), FAST_TRANSITION_NS) for pin in cell.inputs}
+        for pin in cell.outputs:
+            load = settings.get(("max_capacitance", pin), SMALL_LOAD_PF)
+            slew = output_slew(record, pin, transitions, load)
+            if pin in record["limits"]["max_transition"]:
+                item = next((item for item in mine if (item["kind"], item["pin"]) == ("max_transition",
+                                                                                      f"{instance}/{pin}")), None)
+                if item is not None and slew > item["expected"]:
+                    item["expected"] = slew
+                    item["status"] = "VIOLATED" if slew > item["limit"] else "MET"
+                    limit, what = item["limit"], "max_transition"
+                else:
+                    continue
+            elif default is None:
+                continue
+            else:
+                limit, what = default, "default_max_transition"
+                items.append({"cell": cell.name, "pin": f"{instance}/{pin}", "port": ports[pin], "side": side,
+                              "kind": "max_transition", "limit": limit, "own": 0.0, "expected": slew,
+                              "setting": None, "status": "VIOLATED" if slew > limit else "MET"})
+            if side == "inside" and slew > limit:
+                failures.append(f"FAIL {instance}/{pin}: at a port load of {load:.6g} pF, inside max_capacitance, the tables of "
+                                f"{lib} give a slew of {slew:.6g} ns, past {what} {limit:g} ns")
+    return items, failures
+
+
 # PLAN
 
 def plan(lib, corner_name, design=DESIGN):
-    """The pins to check, each with the setting applied to its port, and FAIL lines for pins with no limit."""
+    """The pins to check, each with the setting applied to its port, and FAIL lines for pins with no limit.
+    Where the library gives default_max_transition, each output pin that takes it is checked too."""
     lib = Path(lib)
     if not lib.is_file():
         raise InputError(f"missing file {lib}")
@@ -64,6 +127,7 @@ def plan(lib, corner_name, design=DESIGN):
         raise InputError(f"{lib}: not the library {library_name(corner)}")
     cells = config.load_cells()
     instances = design_instances(design)
+    default = default_transition(text, lib)
     items, missing = [], []
     for cell_name in cells:
         sides = instances.get(cell_name, {})
@@ -73,6 +137,7 @@ def plan(lib, corner_name, design=DESIGN):
             record = read_cell(text, cell_name, lib)
         except ReaderError as err:
             raise InputError(str(err)) from None
+        first = len(items)
         for kind, pin in limited_pins(cells[cell_name]):
             limit = record["limits"][kind].get(pin)
             if limit is None:
@@ -92,13 +157,17 @@ def plan(lib, corner_name, design=DESIGN):
                 items.append({"cell": cell_name, "pin": f"{instance}/{pin}", "port": ports[pin], "side": side,
                               "kind": kind, "limit": limit, "own": own, "expected": factor * limit,
                               "setting": factor * limit - own})
+        found, failures = slew_items(cells[cell_name], record, sides, items[first:], default, lib)
+        items += found
+        missing += failures
     return items, missing
 
 
 def write_variables(path, lib, items, design=DESIGN, transitions=None):
     """A command file for sta. transitions: port -> (rise, fall) ns, to set rise and fall apart."""
     loads = {item["port"]: item["setting"] for item in items if item["kind"] == "max_capacitance"}
-    pairs = {item["port"]: (item["setting"],) * 2 for item in items if item["kind"] == "max_transition"}
+    pairs = {item["port"]: (item["setting"],) * 2 for item in items
+             if item["kind"] == "max_transition" and item["setting"] is not None}
     pairs.update(transitions or {})
     lines = [
         f"set liberty_file {{{Path(lib).resolve()}}}",
@@ -190,7 +259,7 @@ def judge(items, violators, checks):
             results.append((False, f"FAIL {text}: {len(found)} entries in the report, not 1"))
             continue
         entry = found[0]
-        wanted = "VIOLATED" if item["side"] == "past" else "MET"
+        wanted = item.get("status") or ("VIOLATED" if item["side"] == "past" else "MET")
         figures = f"{entry['value']:.6g} {unit} against {entry['limit']:.6g} {unit}"
         if item["own"]:
             figures += f" (load {item['setting']:.6g} + own {item['own']:.6g} pF)"
@@ -199,11 +268,12 @@ def judge(items, violators, checks):
         elif not math.isclose(entry["value"], item["expected"], rel_tol=TOLERANCE, abs_tol=TOLERANCE):
             results.append((False, f"FAIL {text}: OpenSTA checked {entry['value']:g} {unit}, "
                                    f"expected {item['expected']:.6g}"))
-        elif entry["status"] != wanted or flagged != (item["side"] == "past"):
+        elif entry["status"] != wanted or flagged != (wanted == "VIOLATED"):
             results.append((False, f"FAIL {text}: {entry['status']} and {flagged} violators, {figures}"))
         else:
             results.append((True, f"pass {text}: {entry['status']}, {figures}"))
-    expected = {(item["kind"], item["pin"]) for item in items if item["side"] == "past"}
+    expected = {(item["kind"], item["pin"]) for item in items
+                if (item.get("status") or ("VIOLATED" if item["side"] == "past" else "MET")) == "VIOLATED"}
     for entry in violators:
         if (entry["kind"], entry["pin"]) not in expected:
             results.append((False, f"FAIL {entry['pin']} {entry['kind']}: unexpected violation"))

@@ -6,6 +6,7 @@ POWER_PINS = (("vdd", "primary_power"), ("vss", "primary_ground"),
               ("iovdd", "primary_power"), ("iovss", "primary_ground"))
 RELATED = {"core": ("vdd", "vss"), "pad": ("iovdd", "iovss")}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DEFAULTS = ("default_max_transition",)
 
 
 class WriterError(ValueError):
@@ -20,7 +21,8 @@ def library_name(corner):
     return f"nadir_io_{corner.name}"
 
 
-def header_lines(corner, header, first_line):
+def header_lines(corner, header, first_line, defaults=None):
+    """defaults: design-rule defaults of the library, such as default_max_transition in ns."""
     lines = [
         f"/* {first_line} */",
         f"library ({library_name(corner)}) {{",
@@ -28,6 +30,12 @@ def header_lines(corner, header, first_line):
         "  delay_model : table_lookup;",
     ]
     lines += [f"  {format_attribute(name, value)}" for name, value in header.items()]
+    for name, value in (defaults or {}).items():
+        if name not in DEFAULTS:
+            raise WriterError(f"{name} is not a design-rule default the writer knows ({', '.join(DEFAULTS)})")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise WriterError(f"{name} {value!r} is not a positive number")
+        lines.append(f"  {name} : {value:g};")
     lines += [
         f"  nom_process : {corner.process:g};",
         f"  nom_voltage : {corner.vdd:g};",
@@ -168,9 +176,9 @@ def cell_lines(cell, corner, arcs, capacitances, area, limits=None):
     return lines
 
 
-def write_library(path, corner, header, first_line, cells):
+def write_library(path, corner, header, first_line, cells, defaults=None):
     """cells: cell groups, each a list of lines."""
-    lines = header_lines(corner, header, first_line)
+    lines = header_lines(corner, header, first_line, defaults)
     for group in cells:
         lines += group
     lines.append("}")

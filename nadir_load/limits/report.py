@@ -10,7 +10,7 @@ from nadir_load.config import ROOT, ConfigError
 from nadir_load.kit import KitError, io_liberty
 from nadir_load.limits.currents import BRANCHES
 from nadir_load.limits.records import NUMBER, NUMBER_OR_NONE, RecordError, lacking, read_record
-from nadir_load.limits.transition import FLOOR_PF, OWN_EDGE_PS, TRANSITION
+from nadir_load.limits.transition import FLOOR_PF, OWN_EDGE_PS, TRANSITION, row_crossing
 from nadir_load.pads.tables import interpolate
 from nadir_load.report import stamp
 
@@ -21,13 +21,15 @@ CORNERS = ("typ_1p2V_3p3V_25C", "typ_1p2V_1p8V_25C")
 # FIELDS THE REPORT READS
 TEXT = (str,)
 FLAG = (bool,)
-CAPACITANCE_EDGE = {"edge": TEXT, "limit_pf": NUMBER_OR_NONE, "own_transition_ns": NUMBER, "rule_ns": NUMBER,
-                    "slew_ns": NUMBER}
+CAPACITANCE_EDGE = {"arc": TEXT, "edge": TEXT, "limit_pf": NUMBER_OR_NONE, "own_transition_ns": NUMBER,
+                    "rule_ns": NUMBER, "slew_ns": NUMBER}
 FOUND_EDGE = {"change_ps": NUMBER, "own_edge": FLAG}
 TRANSITION_EDGE = {"edge": TEXT, "limit_ns": NUMBER, "capped": FLAG, "load_pf": NUMBER, "arc": TEXT}
 RECORD = {"cell": TEXT, "corner": TEXT, "arcs": [{"pin": TEXT, "timing_type": TEXT}],
           "limits": {"capacitance_edges": {"*": [CAPACITANCE_EDGE]}, "max_capacitance": {"*": NUMBER},
-                     "own_pf": {"*": NUMBER}, "transition_edges": {"*": [TRANSITION_EDGE]}}}
+                     "own_pf": {"*": NUMBER}, "external_pf": {"*": NUMBER}, "bound": {"*": TEXT},
+                     "read_pf": {"*": {"load_pf": NUMBER, "table": TEXT}},
+                     "transition_edges": {"*": [TRANSITION_EDGE]}}}
 OUTPUT_ARC = {"related": TEXT, "input_slew_ns": [NUMBER], "load_pf": [NUMBER],
               "tables": {name: [[NUMBER]] for name in TRANSITION.values()}}
 CURRENT = {"rate_hz": NUMBER, "limit_pf": NUMBER, "binding": TEXT,
@@ -76,13 +78,15 @@ def lacking_fields(record):
     limits = record["limits"]
     for pin, edges in limits["capacitance_edges"].items():
         where = f"limits.capacitance_edges.{pin}"
-        if sorted(edge["edge"] for edge in edges) != ["fall", "rise"]:
-            found.append(f"{where} (one rise and one fall edge)")
+        for arc in sorted({edge["arc"] for edge in edges}):
+            if sorted(edge["edge"] for edge in edges if edge["arc"] == arc) != ["fall", "rise"]:
+                found.append(f"{where} (one rise and one fall edge of {arc})")
         for index, edge in enumerate(edges):
             if edge["limit_pf"] is not None:
                 found += lacking(edge, FOUND_EDGE, f"{where}[{index}]")
-        if all(edge["limit_pf"] is not None for edge in edges) and pin not in limits["max_capacitance"]:
-            found.append(f"limits.max_capacitance.{pin}")
+        if all(edge["limit_pf"] is not None for edge in edges):
+            found += [f"limits.{key}.{pin}" for key in ("max_capacitance", "external_pf", "bound")
+                      if pin not in limits[key]]
         arcs = [index for index, arc in enumerate(record["arcs"])
                 if arc["pin"] == pin and arc["timing_type"] == "combinational"]
         if arcs:
@@ -120,6 +124,31 @@ def read_build(folder, corners, cells):
     return records
 
 
+def slew_loads(record, pin, rule):
+    """For each arc into the pin whose transition sets its limit, the load at which each row of its
+    tables (each input slew) first reaches the rule, least over both edges, read from the tables with
+    the row's slope there (pF per ns, which is fF per ps)."""
+    found = []
+    for arc in record["arcs"]:
+        if arc["pin"] != pin or arc["timing_type"] not in ("combinational", "three_state_enable"):
+            continue
+        loads = arc["load_pf"]
+        for index, slew in enumerate(arc["input_slew_ns"]):
+            candidates = []
+            for edge, name in TRANSITION.items():
+                row = arc["tables"][name][index]
+                load = row_crossing(loads, row, rule)
+                if load is None:
+                    continue
+                upper = next((i for i in range(1, len(loads)) if loads[i] >= load), 1)
+                slope = (loads[upper] - loads[upper - 1]) / (row[upper] - row[upper - 1])
+                candidates.append((load, edge, slope))
+            least = min(candidates) if candidates else (None, None, None)
+            found.append({"arc": f"{arc['related']}->{arc['pin']} {arc['timing_type']}", "slew_ns": slew,
+                          "load_pf": least[0], "edge": least[1], "fF_per_ps": least[2]})
+    return found
+
+
 def rows(records, library=None):
     capacitance, transition = [], []
     for record in records:
@@ -129,14 +158,20 @@ def rows(records, library=None):
         for pin, edges in sorted(limits["capacitance_edges"].items()):
             found = [edge for edge in edges if edge["limit_pf"] is not None]
             binding = min(found, key=lambda edge: edge["limit_pf"]) if len(found) == len(edges) else None
+            arcs = {}
+            for edge in edges:
+                arcs.setdefault(edge["arc"], {})[edge["edge"]] = edge
             row = {"cell": record["cell"], "corner": record["corner"], "pin": pin,
                    "written_pf": limits["max_capacitance"].get(pin), "own_pf": limits["own_pf"].get(pin),
-                   "edge": binding["edge"] if binding else None,
-                   "loads": {edge["edge"]: edge["limit_pf"] for edge in edges},
-                   "own_transition": {edge["edge"]: edge["own_transition_ns"] for edge in edges},
+                   "external_pf": limits["external_pf"].get(pin), "bound": limits["bound"].get(pin),
+                   "read": limits["read_pf"].get(pin),
+                   "edge": binding["edge"] if binding else None, "arc": binding["arc"] if binding else None,
+                   "arcs": arcs, "loads": {edge["edge"]: edge["limit_pf"] for edge in edges
+                                           if binding and edge["arc"] == binding["arc"]},
                    "change_ps": binding["change_ps"] if binding else None,
                    "own_edge": binding["own_edge"] if binding else None,
-                   "rule_ns": edges[0]["rule_ns"], "slew_ns": edges[0]["slew_ns"]}
+                   "rule_ns": edges[0]["rule_ns"], "slew_ns": edges[0]["slew_ns"],
+                   "slew_loads": slew_loads(record, pin, edges[0]["rule_ns"])}
             if pin == "pad" and limits.get("current"):
                 row["current"] = limits["current"]
             if library is not None and record["corner"] == NOMINAL and binding:
@@ -162,25 +197,55 @@ def write(capacitance, transition, out, command):
         stamp(command),
         "# Load limits",
         "",
-        "max_capacitance is the least external load, over the rise and fall edges, at which the output's "
-        "10% to 90% transition at the table's largest input slew reaches the rule of config/limits.toml, "
-        "found by bisection on direct transients. The written figure adds the pin's own capacitance where "
-        "the Liberty gives the pin one, because OpenSTA checks the load together with it. "
+        "max_capacitance is the least external load, over the rise and fall edges of every combinational and "
+        "enable arc into the pin, at which the output's 10% to 90% transition at the table's largest input slew "
+        "reaches the rule of config/limits.toml, found by bisection on direct transients (the runs). The "
+        "current criterion follows; where it binds, its load stands in. The pin's own capacitance is added "
+        "where the Liberty gives the pin one, because OpenSTA checks the load together with it. OpenSTA also "
+        "reads the tables at that sum, so the written figure is held to the load at which the written tables, "
+        "read linearly in load at the largest input slew over every arc into the pin, reach the rule; the bound "
+        "column says which of the two set it. "
         f"The own edge is the transition at {FLOOR_PF:g} pF; a pin whose transition changes by less than "
         f"{OWN_EDGE_PS:g} ps over 5% of load at its limit is limited by its own edge. "
-        "The current criterion follows; where it binds, max_capacitance is its load instead. "
         "The figures are read from the tables records in build/tables that `make lib` writes.",
         "",
-        "| Cell | Corner | Pin | Written (pF) | Own capacitance (pF) | Rise load (pF) | Fall load (pF) | Limiting edge "
-        "| Own rise / fall at 0.01 pF (ns) | Change over 5% (ps) | Limited by its own edge |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Cell | Corner | Pin | Written (pF) | Bound | Runs, external (pF) | Own capacitance (pF) "
+        "| Read from the tables (pF) | Limiting arc and edge | Own rise / fall at 0.01 pF (ns) "
+        "| Change over 5% (ps) | Limited by its own edge |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in capacitance:
+        own = row["arcs"].get(row["arc"]) or next(iter(row["arcs"].values()))
+        read = row["read"]["load_pf"] if row["read"] else None
         lines.append(
             f"| {row['cell']} | {row['corner']} | {row['pin']} | {_number(row['written_pf'])} | "
-            f"{_number(row['own_pf'])} | {_number(row['loads'].get('rise'))} | {_number(row['loads'].get('fall'))} | "
-            f"{row['edge'] or 'none passes'} | {row['own_transition']['rise']:.4f} / {row['own_transition']['fall']:.4f} | "
+            f"{row['bound'] or '-'} | {_number(row['external_pf'])} | {_number(row['own_pf'])} | {_number(read)} | "
+            f"{(row['edge'] + ' of ' + row['arc']) if row['edge'] else 'none passes'} | "
+            f"{own['rise']['own_transition_ns']:.4f} / {own['fall']['own_transition_ns']:.4f} | "
             f"{_number(row['change_ps'], 3)} | {'yes' if row['own_edge'] else 'no'} |")
+    lines += ["", "## Each arc and edge", "",
+              "The load at which each arc's edge reaches the rule at the largest input slew, by bisection on "
+              "direct transients.", "",
+              "| Cell | Corner | Pin | Arc | Rise (pF) | Fall (pF) |", "|---|---|---|---|---|---|"]
+    for row in capacitance:
+        for arc, edges in sorted(row["arcs"].items()):
+            lines.append(f"| {row['cell']} | {row['corner']} | {row['pin']} | {arc} | "
+                         f"{_number(edges['rise']['limit_pf'])} | {_number(edges['fall']['limit_pf'])} |")
+    lines += ["", "## Load at the rule on each input-slew row", "",
+              "Read from the written tables, not run: on each row of each arc's transition tables, the load at which "
+              "the row, read linearly in load, first reaches the rule, least over the rise and fall tables, with "
+              "the row's slope there in fF per ps, which says how far 1 ps of table error moves the figure. The "
+              "written max_capacitance is that of the largest slew. A pin limited by its own edge at that slew "
+              "may take more load from a faster input edge. A dash marks a row that does not reach the rule "
+              "within its load axis.", "",
+              "| Cell | Corner | Pin | Arc | Input slew (ns): load (pF), edge, fF per ps |", "|---|---|---|---|---|"]
+    for row in capacitance:
+        for arc in sorted({entry["arc"] for entry in row["slew_loads"]}):
+            entries = [entry for entry in row["slew_loads"] if entry["arc"] == arc]
+            text = "; ".join(f"{entry['slew_ns']:g}: -" if entry["load_pf"] is None else
+                             f"{entry['slew_ns']:g}: {entry['load_pf']:.4g}, {entry['edge']}, "
+                             f"{entry['fF_per_ps']:.3g}" for entry in entries)
+            lines.append(f"| {row['cell']} | {row['corner']} | {row['pin']} | {arc} | {text} |")
     kit_rows = [row for row in capacitance if "kit_pf" in row]
     if kit_rows:
         lines += ["", "## Against the kit at the nominal corner", "",
@@ -192,7 +257,7 @@ def write(capacitance, transition, out, command):
                   "|---|---|---|---|---|---|---|"]
         for row in kit_rows:
             ratio = row.get("ratio_at_kit")
-            external = row["loads"][row["edge"]]
+            external = row["external_pf"]
             lines.append(f"| {row['cell']} | {row['pin']} | {_number(row['written_pf'])} | {_number(external)} | "
                          f"{_number(row['kit_pf'])} | "
                          f"{_number(row['written_pf'] / row['kit_pf'] if row['kit_pf'] else None, 4)} | "

@@ -158,6 +158,19 @@ def transition_ns(pin, rules):
     return found[0].value
 
 
+def library_defaults(rules):
+    """The design-rule defaults of a written library. Every input pin carries a max_transition of
+    its own, so default_max_transition reaches the output pins, whose rows must then agree."""
+    values = {rule.value for rule in rules if rule.kind == "transition"}
+    if not values:
+        raise ConfigError("config/limits.toml has no transition row to give default_max_transition")
+    if len(values) > 1:
+        rows = ", ".join(f"{rule.pin} {rule.value:g} ns" for rule in rules if rule.kind == "transition")
+        raise ConfigError(f"config/limits.toml gives the output pins different transition limits ({rows}); "
+                          "one default_max_transition cannot hold them")
+    return {"default_max_transition": values.pop()}
+
+
 def line_current_ma(layer, width_um, rules):
     """The average current that one line of this width may carry: the fixed current of a narrow
     line, or the current per width times the width, as the width's range gives."""

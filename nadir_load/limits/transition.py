@@ -23,10 +23,15 @@ def one_point(cell, corner, arc, slew, load, edge, kind="arc", cached=True, netl
 
 
 def edge_through(arc, edge):
-    """The edge at the other end of a combinational arc."""
-    if arc.timing_sense == "positive_unate":
+    """The edge a point of the arc is named by, for an output edge: the input edge of a
+    combinational arc, the output edge itself of a three-state arc."""
+    if arc.three_state or arc.timing_sense == "positive_unate":
         return edge
     return "fall" if edge == "rise" else "rise"
+
+
+def arc_name(arc):
+    return f"{arc.related}->{arc.pin} {arc.timing_type}"
 
 
 # MAX_CAPACITANCE, ONE OUTPUT EDGE
@@ -48,8 +53,8 @@ def capacitance_task(task):
             seen[load] = figures[name]
         return seen[load]
 
-    what = f"{cell.name} {arc.pin} {edge} at {corner.name}"
-    result = {"pin": arc.pin, "edge": edge, "rule_ns": rule, "slew_ns": slew,
+    what = f"{cell.name} {arc.pin} {edge} of {arc_name(arc)} at {corner.name}"
+    result = {"pin": arc.pin, "arc": arc_name(arc), "edge": edge, "rule_ns": rule, "slew_ns": slew,
               "own_transition_ns": transition(FLOOR_PF)}
     if result["own_transition_ns"] >= rule:
         return dict(result, limit_pf=None)
@@ -62,8 +67,8 @@ def capacitance_task(task):
 
 
 def least_load(edges):
-    """The pin's max_capacitance from its edges: the least passing load, and the edge that set it.
-    None when an edge fails even at the floor."""
+    """The pin's max_capacitance from the edges of every arc into it: the least passing load, and
+    the edge that set it. None when an edge fails even at the floor."""
     if any(entry["limit_pf"] is None for entry in edges):
         return None, [entry["edge"] for entry in edges if entry["limit_pf"] is None][0]
     binding = min(edges, key=lambda entry: entry["limit_pf"])
@@ -92,14 +97,12 @@ def slew_task(task):
 # A CELL
 
 def limit_arcs(cell):
-    """Arcs whose output transition sets max_capacitance, one per output pin, and arcs whose
-    edges set max_transition of their input."""
-    outputs = {}
-    for arc in cell.arcs:
-        if arc.timing_type == "combinational":
-            outputs.setdefault(arc.pin, arc)
+    """Arcs whose output transition sets max_capacitance, every combinational and enable arc
+    into an output, and arcs whose edges set max_transition of their input. A disable arc
+    carries its enable arc's transition, so it adds no run of its own."""
+    outputs = [arc for arc in cell.arcs if arc.timing_type in ("combinational", "three_state_enable")]
     inputs = [arc for arc in cell.arcs if arc.timing_type != "three_state_disable"]
-    return list(outputs.values()), inputs
+    return outputs, inputs
 
 
 def cell_limits(cell, corner, arcs, rule_of, run=pool.run_calls):
@@ -137,17 +140,61 @@ def cell_limits(cell, corner, arcs, rule_of, run=pool.run_calls):
     return found
 
 
-def with_own_capacitance(found, capacitances):
+def row_crossing(loads, row, rule):
+    """The load at which a table row, read linearly in load as an STA tool reads it, first reaches
+    the rule. A row that starts at or past the rule is read back along its first interval, as an
+    STA tool extends it; None if the row never reaches the rule."""
+    if row[0] >= rule:
+        slope = (row[1] - row[0]) / (loads[1] - loads[0])
+        return loads[0] - (row[0] - rule) / slope if slope > 0 else 0.0
+    for index in range(1, len(loads)):
+        if row[index] >= rule:
+            low, high = row[index - 1], row[index]
+            return loads[index - 1] + (rule - low) * (loads[index] - loads[index - 1]) / (high - low)
+    return None
+
+
+def read_limit(arcs, pin, rule):
+    """The least load, over every arc into the pin and both edges, at which its transition table at
+    the largest input slew reaches the rule. OpenSTA reads the load index as the whole pin load,
+    the pin's own capacitance included. Returns (load, what) or (None, None)."""
+    found = []
+    for arc in arcs:
+        if arc["pin"] != pin:
+            continue
+        for edge, name in TRANSITION.items():
+            load = row_crossing(arc["load_pf"], arc["tables"][name][-1], rule)
+            if load is not None:
+                found.append((load, f"{edge} of {arc['related']}->{arc['pin']} {arc['timing_type']}"))
+    return min(found) if found else (None, None)
+
+
+def with_own_capacitance(found, capacitances, arcs=(), rule_of=None):
     """max_capacitance as OpenSTA checks it. The limit found is the external load, but on a pin
     that carries its own capacitance (a three-state pad) OpenSTA checks the load plus the larger
-    of the pin's rise and fall capacitance, so that is added to the written figure."""
+    of the pin's rise and fall capacitance, so that is added. OpenSTA also reads the tables at
+    that sum, so the written figure is held to the load at which the written tables reach the
+    rule (read_limit), and the bound that set it is kept."""
     found = dict(found, max_capacitance=dict(found["max_capacitance"]),
-                 external_pf=dict(found["max_capacitance"]), own_pf={})
+                 external_pf=dict(found["max_capacitance"]), own_pf={}, read_pf={}, bound={})
     for pin, limit in found["external_pf"].items():
         if pin in capacitances:
             own = max(float(f"{value:.6g}") for value in capacitances[pin])
             found["own_pf"][pin] = own
             found["max_capacitance"][pin] = limit + own
+        found["bound"][pin] = "runs"
+        if rule_of is None:
+            continue
+        read, what = read_limit(arcs, pin, rule_of(pin))
+        if read is None:
+            continue
+        found["read_pf"][pin] = {"load_pf": read, "table": what}
+        if read <= 0:
+            raise LimitError(f"{pin}: the written {what} table reaches {rule_of(pin):g} ns at no positive load, "
+                             f"though the runs pass up to {limit:g} pF")
+        if read < found["max_capacitance"][pin]:
+            found["max_capacitance"][pin] = read
+            found["bound"][pin] = "tables as read"
     return found
 
 

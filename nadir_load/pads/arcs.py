@@ -23,15 +23,13 @@ PULL_PER_DRIVE = 10
 DEPARTURE = 0.1              # share of the swing by which a released pad has left its level
 DRIVEN_SHARE = 0.2           # a driven pad lies this close to its rail against the pull
 FLOAT_SHARE = 0.1            # an enable run's floating pad lies this close to the pull's rail
-# A released pad relaxes toward the pull's rail with the pull's RC, ten times slower than
-# a driven edge, so its transition is run apart with a step from that RC.
-PULL_STEPS = STEPS + (50e-12, 100e-12)
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def runs_of(arc):
-    """What each edge of a point is run for: a disable arc runs its delay and its transition apart."""
+    """What each edge of a point is run for. A disable arc runs its delay and, as its transition,
+    the enable edge that ends the float (doc/method.rst)."""
     return ("delay", "transition") if arc.timing_type == "three_state_disable" else ("edge",)
 
 
@@ -51,21 +49,14 @@ def first_window(cell, corner, slew_ns, load_pf, arc=None, run="edge"):
     window = 1.5e-9 + slew_ns * 1e-9 + 6 * drive_ohm(cell, corner, arc) * load_pf * 1e-12
     if run == "delay":
         window += 0.3 * PULL_PER_DRIVE * drive_ohm(cell, corner, arc) * load_pf * 1e-12
-    elif run == "transition":
-        window += 3 * PULL_PER_DRIVE * drive_ohm(cell, corner, arc) * load_pf * 1e-12
     return window
 
 
 def max_step(cell, corner, load_pf, arc=None, run="edge"):
     """Largest time step, from the fastest output edge expected at this load."""
-    if run == "transition":
-        edge = 0.15e-9 + 2.2 * PULL_PER_DRIVE * drive_ohm(cell, corner, arc) * load_pf * 1e-12
-        steps = PULL_STEPS
-    else:
-        edge = 0.15e-9 + 2.2 * drive_ohm(cell, corner, arc) * load_pf * 1e-12
-        steps = STEPS
-    fitting = [step for step in steps if step <= edge / STEP_PER_EDGE]
-    return fitting[-1] if fitting else steps[0]
+    edge = 0.15e-9 + 2.2 * drive_ohm(cell, corner, arc) * load_pf * 1e-12
+    fitting = [step for step in STEPS if step <= edge / STEP_PER_EDGE]
+    return fitting[-1] if fitting else STEPS[0]
 
 
 def tied_pins(cell, arc):
@@ -79,7 +70,8 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
 
     edge is the input edge of a combinational arc and the output edge of a
     three-state arc (for a disable arc, rise is 0 to Z and fall is 1 to Z).
-    run is "edge", or for a disable arc "delay" or "transition"."""
+    run is "edge", or for a disable arc "delay" or "transition"; a disable arc's
+    transition run is the enable edge to the level the pull would take the pad to."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge {edge!r} is neither rise nor fall")
     out_rail = corner.rail(cell.rail_of(arc.pin))
@@ -88,7 +80,7 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
     if arc.timing_type == "combinational":
         input_rises = edge == "rise"
         output_rises = input_rises == (arc.timing_sense == "positive_unate")
-    elif arc.timing_type == "three_state_enable":
+    elif arc.timing_type == "three_state_enable" or run == "transition":
         input_rises = cell.enable_rises(arc.pin)
         output_rises = edge == "rise"
         levels[arc.data] = int(output_rises)
@@ -104,12 +96,13 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
     label = (slew_ns, load_pf, edge) if len(arc.sides) == 1 else (slew_ns, load_pf, edge, side)
     if run == "transition":
         label += ("transition",)
+    timing = "edge" if run == "transition" else run
     return _timed(Point(
         label=label,
         alters=(),
         analysis="",
         stop=0.0,
-        max_step=max_step(cell, corner, load_pf, arc, run) / step_scale,
+        max_step=max_step(cell, corner, load_pf, arc, timing) / step_scale,
         context={
             "pin": arc.pin,
             "in_rail": corner.rail(cell.rail_of(arc.related)),
@@ -122,7 +115,7 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
             "pull": pull,
             "run": run,
         },
-    ), first_window(cell, corner, slew_ns, load_pf, arc, run))
+    ), first_window(cell, corner, slew_ns, load_pf, arc, timing))
 
 
 def _pull_alters(pull):
@@ -192,15 +185,18 @@ class ArcKind:
 class DisableKind(ArcKind):
     """A disable arc's pad, released by the driver and pulled toward the other rail.
     The delay runs from the enable input's 50% crossing until the pad has left the
-    level the driver held by a tenth of the swing. The transition is the time from
-    10% to 90% of the way from that level to the pull's rail."""
+    level the driver held by a tenth of the swing. The transition is that of the
+    enable edge which takes the floating pad to the pull's rail."""
 
     settings = {"delay": "50% of the input, departure from the driven level", "departure": DEPARTURE,
-                "transition": "10% to 90% of the way to the pull's rail", "driven_share": DRIVEN_SHARE,
-                "pull_per_drive": PULL_PER_DRIVE, "start": START, "pull_steps": PULL_STEPS}
+                "transition": "10% to 90% of the enable edge to the pull's rail", "driven_share": DRIVEN_SHARE,
+                "pull_per_drive": PULL_PER_DRIVE, "start": START}
 
     def measure(self, data, point):
         c = point.context
+        if c["run"] == "transition":
+            figures = ArcKind.measure(self, data, point)
+            return {name: value for name, value in figures.items() if name.endswith("_transition")}
         time, out = data["time"], data[c["pin"]]
         rail = c["out_rail"]
         from_low = c["output_rises"]
@@ -209,17 +205,10 @@ class DisableKind(ArcKind):
             raise waveform.WaveformError(f"the driven pad sits at {driven:.3g} V before the edge, "
                                          f"more than {DRIVEN_SHARE:.0%} of {rail:g} V from its rail")
         inside = time >= START
-        if c["run"] == "delay":
-            level = driven + (DEPARTURE if from_low else -DEPARTURE) * rail
-            at = self._crossing(time[inside], out[inside], level, from_low, c)
-            delay = (at - START - c["ramp"] / 2) * 1e9
-            return {"cell_rise" if from_low else "cell_fall": float(delay)}
-        far = c["pull"]["rail"]
-        if not waveform.settled(time, out, c["stop"], far, abs(far - driven), share=0.05):
-            raise Unsettled(f"the pad is at {out[-1]:.3g} V at {c['stop']:.3g} s, short of 95% of the way to {far:g} V")
-        low = self._crossing(time[inside], out[inside], driven + 0.1 * (far - driven), from_low, c)
-        high = self._crossing(time[inside], out[inside], driven + 0.9 * (far - driven), from_low, c)
-        return {"rise_transition" if from_low else "fall_transition": float((high - low) * 1e9)}
+        level = driven + (DEPARTURE if from_low else -DEPARTURE) * rail
+        at = self._crossing(time[inside], out[inside], level, from_low, c)
+        delay = (at - START - c["ramp"] / 2) * 1e9
+        return {"cell_rise" if from_low else "cell_fall": float(delay)}
 
     @staticmethod
     def _crossing(time, out, level, rising, context):
