@@ -39,9 +39,10 @@ endif
 
 all: lib
 
-venv: $(VENV)/bin/python
+venv: $(VENV)/installed
 
-$(VENV)/bin/python: requirements.txt
+# a stamp of its own, because bin/python is a link whose time is the system Python's
+$(VENV)/installed: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@

@@ -45,10 +45,11 @@ def cmd_cell(args):
 def write_liberty(corner, cell, record, line=None):
     from nadir_load.kit.header import lef_area, read_header
     from nadir_load.liberty.writer import cell_lines, write_library
+    from nadir_load.limits.rules import library_defaults, load_rules
     capacitances = {pin: tuple(value) for pin, value in record["capacitance_pf"].items()}
     group = cell_lines(cell, corner, record["arcs"], capacitances, lef_area(cell.name), record.get("limits"))
     path = write_library(lib_path(corner.name, cell.name), corner, read_header(),
-                         line or first_line(corner.name, cell.name), [group])
+                         line or first_line(corner.name, cell.name), [group], library_defaults(load_rules()))
     print(path)
 
 

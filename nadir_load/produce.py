@@ -87,7 +87,7 @@ def load_limits(cell, corner, arcs, capacitances, rules, conductors):
         current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules, conductors)
         found["current"] = current
         found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
-    limits = transition.with_own_capacitance(found, capacitances)
+    limits = transition.with_own_capacitance(found, capacitances, arcs, lambda pin: transition_ns(pin, rules))
     written = [f"{pin} max_capacitance {value:.4g} pF" for pin, value in limits["max_capacitance"].items()]
     written += [f"{pin} max_transition {value:.4g} ns" for pin, value in limits["max_transition"].items()]
     print(f"{cell.name} {corner.name}: {', '.join(written)}", file=sys.stderr)
