@@ -169,3 +169,75 @@ Second review of the plan
      - The current check runs at a load where the pad cannot reach the limit current.
      - built
      - A batch deck with .meas integrates each branch's current over a settled rise and a settled fall at that branch's own current-limited load and multiplies the charge by the toggle rate; it must read within 5% of the limit. It caught a linear fit extrapolated over a decade of load reading 10% to 12% low at 1.8 V, so the load is now found by secant steps on direct runs. make currentchecks in CI.
+
+Review of the repairs after the load limits
+-------------------------------------------
+
+The repairs of the review of the load limits (the disable transition, the library's slew default, keys on content, the tables' inputs, the producer module, the limits checked before the first run, workers that end with their parent, progress within a pass, per-task logs and the load on each input-slew row) were written down as design choices before they were built. One reviewer with no part in them read the plan, the issue and the code at commit 7a62fed, and worked cases through each choice with OpenSTA 3.1.0 runs on the committed libraries and on copies patched to the proposed definitions, a ProcessPoolExecutor prototype and a scratch Makefile. No ngspice run was made for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - OpenSTA does not carry a bidirectional pad's driver slew onto the same cell's p2c, so a test that reads that p2c could not fail: with 1 pF and a second receiver at 3.3 V its p2c read 0.0319 ns rise and 0.1064 ns fall with either disable definition.
+     - serious
+     - The test reads the slew at the pad's driver vertex and at a second receiver's pad and p2c on the same net; the cell's own p2c is held to the board edge.
+     - tests/test_pad_net.py
+   * - F2
+     - Giving the disable arc the enable edge's transition misleads on a net that a board resistor pulls, where the 0 to Z edge is the signal: 2.68 ns written against about 27 ns for 4.2 kohm and 2.97 pF.
+     - serious
+     - doc/method.rst says that the written disable transition is not the edge of a pulled net, and that such a net is timed by hand with 2.2 R (C + C_pad).
+     - doc/method.rst, Three-state arcs
+   * - F3
+     - OpenSTA reads the three-state pads' tables at the external load plus the pad's own capacitance, 58 ps slow on sg13g2_IOPadTriOut16mA at 0.1 pF.
+     - serious
+     - Not fixed. An index shifted by the pad's own capacitance would make signoff's arcs check, which simulates the index as external load, miss. Its effect on the limits is held by F4's bound.
+     - pending row project:liberty:three_state_pad_load
+   * - F4
+     - A library default of 1.2 ns put 8 unexpected slew violations per corner into the OpenSTA limit check, two of them on loads inside max_capacitance: the enable edge is slower than c2p to pad (1.2776 ns against 1.2654 ns), OpenSTA adds the pad's own capacitance (F3), and linear reading between 2.7 pF and 8 pF reaches 1.2 ns at 5.09 pF where the runs gave 5.146 pF.
+     - serious
+     - max_capacitance is the least over every combinational and enable arc; the written figure is held to the load at which the written tables, read as OpenSTA reads them, reach the rule; the OpenSTA check reads each output slew from the written tables and fails where a load inside the limit breaks the rule.
+     - tests/test_limits.py (row crossing, the bound in both cases, two arcs in both orders); tests/test_sta_limits.py (default just inside and past, a driver slower than its port); make stalimits in CI
+   * - F5
+     - The bidirectional pad has its own max_transition as an input (3.5 ns), so OpenSTA never holds its driving side to 1.2 ns.
+     - minor
+     - Stated in doc/method.rst; the rule reaches that pin through max_capacitance.
+     - doc/method.rst, Load limits
+   * - F6
+     - Make decides by file times, and every kit file carries the same 1970 date, so an edited model file left the Liberty up to date; a .d file naming a kit file or a view by absolute path stops make when the kit or the checkout moves.
+     - blocker
+     - Make reads stamps that a standard-library command rewrites, while the Makefile is read, only when the digest of an input changes; names are relative to the checkout or to the kit.
+     - tests/test_inputs.py (make follows an edited model file reset to 1970, an unchanged kit leaves the stamp alone, a missing kit file stops make, make clean needs no kit)
+   * - F7
+     - The netlist view copies the kit netlist's text but its rule depended only on the generator.
+     - serious
+     - The view's rule depends on a stamp over the kit netlist, diodes.lib and the generator.
+     - tests/test_inputs.py (make follows the kit netlist)
+   * - F8
+     - run_all split a pass into as many futures as workers, so the main process learnt of progress only near the end of a pass.
+     - serious
+     - A pass is one future per point, with the included files' digests kept per worker.
+     - tests/test_pool.py (progress at each tenth, cached and run counts, point order, includes read once per worker)
+   * - F9
+     - PR_SET_PDEATHSIG fires when the thread that started a worker ends, and the in-process runs of the tests share the initializer.
+     - minor
+     - The parent check lives in the pool's initializer alone, and a pool started off the main thread is refused.
+     - tests/test_pool.py (workers end with their parent, pool refused off the main thread)
+   * - F10
+     - The row first proposed for the direct check, sg13g2_IOPadOut30mA at 1.8 V, rises 8.4 ps over 0.1 pF to 0.3 pF, so 1 ps of table error moves its read load by 20%.
+     - serious
+     - Each read load carries the row's slope; the direct check runs sg13g2_IOPadOut16mA at 1.8 V (2.3 fF per ps).
+     - tests/test_limit_sim.py; reports/load_limits.md
+   * - F11
+     - A log truncated once per build is lost between CI's make stages, which are separate builds, and two processes of one build can race on it.
+     - minor
+     - Each process names its log after its task (cell-CORNER-CELL or the program) and starts it afresh; runs in the main process use build/run/local.
+     - tests/test_pool.py (logs named after the label, the same label afresh, another label left alone)
+
+The reviewer found no case in which the content-keyed cache lets two different simulations share a key, and no path from the producer module to the Liberty writer.

@@ -2,6 +2,7 @@ import re
 import tempfile
 
 from nadir_load.compare.meas_batch import CheckError, run_batch
+from nadir_load.engine import pool
 from nadir_load.limits import currents
 from nadir_load.limits.records import NUMBER, RecordError, lacking, read_record
 from nadir_load.pads import decks
@@ -128,6 +129,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cell, corner = config.cell(args.cell), config.corner(args.corner)
+        pool.set_label(f"currentchecks-{corner.name}-{cell.name}")
         path = f"{args.tables}/{corner.name}/{cell.name}.json"
         record = read_record(path)
         missing = lacking(record, {"limits": {"current": CURRENT}})

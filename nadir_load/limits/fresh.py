@@ -114,6 +114,7 @@ def main(argv=None):
     try:
         corner = config.corner(args.corner)
         cell = config.cell(args.cell)
+        pool.set_label(f"fresh-{corner.name}-{cell.name}")
         rules = load_rules()
         path = f"{args.tables}/{corner.name}/{cell.name}.json"
         try:
