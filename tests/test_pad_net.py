@@ -12,7 +12,7 @@ from nadir_load.pads.tables import interpolate
 from conftest import CASES, TYPICAL
 
 BIDIRECTIONAL, LISTENER = "sg13g2_IOPadInOut4mA", "sg13g2_IOPadIn"
-BOARD_PF = 1.0               # inside the bidirectional pad's max_capacitance at 3.3 V
+BOARD_PF = 0.9               # with both pads' own, inside the bidirectional pad's max_capacitance at 3.3 V
 CORE_SLEW, BOARD_SLEW = 0.2, 0.5
 SLEW_RE = re.compile(r"^(\S+) (?:(load|driver) +)?\^ ([\d.]+):([\d.]+) v ([\d.]+):([\d.]+)$")
 
@@ -34,9 +34,10 @@ def slews(text):
     return found
 
 
-def arc_slew(record, timing_type, related_slew, load, own):
+def arc_slew(record, timing_type, related_slew, loads):
+    """Rise and fall transition of one arc into the pad, each at its own edge's whole load."""
     [arc] = [arc for arc in record["arcs"] if arc["pin"] == "pad" and arc["timing_type"] == timing_type]
-    return tuple(interpolate(arc["input_slew_ns"], arc["load_pf"], arc["tables"][name], related_slew, load + own[index])
+    return tuple(interpolate(arc["input_slew_ns"], arc["load_pf"], arc["tables"][name], related_slew, loads[index])
                  for index, name in enumerate(("rise_transition", "fall_transition")))
 
 
@@ -56,11 +57,12 @@ def report(tmp_path_factory):
 def test_pad_slew_is_that_of_a_driving_arc(report):
     _, bidirectional = committed(BIDIRECTIONAL)
     _, listener = committed(LISTENER)
-    # the net's load is the board, the listener's pad and the bidirectional pad's own capacitance
-    load = BOARD_PF + listener["capacitance_pf"]["pad"][0]
-    own = bidirectional["capacitance_pf"]["pad"]
-    driving = [arc_slew(bidirectional, kind, CORE_SLEW, load, own) for kind in ("combinational", "three_state_enable")]
-    disable = arc_slew(bidirectional, "three_state_disable", CORE_SLEW, load, own)
+    # the net's load on each edge is the board and that edge's capacitance of both pads' pad pins
+    loads = [BOARD_PF + listener["capacitance_pf"]["pad"][index] + bidirectional["capacitance_pf"]["pad"][index]
+             for index in (0, 1)]
+    driving = [arc_slew(bidirectional, kind, CORE_SLEW, loads) for kind in ("combinational", "three_state_enable")]
+    disable = arc_slew(bidirectional, "three_state_disable", CORE_SLEW, loads)
+    assert max(loads) < bidirectional["limits"]["max_capacitance"]["pad"]
     rise, fall = report[("u_bidir/pad", "driver")]
     assert (rise, fall) == pytest.approx(tuple(max(values) for values in zip(*driving)), abs=2e-6)
     assert disable[0] <= rise + 2e-6 and disable[1] <= fall + 2e-6
