@@ -45,7 +45,7 @@ def disable_deck(cell, corner, arc, slew_ns, load_pf, edge, netlist_folder=decks
         edge_start=f"{START:.6g}", edge_end=f"{START + ramp:.6g}",
         load=f"{load_pf:g}p", pull_ohm=f"{PULL_PER_DRIVE * drive_ohm(cell, corner, arc):.6g}",
         pull_rail=f"{out_rail if from_low else 0:g}",
-        step=f"{max_step(cell, corner, load_pf, arc, 'delay'):.4g}", stop=f"{stop:.6g}",
+        step=f"{max_step(cell, corner, load_pf, arc):.4g}", stop=f"{stop:.6g}",
         departure=f"{'+' if from_low else '-'} {DEPARTURE * out_rail:.6g}",
         in_half=f"{in_rail / 2:g}", in_edge="fall" if enable_rises else "rise",
         out_edge="rise" if from_low else "fall",

@@ -108,8 +108,8 @@ def slew_items(cell, record, sides, limits_items, default, lib):
                               "kind": "max_transition", "limit": limit, "own": 0.0, "expected": slew,
                               "setting": None, "status": "VIOLATED" if slew > limit else "MET"})
             if side == "inside" and slew > limit:
-                failures.append(f"FAIL {instance}/{pin}: at a port load of {load:.6g} pF, inside max_capacitance, the tables of "
-                                f"{lib} give a slew of {slew:.6g} ns, past {what} {limit:g} ns")
+                failures.append(f"FAIL {instance}/{pin}: at a port load of {load:.6g} pF, inside max_capacitance, "
+                                f"the tables of {lib} give a slew of {slew:.6g} ns, past {what} {limit:g} ns")
     return items, failures
 
 
@@ -246,6 +246,11 @@ def parse_report(text, kinds=tuple(SECTIONS.values())):
 
 # JUDGE
 
+def wanted_status(item):
+    """The status an item must show: its own where the written tables give it one, else by its side."""
+    return item.get("status") or ("VIOLATED" if item["side"] == "past" else "MET")
+
+
 def judge(items, violators, checks):
     """(passed, line) for every item, and for any violation that no item expects."""
     results = []
@@ -259,7 +264,7 @@ def judge(items, violators, checks):
             results.append((False, f"FAIL {text}: {len(found)} entries in the report, not 1"))
             continue
         entry = found[0]
-        wanted = item.get("status") or ("VIOLATED" if item["side"] == "past" else "MET")
+        wanted = wanted_status(item)
         figures = f"{entry['value']:.6g} {unit} against {entry['limit']:.6g} {unit}"
         if item["own"]:
             figures += f" (load {item['setting']:.6g} + own {item['own']:.6g} pF)"
@@ -272,8 +277,7 @@ def judge(items, violators, checks):
             results.append((False, f"FAIL {text}: {entry['status']} and {flagged} violators, {figures}"))
         else:
             results.append((True, f"pass {text}: {entry['status']}, {figures}"))
-    expected = {(item["kind"], item["pin"]) for item in items
-                if (item.get("status") or ("VIOLATED" if item["side"] == "past" else "MET")) == "VIOLATED"}
+    expected = {(item["kind"], item["pin"]) for item in items if wanted_status(item) == "VIOLATED"}
     for entry in violators:
         if (entry["kind"], entry["pin"]) not in expected:
             results.append((False, f"FAIL {entry['pin']} {entry['kind']}: unexpected violation"))

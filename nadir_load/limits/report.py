@@ -10,7 +10,7 @@ from nadir_load.config import ROOT, ConfigError
 from nadir_load.kit import KitError, io_liberty
 from nadir_load.limits.currents import BRANCHES
 from nadir_load.limits.records import NUMBER, NUMBER_OR_NONE, RecordError, lacking, read_record
-from nadir_load.limits.transition import FLOOR_PF, OWN_EDGE_PS, TRANSITION, row_crossing
+from nadir_load.limits.transition import FLOOR_PF, OWN_EDGE_PS, TRANSITION, arc_name, crossing_and_slope
 from nadir_load.pads.tables import interpolate
 from nadir_load.report import stamp
 
@@ -136,15 +136,11 @@ def slew_loads(record, pin, rule):
         for index, slew in enumerate(arc["input_slew_ns"]):
             candidates = []
             for edge, name in TRANSITION.items():
-                row = arc["tables"][name][index]
-                load = row_crossing(loads, row, rule)
-                if load is None:
-                    continue
-                upper = next((i for i in range(1, len(loads)) if loads[i] >= load), 1)
-                slope = (loads[upper] - loads[upper - 1]) / (row[upper] - row[upper - 1])
-                candidates.append((load, edge, slope))
+                crossing = crossing_and_slope(loads, arc["tables"][name][index], rule)
+                if crossing is not None:
+                    candidates.append((crossing[0], edge, crossing[1]))
             least = min(candidates) if candidates else (None, None, None)
-            found.append({"arc": f"{arc['related']}->{arc['pin']} {arc['timing_type']}", "slew_ns": slew,
+            found.append({"arc": arc_name(arc), "slew_ns": slew,
                           "load_pf": least[0], "edge": least[1], "fF_per_ps": least[2]})
     return found
 

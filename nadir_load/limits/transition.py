@@ -31,6 +31,9 @@ def edge_through(arc, edge):
 
 
 def arc_name(arc):
+    """An arc's name in messages and records; takes an arc of the config or a tables record's arc."""
+    if isinstance(arc, dict):
+        return f"{arc['related']}->{arc['pin']} {arc['timing_type']}"
     return f"{arc.related}->{arc.pin} {arc.timing_type}"
 
 
@@ -144,13 +147,20 @@ def row_crossing(loads, row, rule):
     """The load at which a table row, read linearly in load as an STA tool reads it, first reaches
     the rule. A row that starts at or past the rule is read back along its first interval, as an
     STA tool extends it; None if the row never reaches the rule."""
+    found = crossing_and_slope(loads, row, rule)
+    return None if found is None else found[0]
+
+
+def crossing_and_slope(loads, row, rule):
+    """row_crossing, with the slope in load per unit of the row (pF per ns) of the interval read."""
     if row[0] >= rule:
-        slope = (row[1] - row[0]) / (loads[1] - loads[0])
-        return loads[0] - (row[0] - rule) / slope if slope > 0 else 0.0
+        slope = (loads[1] - loads[0]) / (row[1] - row[0]) if row[1] != row[0] else 0.0
+        return (loads[0] - (row[0] - rule) * slope if slope > 0 else 0.0), slope
     for index in range(1, len(loads)):
         if row[index] >= rule:
             low, high = row[index - 1], row[index]
-            return loads[index - 1] + (rule - low) * (loads[index] - loads[index - 1]) / (high - low)
+            slope = (loads[index] - loads[index - 1]) / (high - low)
+            return loads[index - 1] + (rule - low) * slope, slope
     return None
 
 
@@ -165,7 +175,7 @@ def read_limit(arcs, pin, rule):
         for edge, name in TRANSITION.items():
             load = row_crossing(arc["load_pf"], arc["tables"][name][-1], rule)
             if load is not None:
-                found.append((load, f"{edge} of {arc['related']}->{arc['pin']} {arc['timing_type']}"))
+                found.append((load, f"{edge} of {arc_name(arc)}"))
     return min(found) if found else (None, None)
 
 

@@ -52,7 +52,7 @@ def first_window(cell, corner, slew_ns, load_pf, arc=None, run="edge"):
     return window
 
 
-def max_step(cell, corner, load_pf, arc=None, run="edge"):
+def max_step(cell, corner, load_pf, arc=None):
     """Largest time step, from the fastest output edge expected at this load."""
     edge = 0.15e-9 + 2.2 * drive_ohm(cell, corner, arc) * load_pf * 1e-12
     fitting = [step for step in STEPS if step <= edge / STEP_PER_EDGE]
@@ -96,13 +96,12 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
     label = (slew_ns, load_pf, edge) if len(arc.sides) == 1 else (slew_ns, load_pf, edge, side)
     if run == "transition":
         label += ("transition",)
-    timing = "edge" if run == "transition" else run
     return _timed(Point(
         label=label,
         alters=(),
         analysis="",
         stop=0.0,
-        max_step=max_step(cell, corner, load_pf, arc, timing) / step_scale,
+        max_step=max_step(cell, corner, load_pf, arc) / step_scale,
         context={
             "pin": arc.pin,
             "in_rail": corner.rail(cell.rail_of(arc.related)),
@@ -115,7 +114,7 @@ def arc_point(cell, corner, arc, slew_ns, load_pf, edge, step_scale=1, side=0, r
             "pull": pull,
             "run": run,
         },
-    ), first_window(cell, corner, slew_ns, load_pf, arc, timing))
+    ), first_window(cell, corner, slew_ns, load_pf, arc, run))
 
 
 def _pull_alters(pull):
