@@ -1,0 +1,112 @@
+import math
+import re
+
+import pytest
+
+from nadir_load.config import ConfigError
+from nadir_load.interconnect import settings
+
+TEXT = settings.PATH.read_text()
+
+
+def load_text(tmp_path, text):
+    path = tmp_path / "interconnect.toml"
+    path.write_text(text)
+    return settings.load(path)
+
+
+def replaced(old, new, count=1):
+    assert TEXT.count(old) >= 1, old
+    return TEXT.replace(old, new, count)
+
+
+def test_project_file():
+    wire = settings.load()
+    assert wire.layers == ("Metal2", "Metal5")
+    assert wire.spacing_um[0] == 0.21 and wire.spacing_um[-1] == 2.1 and len(wire.spacing_um) == 6
+    assert wire.length_um[0] == 50.0 and wire.length_um[-1] == 5000.0 and len(wire.length_um) == 10
+    assert set(wire.segments) == set(wire.layers)
+    assert wire.driver("sg13g2_buf_16").output == "X"
+    assert wire.driver("sg13g2_inv_1").inverting
+
+
+def test_grid_follows_its_log_steps():
+    wire = settings.load()
+    for index, spacing in enumerate(wire.spacing_um):
+        assert spacing == pytest.approx(0.21 * 10 ** (index / 5), abs=5e-4)
+    for index, length in enumerate(wire.length_um):
+        assert length == pytest.approx(50 * 100 ** (index / 9), abs=0.05)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ConfigError, match="missing"):
+        settings.load(tmp_path / "none.toml")
+
+
+def test_garbled_file(tmp_path):
+    with pytest.raises(ConfigError, match="interconnect.toml"):
+        load_text(tmp_path, TEXT.replace("[wire]", "[wire", 1))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("width_um = 0.2 ", "width_um = \"0.2\" ", r"\[wire\] width_um"),
+    ("ramp_ps = 20.0", "ramp_ps = nan", r"\[input\] ramp_ps: nan"),
+    ("vdd = 1.2", "vdd = inf", r"\[corner\] vdd"),
+    ("Metal2 = 40", "Metal2 = 40.0", r"\[segments\] Metal2: 40.0 is not a whole"),
+    ("Metal5 = 40", "Metal5 = 0", r"\[segments\] Metal5: 0 lies outside"),
+    ("grading = 1.2", "grading = 2.1", r"\[field\] grading"),
+    ("duplicates = \"once\"", "duplicates = \"twice\"", r"\[field\] duplicates: 'twice'"),
+    ("patterns = 0.10", "patterns = true", r"\[field.checks\] patterns: True"),
+    ("inverting = true, drive_ohm = 190 }", "inverting = 1, drive_ohm = 190 }",
+     r"\[drivers.sg13g2_inv_16\] inverting"),
+])
+def test_garbled_entry_names_key(tmp_path, old, new, words):
+    with pytest.raises(ConfigError, match=words):
+        load_text(tmp_path, replaced(old, new))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("ramp_ps = 20.0", "", r"\[input\] ramp_ps: missing"),
+    ("[receiver]\ncell = \"sg13g2_inv_1\"", "", r"missing table \[receiver\]"),
+    ("Metal5 = 40\n", "", r"\[segments\] Metal5: missing"),
+    ("patterns_table = \"Metal 2 OVER 0\"\n", "", r"\[field.checks\] patterns_table: missing"),
+])
+def test_missing_entry_names_key(tmp_path, old, new, words):
+    with pytest.raises(ConfigError, match=words):
+        load_text(tmp_path, replaced(old, new))
+
+
+def test_unknown_key_and_table(tmp_path):
+    with pytest.raises(ConfigError, match=r"\[input\] unknown key fall_ps"):
+        load_text(tmp_path, replaced("ramp_ps = 20.0", "ramp_ps = 20.0\nfall_ps = 20.0"))
+    with pytest.raises(ConfigError, match=r"unknown table extra"):
+        load_text(tmp_path, TEXT + "\n[extra]\nvalue = 1\n")
+
+
+def test_spacing_just_past_the_top(tmp_path):
+    # R1: the coupling tables of the OpenRCX rules end in a zero-coupling row at 2.52 um
+    with pytest.raises(ConfigError, match=r"spacing_um: values must lie within 0.21 to 2.1"):
+        load_text(tmp_path, replaced("1.325, 2.1]", "1.325, 2.101]"))
+    assert load_text(tmp_path, replaced("1.325, 2.1]", "1.325, 2.099]")).spacing_um[-1] == 2.099
+
+
+def test_spacing_just_below_the_least(tmp_path):
+    with pytest.raises(ConfigError, match=r"spacing_um: values must lie within"):
+        load_text(tmp_path, replaced("[0.21, 0.333", "[0.209, 0.333"))
+
+
+def test_axis_must_rise(tmp_path):
+    with pytest.raises(ConfigError, match=r"length_um: values must rise"):
+        load_text(tmp_path, replaced("83.4, 139.1", "139.1, 83.4"))
+    with pytest.raises(ConfigError, match=r"length_um: values must rise"):
+        load_text(tmp_path, replaced("83.4, 139.1", "83.4, 83.4"))
+
+
+def test_layer_named_twice(tmp_path):
+    with pytest.raises(ConfigError, match=r"layers: a layer is named twice"):
+        load_text(tmp_path, replaced('layers = ["Metal2", "Metal5"]', 'layers = ["Metal2", "Metal2"]'))
+
+
+def test_unknown_driver():
+    with pytest.raises(ConfigError, match="unknown driver 'sg13g2_inv_3'"):
+        settings.load().driver("sg13g2_inv_3")
