@@ -32,6 +32,8 @@ KINDS = {
     "clean": "nadir_load.limits.clean:CLEAN",
     "charge": "nadir_load.limits.currents:CHARGE",
     "toggle": "nadir_load.limits.currents:TOGGLE",
+    "crosstalk": "nadir_load.interconnect.lines:CROSSTALK",
+    "line_delay": "nadir_load.interconnect.lines:LINE_DELAY",
 }
 
 
