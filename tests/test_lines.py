@@ -1,0 +1,316 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from nadir_load.compare import line_batch
+from nadir_load.compare.meas_batch import run_batch
+from nadir_load.config import ConfigError
+from nadir_load.engine import pool
+from nadir_load.engine.pool import Unsettled
+from nadir_load.interconnect import lines as lines_module
+from nadir_load.interconnect import segments
+from nadir_load.interconnect import settings as settings_module
+from nadir_load.interconnect.lines import CROSSTALK, LINE_DELAY, START, CoupledLines, WireRC
+from nadir_load.pads.waveform import WaveformError
+
+# the stand-in wire values are rough, for development only
+NARROW = segments.STAND_IN[("Metal2", 0.21)]
+ELEMENT = re.compile(r"^([rc]\w+) (\S+) (\S+) (\S+)$")
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return settings_module.load()
+
+
+def coupled(victim="sg13g2_inv_1", aggressor="sg13g2_buf_16", length=200.0, count=4, rc=NARROW):
+    return CoupledLines(victim, aggressor, "Metal2", 0.21, length, count, rc)
+
+
+def elements(text):
+    found = {}
+    for line in text.splitlines():
+        match = ELEMENT.match(line)
+        if match:
+            name, first, second, value = match.groups()
+            found[name] = (first, second, float(value))
+    return found
+
+
+def edited_settings(tmp_path, old, new):
+    text = settings_module.PATH.read_text()
+    assert old in text
+    path = tmp_path / "interconnect.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_kinds_are_registered():
+    for name in ("crosstalk", "line_delay", "transfer"):
+        kind = pool.kind_object(name)
+        assert kind.sources and isinstance(kind.settings, dict)
+
+
+# DECK TEXT
+
+def test_coupling_joins_victim_node_to_the_same_aggressor_node(settings):
+    lines = coupled(count=4)
+    found = elements(lines_module.deck(settings, lines))
+    couplings = {name: value for name, value in found.items() if name.startswith("cc")}
+    assert len(couplings) == 2 * 5
+    for aggressor in ("left", "right"):
+        for k in range(5):
+            first, second, _ = couplings[f"cc{aggressor}_{k}"]
+            assert (first, second) == (f"victim_{k}", f"{aggressor}_{k}")
+    # every other capacitor goes to ground
+    for name, (first, second, _) in found.items():
+        if name.startswith("c") and not name.startswith("cc"):
+            assert second == "0" and first.split("_")[0] in ("left", "victim", "right")
+
+
+def test_end_capacitors_are_half_and_totals_are_c_times_length(settings):
+    length, count = 200.0, 4
+    found = elements(lines_module.deck(settings, coupled(length=length, count=count)))
+    for line in ("left", "victim", "right"):
+        ground = [found[f"cg{line}_{k}"][2] for k in range(count + 1)]
+        assert ground[0] == ground[-1] == pytest.approx(ground[1] / 2, rel=1e-9, abs=0)
+        assert len(set(ground[1:-1])) == 1
+        assert sum(ground) == pytest.approx(NARROW.ground_ff_per_um * 1e-15 * length, rel=1e-8, abs=0)
+        resistance = [found[f"r{line}_{k}"] for k in range(1, count + 1)]
+        assert [(first, second) for first, second, _ in resistance] == \
+            [(f"{line}_{k - 1}", f"{line}_{k}") for k in range(1, count + 1)]
+        total = sum(value for _, _, value in resistance)
+        assert total == pytest.approx(NARROW.r_ohm_per_um * length, rel=1e-8, abs=0)
+    for aggressor in ("left", "right"):
+        coupling = [found[f"cc{aggressor}_{k}"][2] for k in range(count + 1)]
+        assert coupling[0] == coupling[-1] == pytest.approx(coupling[1] / 2, rel=1e-9, abs=0)
+        assert sum(coupling) == pytest.approx(NARROW.coupling_ff_per_um * 1e-15 * length, rel=1e-8, abs=0)
+
+
+def test_drivers_receivers_and_saved_nodes(settings):
+    text = lines_module.deck(settings, coupled(count=4))
+    assert text.splitlines()[0].startswith("* nadir-load coupled-line deck: sg13g2_inv_1 victim, sg13g2_buf_16")
+    assert "xdrive_victim victim_0 in_victim vdd vss sg13g2_inv_1" in text
+    assert "xdrive_left left_0 in_left vdd vss sg13g2_buf_16" in text
+    assert "xdrive_right right_0 in_right vdd vss sg13g2_buf_16" in text
+    for line in ("left", "victim", "right"):
+        assert f"xreceive_{line} out_{line} {line}_4 vdd vss sg13g2_inv_1" in text
+    assert ".save v(in_victim) v(victim_0) v(victim_4) v(left_4) v(right_4)" in text
+    assert ".lib " in text and "cornerMOSlv.lib mos_tt" in text and ".temp 25" in text and "vvdd vdd 0 1.2" in text
+
+
+def test_line_values_enter_the_deck(settings):
+    base = lines_module.deck(settings, coupled())
+    for other in (coupled(length=201.0), coupled(count=5), coupled(rc=WireRC.of(0.44, 0.006, 0.121))):
+        assert lines_module.deck(settings, other) != base
+
+
+# STIMULUS
+
+def shapes(point):
+    return {re.match(r"alter @vin_(\w+)\[pwl\]", alter).group(1): alter.split("[ ")[1].rstrip(" ]")
+            for alter in point.alters}
+
+
+def test_crosstalk_inputs_hold_the_victim_and_switch_both_aggressors(settings):
+    ramp = settings.ramp_ps * 1e-12 / 0.8
+    rising = shapes(lines_module.crosstalk_point(settings, coupled(), "rise"))
+    # an inverting victim is held low by a high input, buffer aggressors rise with their inputs
+    assert rising["victim"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 1.2"
+    assert rising["left"] == rising["right"] == f"0 0 {START:g} 0 {START + ramp:g} 1.2"
+    falling = shapes(lines_module.crosstalk_point(settings, coupled("sg13g2_buf_16", "sg13g2_inv_1"), "fall"))
+    assert falling["victim"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 1.2"
+    assert falling["left"] == f"0 0 {START:g} 0 {START + ramp:g} 1.2"
+
+
+def test_delay_inputs_switch_the_victim_with_aggressors_held_low(settings):
+    ramp = settings.ramp_ps * 1e-12 / 0.8
+    point = lines_module.delay_point(settings, coupled("sg13g2_inv_1", "sg13g2_inv_1"), "rise")
+    found = shapes(point)
+    assert found["victim"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 0"
+    assert found["left"] == found["right"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 1.2"
+    assert point.context["rising"] and not point.context["input_rising"]
+
+
+def test_steps_come_from_the_ladder_and_windows_double(settings):
+    for length in (50.0, 200.0, 5000.0):
+        for driver in ("sg13g2_inv_1", "sg13g2_buf_16"):
+            point = lines_module.crosstalk_point(settings, coupled(driver, driver, length), "rise")
+            assert point.max_step in lines_module.STEPS
+            assert point.stop / lines_module.GRAIN == pytest.approx(round(point.stop / lines_module.GRAIN))
+            longer = CROSSTALK.extend(point)
+            assert longer.context["window"] == 2 * point.context["window"] and longer.stop > point.stop
+            assert f"tran {point.max_step:.4g} {longer.stop:.6g}" in longer.analysis
+
+
+# SETTINGS AND ARGUMENTS
+
+def test_a_missing_setting_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    path = edited_settings(tmp_path, 'cell = "sg13g2_inv_1"', "")
+    monkeypatch.setattr(pool, "_pool", lambda *args: pytest.fail("a worker pool was started"))
+    assert segments.main(["--layer", "Metal2", "--wire", "stand-in", "--config", str(path)]) == 2
+    assert "[receiver] cell: missing" in capsys.readouterr().err
+
+
+def test_a_garbled_setting_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    path = edited_settings(tmp_path, "ramp_ps = 20.0", 'ramp_ps = "fast"')
+    monkeypatch.setattr(pool, "_pool", lambda *args: pytest.fail("a worker pool was started"))
+    assert segments.main(["--layer", "Metal2", "--wire", "stand-in", "--config", str(path)]) == 2
+    assert "[input] ramp_ps: 'fast' is not a finite number" in capsys.readouterr().err
+
+
+def test_a_driver_output_the_kit_cell_lacks(tmp_path):
+    path = edited_settings(tmp_path, 'sg13g2_buf_16 = { output = "X"', 'sg13g2_buf_16 = { output = "Y"')
+    settings = settings_module.load(path)
+    with pytest.raises(ConfigError, match=r"\[drivers\] sg13g2_buf_16: sg13g2_buf_16 has ports X A VDD VSS"):
+        lines_module.crosstalk_job(settings, coupled())
+
+
+def test_a_receiver_the_kit_lacks(tmp_path):
+    settings = settings_module.load(edited_settings(tmp_path, 'cell = "sg13g2_inv_1"', 'cell = "sg13g2_inv_0"'))
+    with pytest.raises(ConfigError, match=r"\[receiver\] cell: sg13g2_inv_0 is no subckt"):
+        lines_module.delay_job(settings, coupled())
+
+
+def test_bad_lines_are_refused(settings):
+    with pytest.raises(ConfigError, match="unknown driver 'sg13g2_inv_3'"):
+        lines_module.deck(settings, coupled("sg13g2_inv_3"))
+    with pytest.raises(ConfigError, match="layers has no 'Metal3'"):
+        lines_module.deck(settings, CoupledLines("sg13g2_inv_1", "sg13g2_inv_1", "Metal3", 0.21, 200.0, 4, NARROW))
+    with pytest.raises(ValueError, match="length_um"):
+        lines_module.deck(settings, coupled(length=math.nan))
+    with pytest.raises(ValueError, match="segments"):
+        lines_module.deck(settings, coupled(count=0))
+
+
+def test_bad_wire_values_are_refused():
+    with pytest.raises(ValueError, match="coupling_ff_per_um"):
+        WireRC.of(0.44, 0.006, -0.12)
+    with pytest.raises(ValueError, match="r_ohm_per_um"):
+        WireRC.of(math.inf, 0.006, 0.12)
+    with pytest.raises(ValueError, match="not ground plus twice the coupling"):
+        WireRC(0.44, 0.006, 0.12, 0.126)
+
+
+def test_field_solution_answer_is_read_by_name():
+    class Answer:
+        r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um, total_ff_per_um = 0.44, 0.03, 0.022, 0.074
+
+    assert WireRC.read(Answer()) == WireRC(0.44, 0.03, 0.022, 0.074)
+
+
+# NOISE DIRECTION
+
+@pytest.mark.parametrize("rise, fall, larger", [(0.30, -0.41, "fall"), (0.41, -0.30, "rise")])
+def test_larger_noise_direction(rise, fall, larger):
+    for order in (("rise", "fall"), ("fall", "rise")):
+        values = {"rise": {"peak_v": rise}, "fall": {"peak_v": fall}}
+        figures = {direction: values[direction] for direction in order}
+        direction, picked = lines_module.larger_noise(figures)
+        assert direction == larger and picked is values[larger]
+
+
+# MEASUREMENT ON MADE-UP WAVEFORMS
+
+def made_up(point, victim, aggressor_end=None):
+    time = np.linspace(0, point.stop, 4001)
+    shape = np.clip((time - START) / 100e-12, 0, 1)
+    c = point.context
+    end = c["final"] if aggressor_end is None else aggressor_end
+    data = {"time": time, c["victim"]: victim(time)}
+    for name in c["aggressors"]:
+        data[name] = c["quiet"] + (end - c["quiet"]) * shape
+    return data
+
+
+def bump(level, height, at=0.4e-9, width=0.1e-9):
+    return lambda time: level + height * np.exp(-((time - at) / width) ** 2)
+
+
+def test_peak_of_a_positive_bump(settings):
+    point = lines_module.crosstalk_point(settings, coupled(), "rise")
+    figures = CROSSTALK.measure(made_up(point, bump(0.0, 0.3), None), point)
+    assert figures["peak_v"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["peak_pct"] == pytest.approx(25.0, abs=0.01)
+
+
+def test_peak_of_a_negative_bump_beside_a_smaller_overshoot(settings):
+    point = lines_module.crosstalk_point(settings, coupled(), "fall")
+    victim = lambda time: bump(1.2, -0.45)(time) + bump(0.0, 0.1, at=0.8e-9)(time)  # noqa: E731
+    figures = CROSSTALK.measure(made_up(point, victim, None), point)
+    assert figures["peak_v"] == pytest.approx(-0.45, abs=1e-4)
+    assert figures["peak_pct"] == pytest.approx(37.5, abs=0.01)
+
+
+def test_an_unsettled_victim_asks_for_a_longer_window(settings):
+    point = lines_module.crosstalk_point(settings, coupled(), "rise")
+    stuck = lambda time: 0.05 * np.clip((time - START) / 100e-12, 0, 1)  # noqa: E731
+    with pytest.raises(Unsettled, match="victim far end"):
+        CROSSTALK.measure(made_up(point, stuck, None), point)
+
+
+def test_an_unsettled_aggressor_asks_for_a_longer_window(settings):
+    point = lines_module.crosstalk_point(settings, coupled(), "rise")
+    with pytest.raises(Unsettled, match="aggressor far end"):
+        CROSSTALK.measure(made_up(point, bump(0.0, 0.3), 1.1), point)
+
+
+def test_a_victim_off_its_rail_is_an_error(settings):
+    point = lines_module.crosstalk_point(settings, coupled(), "rise")
+    with pytest.raises(WaveformError, match="quiet victim"):
+        CROSSTALK.measure(made_up(point, bump(0.2, 0.1), None), point)
+
+
+def test_delay_of_made_up_ramps(settings):
+    point = lines_module.delay_point(settings, coupled(), "fall")
+    c = point.context
+    time = np.linspace(0, point.stop, 20001)
+
+    def ramp(begin, length, rising):
+        share = np.clip((time - begin) / length, 0, 1)
+        return 1.2 * (share if rising else 1 - share)
+
+    data = {"time": time, c["input"]: ramp(START, 25e-12, True), c["near"]: ramp(150e-12, 40e-12, False),
+            c["far"]: ramp(180e-12, 100e-12, False)}
+    figures = LINE_DELAY.measure(data, point)
+    assert figures["line_delay_ps"] == pytest.approx(60.0, abs=0.01)          # 230 ps against 170 ps
+    assert figures["stage_delay_ps"] == pytest.approx(117.5, abs=0.01)        # 230 ps against 112.5 ps
+    assert figures["slew_ps"] == pytest.approx(60.0, abs=0.01)
+
+
+# AGAINST A BATCH DECK
+
+def in_process(build):
+    def run(jobs):
+        return [pool.run_job(job, build) for job in jobs]
+    return run
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_crosstalk_and_delay_against_batch_deck(settings, tmp_path, fresh_worker, edge):
+    lines = coupled("sg13g2_inv_1", "sg13g2_inv_1", length=200.0, count=20)
+    rows = line_batch.check(settings, lines, in_process(tmp_path / "build"), edge, edge)
+    assert [row["figure"] for row in rows] == ["peak_v", "line_delay_ps", "stage_delay_ps", "slew_ps"]
+    assert [row for row in rows if not row["agrees"]] == []
+    peak = rows[0]["engine"]
+    assert (peak > 0.1) if edge == "rise" else (peak < -0.1)
+
+
+@pytest.mark.sim
+def test_batch_bound_catches_coupling_tied_to_ground(settings, tmp_path, fresh_worker):
+    lines = coupled("sg13g2_inv_1", "sg13g2_inv_1", length=200.0, count=20)
+    job = lines_module.crosstalk_job(settings, lines, ("rise",))
+    [figures] = pool.run_job(job, tmp_path / "build")
+    point = line_batch.settled_point(CROSSTALK, job.points[0], figures)
+    text = line_batch.crosstalk_deck(settings, lines, point)
+    assert "set num_threads=1" in text
+    grounded, count = re.subn(r"^(cc(?:left|right)_\d+ victim_\d+) (?:left|right)_\d+", r"\1 0", text, flags=re.M)
+    assert count == 2 * 21
+    folder = tmp_path / "batch"
+    folder.mkdir()
+    [peak] = run_batch(grounded, folder, names=("peak_v",))
+    assert not line_batch.agrees("peak_v", figures["peak_v"], peak)
+    assert not line_batch.agrees("peak_v", figures["peak_v"], figures["peak_v"] / 2)
