@@ -34,6 +34,7 @@ KINDS = {
     "toggle": "nadir_load.limits.currents:TOGGLE",
     "crosstalk": "nadir_load.interconnect.lines:CROSSTALK",
     "line_delay": "nadir_load.interconnect.lines:LINE_DELAY",
+    "transfer": "nadir_load.interconnect.transfer:TRANSFER",
 }
 
 
