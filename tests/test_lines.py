@@ -314,3 +314,37 @@ def test_batch_bound_catches_coupling_tied_to_ground(settings, tmp_path, fresh_w
     [peak] = run_batch(grounded, folder, names=("peak_v",))
     assert not line_batch.agrees("peak_v", figures["peak_v"], peak)
     assert not line_batch.agrees("peak_v", figures["peak_v"], figures["peak_v"] / 2)
+
+
+# SEGMENT STUDY
+
+def made_up_run(figure, counts):
+    def run(jobs, done=None):
+        results = []
+        for job in jobs:
+            count = int(re.search(r"N=(\d+)", job.name).group(1))
+            counts.add(count)
+            names = segments.FIGURES[job.kind]
+            results.append([dict({name: figure(count) for name in names}, cached=False, transients=1)
+                            for _ in job.points])
+            for entry in results[-1]:
+                if done is not None:
+                    done(entry)
+        return results
+    return run
+
+
+def test_segment_count_is_the_first_that_moves_less_than_the_bound(settings):
+    counts = set()
+    # 1 + 40 / N^2 moves by 1.86% from 40 to 80 and by 0.47% from 80 to 160
+    run = made_up_run(lambda count: 1 + 40 / count ** 2, counts)
+    count, tables, cost = segments.choose(settings, "Metal2", NARROW, run=run, say=lambda text: None)
+    assert count == 80 and counts == {20, 40, 80, 160}
+    assert sorted(tables) == [20, 40, 80, 160] and cost.points == 4 * 8
+
+
+def test_segment_count_past_the_cap_is_an_error(settings):
+    counts = set()
+    with pytest.raises(segments.SegmentError, match="pass the cap of 320"):
+        segments.choose(settings, "Metal2", NARROW, run=made_up_run(float, counts), say=lambda text: None)
+    assert max(counts) == 320
