@@ -32,6 +32,9 @@ KINDS = {
     "clean": "nadir_load.limits.clean:CLEAN",
     "charge": "nadir_load.limits.currents:CHARGE",
     "toggle": "nadir_load.limits.currents:TOGGLE",
+    "crosstalk": "nadir_load.interconnect.lines:CROSSTALK",
+    "line_delay": "nadir_load.interconnect.lines:LINE_DELAY",
+    "transfer": "nadir_load.interconnect.transfer:TRANSFER",
 }
 
 
