@@ -33,7 +33,7 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -105,6 +105,15 @@ kitcompare-committed: $(foreach cell,$(CELLS_typ_1p2V_3p3V_25C),build/netlist/$(
 yosysmap: | venv
 	$(PY) -m nadir_load.compare.yosys_map $(MERGED)
 
+# WIRES
+# R and C of the charted wires by the field solution of the ITF cross-section, with its checks
+wirerc: | venv
+	$(PY) -m nadir_load.interconnect.wire_rc
+
+# the field solution's checks alone, as CI runs them
+wirecheck: | venv
+	$(PY) -m nadir_load.interconnect.wire_rc --check
+
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search
 fresh: $(SAMPLE) | venv
@@ -136,7 +145,7 @@ test: venv
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
+ci: test wirecheck netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
 	signoff run signoff/nadir_io.toml
 
 clean:

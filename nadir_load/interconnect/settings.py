@@ -33,6 +33,7 @@ class Field:
     mesh: float
     side: float
     patterns: float
+    layer: str
     patterns_file: str
     patterns_table: str
     patterns_spacing_um: float
@@ -187,6 +188,7 @@ def load(path=PATH):
         mesh=checks.number("mesh", 1e-4, 0.5),
         side=checks.number("side", 1e-4, 0.5),
         patterns=checks.number("patterns", 1e-4, 0.5),
+        layer=checks.text("layer", layers),
         patterns_file=checks.text("patterns_file"),
         patterns_table=checks.text("patterns_table"),
         patterns_spacing_um=checks.number("patterns_spacing_um", *SPACING_RANGE),

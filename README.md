@@ -28,6 +28,8 @@ Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 
 Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device), `make yosysmap` (Yosys maps synth/pad_ring.v with every written library) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%, every kit point simulated afresh). `make kitcompare-committed` makes the same comparison from the committed tables and simulates only the kit points outside their axes. The disable arcs, which signoff does not simulate, and the arcs of the bidirectional pad that signoff cannot drive are held against batch ngspice decks with .meas in the tests (nadir_load/compare/meas_batch.py).
 
+The wires of the interconnect charts take their R and C per um from `make wirerc`, which solves the kit's ITF cross-section of three Metal2 and three Metal5 lines with scikit-fem (config/interconnect.toml) and writes reports/wire_rc.md and reports/wire_rc_potential.png with the solution's checks: a plate against eps0 / sum(t / er), half the mesh, twice the side distance, and the Metal2 coupling of the kit's patterns file. `make wirecheck` runs the checks alone, as CI does, and fails when one fails.
+
 ## CI
 
 `bash .ci/run` installs what it uses and runs `make test`. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
