@@ -110,7 +110,7 @@ def _percent(value):
     return f"{100 * value:.3g}%"
 
 
-def write(settings, stack, tops, readings, checks, resistances, seconds, count, out, picture):
+def write(settings, stack, tops, readings, checks, patterns, resistances, seconds, count, out, picture):
     field_settings = settings.field
     mesh = field.mesh_of(settings)
     base = list(readings[field_settings.duplicates].values())
@@ -131,7 +131,7 @@ def write(settings, stack, tops, readings, checks, resistances, seconds, count, 
         f"{mesh.grading:g} from cell to cell up to {mesh.coarsest_um:g} um. The elements are quadratic "
         "(P2), and the permittivity is constant in each element. Each conductor's charge is the reaction sum of "
         "the stiffness matrix over its boundary unknowns, so three solves give the 3 x 3 Maxwell matrix. Ground "
-        "capacitance is the victim's row sum, coupling the negative of an off-diagonal entry (the mean of the two "
+        "capacitance is the victim's row sum, coupling the negative of an off-diagonal entry (the mean over the two "
         "aggressors, whose difference is the asymmetry), and the total is the victim's diagonal entry, that is "
         "ground plus both couplings.",
         "",
@@ -143,8 +143,8 @@ def write(settings, stack, tops, readings, checks, resistances, seconds, count, 
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for wire in base:
-        lines.append(f"| {wire.layer} | {wire.spacing_um:g} | {wire.r_ohm_per_um:.4g} | {wire.ground_ff_per_um:.4f} | "
-                     f"{wire.coupling_ff_per_um:.4f} | {wire.total_ff_per_um:.4f} | "
+        lines.append(f"| {wire.layer} | {wire.spacing_um:g} | {wire.r_ohm_per_um:.4g} | {wire.ground_ff_per_um:.4g} | "
+                     f"{wire.coupling_ff_per_um:.4g} | {wire.total_ff_per_um:.4g} | "
                      f"{_percent(2 * wire.coupling_ff_per_um / wire.total_ff_per_um)} | {wire.asymmetry:.1e} | "
                      f"{wire.dofs} | {wire.seconds:.1f} |")
 
@@ -172,6 +172,10 @@ def write(settings, stack, tops, readings, checks, resistances, seconds, count, 
         figure = "-" if check.figure is None else f"{100 * check.figure:.3g}%"
         lines.append(f"| {check.name} | {figure} | {_percent(check.bound)} | "
                      f"{'pass' if check.passed else 'FAIL'} | {check.detail} |")
+    ours = next(wire for wire in base if wire.layer == field_settings.layer
+                and abs(wire.spacing_um - field_settings.patterns_spacing_um) < field.TOLERANCE)
+    lines += ["", f"The same row of the patterns file gives a ground capacitance of {patterns.ground_ff_per_um:.4g} "
+              f"fF/um, against our {ours.ground_ff_per_um:.4g} fF/um. It is reported and not checked."]
 
     lines += ["", "## The repeated dielectric", "",
               "The kit's ITF lists oxTopMetal2 twice, on identical consecutive lines. Read once, the air layer "
@@ -182,9 +186,9 @@ def write(settings, stack, tops, readings, checks, resistances, seconds, count, 
               "|---|---|---|---|---|---|"]
     for key, first in readings["once"].items():
         second = readings["both"][key]
-        lines.append(f"| {key[0]} | {key[1]:g} | {first.ground_ff_per_um:.4f} / {second.ground_ff_per_um:.4f} | "
+        lines.append(f"| {key[0]} | {key[1]:g} | {first.ground_ff_per_um:.4g} / {second.ground_ff_per_um:.4g} | "
                      f"{_percent(second.ground_ff_per_um / first.ground_ff_per_um - 1)} | "
-                     f"{first.coupling_ff_per_um:.4f} / {second.coupling_ff_per_um:.4f} | "
+                     f"{first.coupling_ff_per_um:.4g} / {second.coupling_ff_per_um:.4g} | "
                      f"{_percent(second.coupling_ff_per_um / first.coupling_ff_per_um - 1)} |")
 
     solves = field.solved()
@@ -197,8 +201,8 @@ def write(settings, stack, tops, readings, checks, resistances, seconds, count, 
               "", "## Run time", "",
               f"The run solved {len(solves)} cross-sections {where} in {seconds:.0f} s, the picture included. "
               f"One solve of a charted cross-section took {min(wire.seconds for wire in base):.1f} s to "
-              f"{max(wire.seconds for wire in base):.1f} s, and one on the half mesh up to "
-              f"{max(refined):.1f} s."]
+              f"{max(wire.seconds for wire in base):.1f} s"
+              + (f", and one on the half mesh up to {max(refined):.1f} s." if refined else ".")]
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -231,7 +235,9 @@ def report(settings, count, out, picture):
                 for reading, other in stacks.items()}
     checks = field.checks(settings, stack)
     draw(settings, stack, settings.field.layer, settings.field.patterns_spacing_um, picture)
-    write(settings, stack, {reading: other.top for reading, other in stacks.items()}, readings, checks,
+    patterns = field.read_patterns(kit_file(settings.field.patterns_file), settings.field.patterns_table,
+                                   settings.field.patterns_spacing_um)
+    write(settings, stack, {reading: other.top for reading, other in stacks.items()}, readings, checks, patterns,
           resistances, time.perf_counter() - start, count, out, picture)
     for check in checks:
         print(check_line(check))
