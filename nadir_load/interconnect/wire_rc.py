@@ -143,8 +143,8 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for wire in base:
-        lines.append(f"| {wire.layer} | {wire.spacing_um:g} | {wire.r_ohm_per_um:.4g} | {wire.ground_ff_per_um:.4g} | "
-                     f"{wire.coupling_ff_per_um:.4g} | {wire.total_ff_per_um:.4g} | "
+        lines.append(f"| {wire.layer} | {wire.spacing_um:g} | {wire.r_ohm_per_um:.4g} | {wire.ground_ff_per_um:#.4g} | "
+                     f"{wire.coupling_ff_per_um:#.4g} | {wire.total_ff_per_um:#.4g} | "
                      f"{_percent(2 * wire.coupling_ff_per_um / wire.total_ff_per_um)} | {wire.asymmetry:.1e} | "
                      f"{wire.dofs} | {wire.seconds:.1f} |")
 
@@ -174,8 +174,8 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
                      f"{'pass' if check.passed else 'FAIL'} | {check.detail} |")
     ours = next(wire for wire in base if wire.layer == field_settings.layer
                 and abs(wire.spacing_um - field_settings.patterns_spacing_um) < field.TOLERANCE)
-    lines += ["", f"The same row of the patterns file gives a ground capacitance of {patterns.ground_ff_per_um:.4g} "
-              f"fF/um, against our {ours.ground_ff_per_um:.4g} fF/um. It is reported and not checked."]
+    lines += ["", f"The same row of the patterns file gives a ground capacitance of {patterns.ground_ff_per_um:#.4g} "
+              f"fF/um, against our {ours.ground_ff_per_um:#.4g} fF/um. It is reported and not checked."]
 
     lines += ["", "## The repeated dielectric", "",
               "The kit's ITF lists oxTopMetal2 twice, on identical consecutive lines. Read once, the air layer "
@@ -186,9 +186,9 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
               "|---|---|---|---|---|---|"]
     for key, first in readings["once"].items():
         second = readings["both"][key]
-        lines.append(f"| {key[0]} | {key[1]:g} | {first.ground_ff_per_um:.4g} / {second.ground_ff_per_um:.4g} | "
+        lines.append(f"| {key[0]} | {key[1]:g} | {first.ground_ff_per_um:#.4g} / {second.ground_ff_per_um:#.4g} | "
                      f"{_percent(second.ground_ff_per_um / first.ground_ff_per_um - 1)} | "
-                     f"{first.coupling_ff_per_um:.4g} / {second.coupling_ff_per_um:.4g} | "
+                     f"{first.coupling_ff_per_um:#.4g} / {second.coupling_ff_per_um:#.4g} | "
                      f"{_percent(second.coupling_ff_per_um / first.coupling_ff_per_um - 1)} |")
 
     solves = field.solved()
