@@ -15,8 +15,8 @@ from nadir_load.interconnect import settings as settings_module
 from nadir_load.interconnect.lines import CROSSTALK, LINE_DELAY, START, CoupledLines, WireRC
 from nadir_load.pads.waveform import WaveformError
 
-# the stand-in wire values are rough, for development only
-NARROW = segments.STAND_IN[("Metal2", 0.21)]
+# made-up wire values of the size of Metal2 at 0.21 um, for deck text and timing
+NARROW = WireRC.of(0.44, 0.0175, 0.1234, 0.0381, 0.0142)
 ELEMENT = re.compile(r"^([rc]\w+) (\S+) (\S+) (\S+)$")
 
 
@@ -59,11 +59,11 @@ def test_coupling_joins_victim_node_to_the_same_aggressor_node(settings):
     lines = coupled(count=4)
     found = elements(lines_module.deck(settings, lines))
     couplings = {name: value for name, value in found.items() if name.startswith("cc")}
-    assert len(couplings) == 2 * 5
-    for aggressor in ("left", "right"):
+    assert len(couplings) == 3 * 5
+    for first_line, second_line in (("victim", "left"), ("victim", "right"), ("left", "right")):
         for k in range(5):
-            first, second, _ = couplings[f"cc{aggressor}_{k}"]
-            assert (first, second) == (f"victim_{k}", f"{aggressor}_{k}")
+            first, second, _ = couplings[f"cc{first_line}{second_line}_{k}"]
+            assert (first, second) == (f"{first_line}_{k}", f"{second_line}_{k}")
     # every other capacitor goes to ground
     for name, (first, second, _) in found.items():
         if name.startswith("c") and not name.startswith("cc"):
@@ -77,16 +77,18 @@ def test_end_capacitors_are_half_and_totals_are_c_times_length(settings):
         ground = [found[f"cg{line}_{k}"][2] for k in range(count + 1)]
         assert ground[0] == ground[-1] == pytest.approx(ground[1] / 2, rel=1e-9, abs=0)
         assert len(set(ground[1:-1])) == 1
-        assert sum(ground) == pytest.approx(NARROW.ground_ff_per_um * 1e-15 * length, rel=1e-8, abs=0)
+        own = NARROW.ground_ff_per_um if line == "victim" else NARROW.outer_ground_ff_per_um
+        assert sum(ground) == pytest.approx(own * 1e-15 * length, rel=1e-8, abs=0)
         resistance = [found[f"r{line}_{k}"] for k in range(1, count + 1)]
         assert [(first, second) for first, second, _ in resistance] == \
             [(f"{line}_{k - 1}", f"{line}_{k}") for k in range(1, count + 1)]
         total = sum(value for _, _, value in resistance)
         assert total == pytest.approx(NARROW.r_ohm_per_um * length, rel=1e-8, abs=0)
-    for aggressor in ("left", "right"):
-        coupling = [found[f"cc{aggressor}_{k}"][2] for k in range(count + 1)]
+    for pair, per_um in (("victimleft", NARROW.coupling_ff_per_um), ("victimright", NARROW.coupling_ff_per_um),
+                         ("leftright", NARROW.outer_coupling_ff_per_um)):
+        coupling = [found[f"cc{pair}_{k}"][2] for k in range(count + 1)]
         assert coupling[0] == coupling[-1] == pytest.approx(coupling[1] / 2, rel=1e-9, abs=0)
-        assert sum(coupling) == pytest.approx(NARROW.coupling_ff_per_um * 1e-15 * length, rel=1e-8, abs=0)
+        assert sum(coupling) == pytest.approx(per_um * 1e-15 * length, rel=1e-8, abs=0)
 
 
 def test_drivers_receivers_and_saved_nodes(settings):
@@ -103,7 +105,8 @@ def test_drivers_receivers_and_saved_nodes(settings):
 
 def test_line_values_enter_the_deck(settings):
     base = lines_module.deck(settings, coupled())
-    for other in (coupled(length=201.0), coupled(count=5), coupled(rc=WireRC.of(0.44, 0.006, 0.121))):
+    for other in (coupled(length=201.0), coupled(count=5), coupled(rc=WireRC.of(0.44, 0.0175, 0.1235, 0.0381, 0.0142)),
+                  coupled(rc=WireRC.of(0.44, 0.0175, 0.1234, 0.0382, 0.0142))):
         assert lines_module.deck(settings, other) != base
 
 
@@ -150,14 +153,14 @@ def test_steps_come_from_the_ladder_and_windows_double(settings):
 def test_a_missing_setting_fails_before_any_run(tmp_path, monkeypatch, capsys):
     path = edited_settings(tmp_path, 'cell = "sg13g2_inv_1"', "")
     monkeypatch.setattr(pool, "_pool", lambda *args: pytest.fail("a worker pool was started"))
-    assert segments.main(["--layer", "Metal2", "--wire", "stand-in", "--config", str(path)]) == 2
+    assert segments.main(["--layer", "Metal2", "--config", str(path), "--report", str(tmp_path / "report.md")]) == 2
     assert "[receiver] cell: missing" in capsys.readouterr().err
 
 
 def test_a_garbled_setting_fails_before_any_run(tmp_path, monkeypatch, capsys):
     path = edited_settings(tmp_path, "ramp_ps = 20.0", 'ramp_ps = "fast"')
     monkeypatch.setattr(pool, "_pool", lambda *args: pytest.fail("a worker pool was started"))
-    assert segments.main(["--layer", "Metal2", "--wire", "stand-in", "--config", str(path)]) == 2
+    assert segments.main(["--layer", "Metal2", "--config", str(path), "--report", str(tmp_path / "report.md")]) == 2
     assert "[input] ramp_ps: 'fast' is not a finite number" in capsys.readouterr().err
 
 
@@ -187,18 +190,65 @@ def test_bad_lines_are_refused(settings):
 
 def test_bad_wire_values_are_refused():
     with pytest.raises(ValueError, match="coupling_ff_per_um"):
-        WireRC.of(0.44, 0.006, -0.12)
+        WireRC.of(0.44, 0.006, -0.12, 0.03, 0.01)
     with pytest.raises(ValueError, match="r_ohm_per_um"):
-        WireRC.of(math.inf, 0.006, 0.12)
+        WireRC.of(math.inf, 0.006, 0.12, 0.03, 0.01)
+    with pytest.raises(ValueError, match="outer_ground_ff_per_um"):
+        WireRC.of(0.44, 0.006, 0.12, math.nan, 0.01)
     with pytest.raises(ValueError, match="not ground plus twice the coupling"):
-        WireRC(0.44, 0.006, 0.12, 0.126)
+        WireRC(0.44, 0.006, 0.12, 0.126, 0.03, 0.01)
 
 
 def test_field_solution_answer_is_read_by_name():
     class Answer:
         r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um, total_ff_per_um = 0.44, 0.03, 0.022, 0.074
+        outer_ground_ff_per_um, outer_coupling_ff_per_um = 0.05, 0.004
+        spacing_um = 2.1
 
-    assert WireRC.read(Answer()) == WireRC(0.44, 0.03, 0.022, 0.074)
+    assert WireRC.read(Answer()) == WireRC(0.44, 0.03, 0.022, 0.074, 0.05, 0.004)
+
+
+# DECK AUDIT
+
+def audited(settings, pattern, replacement, count=1):
+    lines = coupled(count=4)
+    text = lines_module.deck(settings, lines)
+    changed, made = re.subn(pattern, replacement, text, count=count, flags=re.M)
+    assert made == count or count == 0
+    lines_module.audit(changed, lines)
+
+
+def test_audit_passes_the_filled_deck(settings):
+    audited(settings, r"^$", "", count=0)
+
+
+@pytest.mark.parametrize("pattern, replacement, words", [
+    # one coupling capacitor tied to ground instead of to its aggressor
+    (r"^(ccvictimleft_2 victim_2) left_2", r"\1 0", "ground victim totals"),
+    # one coupling capacitor on the next node of its aggressor
+    (r"^(ccvictimright_2 victim_2) right_2", r"\1 right_3", "neither a node and ground"),
+    # one ground capacitor doubled
+    (r"^(cgleft_1 left_1 0) (\S+)", r"\1 2*\2", "is not a number"),
+    (r"^(cgright_1 right_1 0 )", r"\g<1>1e-12+", "is not a number"),
+    # the end halves written whole
+    (r"^(ccleftright_0 left_0 right_0) (\S+)", r"\1 1e-12", "coupling left right totals"),
+    # a resistor skipping a node
+    (r"^(rvictim_2 victim_1) victim_2", r"\1 victim_3", "neighbouring nodes"),
+    # a resistor removed
+    (r"^rleft_3 .*$", "* removed", "not a chain of 4 segments"),
+])
+def test_audit_catches_a_wrong_element(settings, pattern, replacement, words):
+    with pytest.raises(lines_module.DeckError, match=words):
+        audited(settings, pattern, replacement)
+
+
+def test_audit_catches_a_factor_of_two_in_coupling(settings):
+    lines = coupled(count=4)
+    text = lines_module.deck(settings, lines)
+    doubled = lines_module.deck(settings, coupled(count=4, rc=WireRC.of(0.44, 0.0175, 2 * 0.1234, 0.0381, 0.0142)))
+    with pytest.raises(lines_module.DeckError, match="coupling left victim totals"):
+        lines_module.audit(doubled, lines)
+    lines_module.audit(text, lines)
 
 
 # NOISE DIRECTION
@@ -307,7 +357,8 @@ def test_batch_bound_catches_coupling_tied_to_ground(settings, tmp_path, fresh_w
     point = line_batch.settled_point(CROSSTALK, job.points[0], figures)
     text = line_batch.crosstalk_deck(settings, lines, point)
     assert "set num_threads=1" in text
-    grounded, count = re.subn(r"^(cc(?:left|right)_\d+ victim_\d+) (?:left|right)_\d+", r"\1 0", text, flags=re.M)
+    grounded, count = re.subn(r"^(ccvictim(?:left|right)_\d+ victim_\d+) (?:left|right)_\d+", r"\1 0", text,
+                              flags=re.M)
     assert count == 2 * 21
     folder = tmp_path / "batch"
     folder.mkdir()
@@ -340,7 +391,8 @@ def test_segment_count_is_the_first_that_moves_less_than_the_bound(settings):
     run = made_up_run(lambda count: 1 + 40 / count ** 2, counts)
     count, tables, cost = segments.choose(settings, "Metal2", NARROW, run=run, say=lambda text: None)
     assert count == 80 and counts == {20, 40, 80, 160}
-    assert sorted(tables) == [20, 40, 80, 160] and cost.points == 4 * 8
+    # three driver pairs, four runs each, at four counts
+    assert sorted(tables) == [20, 40, 80, 160] and cost.points == 4 * 12
 
 
 def test_segment_count_past_the_cap_is_an_error(settings):

@@ -7,7 +7,7 @@ from nadir_load.config import ConfigError
 from nadir_load.interconnect import settings as settings_module
 from nadir_load.interconnect.lines import (CROSSTALK, DELAY_SHARE, LINE_DELAY, SLEW_SHARES, START, CoupledLines,
                                            crosstalk_job, deck, delay_job, far, node)
-from nadir_load.interconnect.segments import WIRES, SegmentError, wire
+from nadir_load.interconnect.segments import SegmentError, wire
 
 # The batch deck is the engine's netlist with the same time step, so the two differ by the
 # printed precision of .meas alone. 0.5% lies far inside a factor of 2 and the near-zero noise
@@ -94,19 +94,18 @@ def main(argv=None):
     parser.add_argument("--segments", type=int, default=20)
     parser.add_argument("--direction", choices=("rise", "fall"), default="rise", help="aggressors' edge")
     parser.add_argument("--edge", choices=("rise", "fall"), default="rise", help="victim's far-end edge")
-    parser.add_argument("--wire", choices=WIRES, default="field")
     parser.add_argument("--config", default=str(settings_module.PATH))
     args = parser.parse_args(argv)
     try:
         settings = settings_module.load(args.config)
-        rc = wire(settings, args.layer, args.spacing, args.wire)
+        rc = wire(settings, args.layer, args.spacing)
         lines = CoupledLines(args.victim, args.aggressor or args.victim, args.layer, args.spacing, args.length,
                              args.segments, rc)
         rows = check(settings, lines, run_all, args.direction, args.edge)
     except (CheckError, ConfigError, SegmentError) as err:
         print(f"line_batch: {err}", file=sys.stderr)
         return 2
-    print(lines.name + (" (stand-in wire values for development)" if args.wire == "stand-in" else ""))
+    print(lines.name)
     for row in rows:
         print(f"{'pass' if row['agrees'] else 'FAIL'}: {row['run']:<14} {row['figure']:<15} engine "
               f"{row['engine']:.6g}, batch deck {row['batch']:.6g}")

@@ -257,6 +257,8 @@ class WireRC:
     coupling_ff_per_um: float        # victim to one aggressor, the mean of the two sides
     coupling_sides: tuple            # victim to the left and to the right aggressor
     total_ff_per_um: float           # the victim's own entry of the Maxwell matrix
+    outer_ground_ff_per_um: float    # row sum of an outer line, the mean of the two
+    outer_coupling_ff_per_um: float  # outer line to outer line, across the victim
     maxwell: tuple
     dofs: int
     seconds: float                   # of the solve that made it; a memoised call returns its first time
@@ -303,6 +305,8 @@ def wire_rc(settings, layer, spacing_um, stack=None, side_um=None, refine=0):
     return WireRC(layer=layer, width_um=width, spacing_um=spacing_um, r_ohm_per_um=conductor.rpsq / width,
                   ground_ff_per_um=float(matrix[VICTIM].sum()), coupling_ff_per_um=float(sum(sides) / 2),
                   coupling_sides=tuple(float(side) for side in sides), total_ff_per_um=float(matrix[VICTIM, VICTIM]),
+                  outer_ground_ff_per_um=float((matrix[0].sum() + matrix[2].sum()) / 2),
+                  outer_coupling_ff_per_um=float(-(matrix[0, 2] + matrix[2, 0]) / 2),
                   maxwell=tuple(tuple(float(value) for value in row) for row in matrix), dofs=dofs,
                   seconds=seconds)
 
@@ -363,12 +367,15 @@ def patterns_verdict(ours, kit, bound):
 
 
 def charted(settings, stack, side_um=None, refine=0):
-    """Every charted value (ground and coupling at every spacing of every layer), by key."""
+    """Every charted value (the ground and coupling of the victim and of the outer lines at every spacing of
+    every layer), by key."""
     values = {}
     for layer in settings.layers:
         for wire in layer_rc(settings, layer, stack, side_um, refine):
             values[(layer, f"{wire.spacing_um:g} um", "ground")] = wire.ground_ff_per_um
             values[(layer, f"{wire.spacing_um:g} um", "coupling")] = wire.coupling_ff_per_um
+            values[(layer, f"{wire.spacing_um:g} um", "outer ground")] = wire.outer_ground_ff_per_um
+            values[(layer, f"{wire.spacing_um:g} um", "outer coupling")] = wire.outer_coupling_ff_per_um
     return values
 
 

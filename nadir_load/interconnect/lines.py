@@ -1,5 +1,6 @@
 import functools
 import math
+import re
 from dataclasses import dataclass, fields, replace
 from string import Template
 
@@ -39,13 +40,16 @@ SLEW_SHARES = (0.2, 0.8)
 
 @dataclass(frozen=True)
 class WireRC:
-    """Per-um resistance and capacitance of the victim in the three-line cross-section; the
-    total is the ground capacitance plus the coupling to both aggressors."""
+    """Per-um resistance and capacitance of the three-line cross-section. The victim's total is
+    its ground capacitance plus the coupling to both aggressors. Each outer line has a ground
+    capacitance of its own, about twice the victim's, because one of its sides is open."""
 
     r_ohm_per_um: float
     ground_ff_per_um: float
-    coupling_ff_per_um: float
+    coupling_ff_per_um: float            # victim to each aggressor
     total_ff_per_um: float
+    outer_ground_ff_per_um: float
+    outer_coupling_ff_per_um: float      # aggressor to aggressor, across the victim
 
     def __post_init__(self):
         for item in fields(self):
@@ -59,12 +63,14 @@ class WireRC:
                              f"({total:g} fF/um)")
 
     @classmethod
-    def of(cls, r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um):
-        return cls(r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um, ground_ff_per_um + 2 * coupling_ff_per_um)
+    def of(cls, r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um, outer_ground_ff_per_um,
+           outer_coupling_ff_per_um):
+        return cls(r_ohm_per_um, ground_ff_per_um, coupling_ff_per_um, ground_ff_per_um + 2 * coupling_ff_per_um,
+                   outer_ground_ff_per_um, outer_coupling_ff_per_um)
 
     @classmethod
     def read(cls, solution):
-        """The four figures of any object that carries them, such as a field solution's answer."""
+        """The figures of any object that carries them by name, such as a field solution's answer."""
         return cls(**{item.name: getattr(solution, item.name) for item in fields(cls)})
 
 
@@ -149,21 +155,83 @@ def far(line, lines):
 
 
 def line_text(lines):
-    """Three chains of pi-segments; a coupling capacitor joins victim node k to aggressor node k."""
+    """Three chains of pi-segments. Coupling capacitors join node k of the victim to node k of
+    each aggressor, and node k of one aggressor to node k of the other."""
     count, length = lines.segments, lines.length_um
-    resistance = lines.rc.r_ohm_per_um * length / count
-    ground = lines.rc.ground_ff_per_um * 1e-15 * length / count
-    coupling = lines.rc.coupling_ff_per_um * 1e-15 * length / count
+    rc = lines.rc
+    resistance = rc.r_ohm_per_um * length / count
+    ground = {line: (rc.ground_ff_per_um if line == "victim" else rc.outer_ground_ff_per_um) * 1e-15 * length / count
+              for line in LINES}
+    pairs = [("victim", "left", rc.coupling_ff_per_um), ("victim", "right", rc.coupling_ff_per_um),
+             ("left", "right", rc.outer_coupling_ff_per_um)]
     rows = []
     for line in LINES:
         rows.append(f"* {line} line")
         rows += [f"r{line}_{k} {node(line, k - 1)} {node(line, k)} {resistance:.9g}" for k in range(1, count + 1)]
-        rows += [f"cg{line}_{k} {node(line, k)} 0 {_share(k, count) * ground:.9g}" for k in range(count + 1)]
-    for aggressor in AGGRESSORS:
-        rows.append(f"* coupling of the victim to the {aggressor} line")
-        rows += [f"cc{aggressor}_{k} {node('victim', k)} {node(aggressor, k)} {_share(k, count) * coupling:.9g}"
+        rows += [f"cg{line}_{k} {node(line, k)} 0 {_share(k, count) * ground[line]:.9g}" for k in range(count + 1)]
+    for first, second, per_um in pairs:
+        coupling = per_um * 1e-15 * length / count
+        rows.append(f"* coupling of the {first} line to the {second} line")
+        rows += [f"cc{first}{second}_{k} {node(first, k)} {node(second, k)} {_share(k, count) * coupling:.9g}"
                  for k in range(count + 1)]
     return "\n".join(rows)
+
+
+ELEMENT = re.compile(r"^\s*([rc]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+AUDIT_BOUND = 1e-6
+
+
+class DeckError(ValueError):
+    pass
+
+
+def _line_node(name):
+    match = re.fullmatch(r"(left|victim|right)_(\d+)", name)
+    return (match.group(1), int(match.group(2))) if match else None
+
+
+def audit(text, lines):
+    """Hold the resistors and capacitors of a filled deck against the per-um figures: each line a
+    chain of its own resistance, its own ground capacitance, and each coupling between nodes of
+    the same index of the pair it belongs to, every total within a part in a million."""
+    count, length, rc = lines.segments, lines.length_um, lines.rc
+    wanted = {("resistance", line): rc.r_ohm_per_um * length for line in LINES}
+    wanted.update({("ground", line): (rc.ground_ff_per_um if line == "victim" else rc.outer_ground_ff_per_um)
+                   * 1e-15 * length for line in LINES})
+    wanted.update({("coupling", "left", "victim"): rc.coupling_ff_per_um * 1e-15 * length,
+                   ("coupling", "right", "victim"): rc.coupling_ff_per_um * 1e-15 * length,
+                   ("coupling", "left", "right"): rc.outer_coupling_ff_per_um * 1e-15 * length})
+    found = dict.fromkeys(wanted, 0.0)
+    links = {line: set() for line in LINES}
+    for number, row in enumerate(text.splitlines(), start=1):
+        match = ELEMENT.match(row)
+        if not match:
+            continue
+        name, first, second, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise DeckError(f"{lines.name}: deck line {number}: {value!r} is not a number") from None
+        ends = sorted((end for end in (_line_node(first), _line_node(second)) if end), key=lambda end: end[0])
+        if name[0].lower() == "r":
+            if len(ends) != 2 or ends[0][0] != ends[1][0] or abs(ends[0][1] - ends[1][1]) != 1:
+                raise DeckError(f"{lines.name}: deck line {number}: {name} does not join neighbouring nodes "
+                                "of one line")
+            links[ends[0][0]].add(min(ends[0][1], ends[1][1]))
+            found[("resistance", ends[0][0])] += value
+        elif len(ends) == 1 and "0" in (first, second):
+            found[("ground", ends[0][0])] += value
+        elif len(ends) == 2 and ends[0][1] == ends[1][1] and ends[0][0] != ends[1][0]:
+            found[("coupling", ends[0][0], ends[1][0])] += value
+        elif ends:
+            raise DeckError(f"{lines.name}: deck line {number}: {name} joins {first} and {second}, which are "
+                            "neither a node and ground nor nodes of the same index on two lines")
+    for line, joined in links.items():
+        if joined != set(range(count)):
+            raise DeckError(f"{lines.name}: the {line} line is not a chain of {count} segments")
+    for item, value in wanted.items():
+        if abs(found[item] - value) > AUDIT_BOUND * value:
+            raise DeckError(f"{lines.name}: {' '.join(item)} totals {found[item]:.6g}, wanted {value:.6g}")
 
 
 def _share(index, count):
@@ -228,7 +296,9 @@ def deck(settings, lines, point=None, control="* no control block"):
         receiving = dict(supplies, A=far(line, lines), **{receiver: f"out_{line}"})
         values[f"{line}_ports"] = instance_ports(ports, driving)
         values[f"{line}_receiver_ports"] = instance_ports(receiver_ports, receiving)
-    return fill(TEMPLATE, values)
+    text = fill(TEMPLATE, values)
+    audit(text, lines)
+    return text
 
 
 def fill(path, values):

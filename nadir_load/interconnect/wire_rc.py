@@ -131,21 +131,25 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
         f"{mesh.grading:g} from cell to cell up to {mesh.coarsest_um:g} um. The elements are quadratic "
         "(P2), and the permittivity is constant in each element. Each conductor's charge is the reaction sum of "
         "the stiffness matrix over its boundary unknowns, so three solves give the 3 x 3 Maxwell matrix. Ground "
-        "capacitance is the victim's row sum, coupling the negative of an off-diagonal entry (the mean over the two "
-        "aggressors, whose difference is the asymmetry), and the total is the victim's diagonal entry, that is "
-        "ground plus both couplings.",
+        "capacitance is a row sum, coupling the negative of an off-diagonal entry (for the victim the mean over the "
+        "two aggressors, whose difference is the asymmetry), and the victim's total is its diagonal entry, that is "
+        "ground plus both couplings. Each outer line has a ground capacitance of its own, about twice the "
+        "victim's, because one of its sides is open, and a small coupling to the other outer line across the "
+        "victim. The coupled-line deck gives every line its own figures.",
         "",
         f"The ITF is {settings.itf} of the kit, with the repeated dielectric read "
         f"{'once' if field_settings.duplicates == 'once' else 'twice'} (see below).",
         "",
         "| Layer | S (um) | R (ohm/um) | Ground (fF/um) | Coupling (fF/um) | Total (fF/um) "
-        "| Both couplings over total | Asymmetry | Unknowns | Solve (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Both couplings over total | Outer ground (fF/um) | Outer to outer (fF/um) | Asymmetry | Unknowns "
+        "| Solve (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for wire in base:
         lines.append(f"| {wire.layer} | {wire.spacing_um:g} | {wire.r_ohm_per_um:.4g} | {wire.ground_ff_per_um:#.4g} | "
                      f"{wire.coupling_ff_per_um:#.4g} | {wire.total_ff_per_um:#.4g} | "
-                     f"{_percent(2 * wire.coupling_ff_per_um / wire.total_ff_per_um)} | {wire.asymmetry:.1e} | "
+                     f"{_percent(2 * wire.coupling_ff_per_um / wire.total_ff_per_um)} | "
+                     f"{wire.outer_ground_ff_per_um:#.4g} | {wire.outer_coupling_ff_per_um:#.4g} | {wire.asymmetry:.1e} | "
                      f"{wire.dofs} | {wire.seconds:.1f} |")
 
     lines += ["", "## Resistance", "",
@@ -163,7 +167,8 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
               f"{field_settings.layer}, over the ground plane, and is held against eps0 / sum(t / er) of the "
               "dielectric slices below it. Half the mesh splits every triangle in four. Twice the side distance "
               f"puts the sides {2 * field_settings.side_um:g} um beyond the outer lines. Each of the two moves every "
-              "charted value (ground and coupling at every spacing of every layer), and the worst change is "
+              "charted value (the victim's ground and coupling, and the outer lines' ground and coupling to each other, at "
+              "every spacing of every layer), and the worst change is "
               f"given. The last check holds our {field_settings.layer} coupling at "
               f"{field_settings.patterns_spacing_um:g} um against the table \"{field_settings.patterns_table}\" of "
               f"the kit's {Path(field_settings.patterns_file).name}.", "",
