@@ -33,7 +33,7 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments chart test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -113,6 +113,14 @@ wirerc: | venv
 # the field solution's checks alone, as CI runs them
 wirecheck: | venv
 	$(PY) -m nadir_load.interconnect.wire_rc --check
+
+# reports/segments.md: the segment count and time step of the coupled-line runs on each layer
+segments: | venv
+	$(PY) -m nadir_load.interconnect.segments
+
+# the first chart: sg13g2_inv_1 on Metal2 over the length and spacing grid, sweep in build/charts
+chart: | venv
+	$(PY) -m nadir_load.interconnect.chart --victim sg13g2_inv_1 --layer Metal2
 
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search

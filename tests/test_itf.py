@@ -90,6 +90,7 @@ def test_missing_file(tmp_path):
     ("ER=3.0}", "ER=3.0", "unbalanced brace"),
     ("{THICKNESS=0.4  ER=8.0}", "{THICKNESS=0.4  ER=8.0}}", "unbalanced brace"),
     ("{THICKNESS=2.0  ER=1.0}", "{THICKNESS=-2.0  ER=1.0}", "THICKNESS must be positive"),
+    ("{THICKNESS=2.0  ER=1.0}", "{THICKNESS=2.0  ER=0.99}", "ER=0.99 is below that of vacuum"),
 ])
 def test_refused_line(tmp_path, old, new, message):
     path, line = edited(tmp_path, old, new)
@@ -132,6 +133,30 @@ def test_identical_repeat_not_consecutive_refused(tmp_path):
     path, line = edited(tmp_path, "DIELECTRIC lower", "DIELECTRIC cap {THICKNESS=0.5 ER=4.0}\nDIELECTRIC lower")
     with pytest.raises(ItfError, match=f"edited.itf:{line}: layer cap repeats line 5 with other layers between"):
         read(path)
+
+
+def test_top_layer_must_be_a_dielectric(tmp_path):
+    path, line = edited(tmp_path, "DIELECTRIC air      {THICKNESS=2.0  ER=1.0}",
+                        "CONDUCTOR roof      {THICKNESS=2.0  RPSQ=0.01}")
+    with pytest.raises(ItfError, match=f"edited.itf:{line}: the top layer roof is not a dielectric"):
+        read(path)
+
+
+def test_conductor_needs_a_dielectric_just_above(tmp_path):
+    path, line = edited(tmp_path, "DIELECTRIC upper    {THICKNESS=1.0  ER=4.0}\n", "")
+    with pytest.raises(ItfError, match=f"edited.itf:{line}: CONDUCTOR bottom has no dielectric listed just above"):
+        read(path)
+
+
+def test_conductor_needs_a_dielectric_below(tmp_path):
+    path, line = edited(tmp_path, "VIA via1", "CONDUCTOR floor {THICKNESS=0.1  RPSQ=1}\nVIA via1")
+    with pytest.raises(ItfError, match=f"edited.itf:{line}: CONDUCTOR floor has no dielectric below it"):
+        read(path)
+
+
+def test_a_layer_missing_from_the_stack():
+    with pytest.raises(ItfError, match="small.itf: no CONDUCTOR Metal9"):
+        read(small()).conductor("Metal9")
 
 
 def test_unknown_reading_refused():

@@ -125,6 +125,8 @@ def _attributes(path, number, keyword, name, body):
             raise ItfError(f"{path}:{number}: {keyword} {name} has no {key}")
         if attributes[key] <= 0:
             raise ItfError(f"{path}:{number}: {keyword} {name} {key} must be positive")
+    if keyword == "DIELECTRIC" and attributes["ER"] < 1:
+        raise ItfError(f"{path}:{number}: DIELECTRIC {name} ER={attributes['ER']:g} is below that of vacuum")
     return attributes
 
 
@@ -185,6 +187,17 @@ def read(path, duplicates="once"):
     layers = _single(path, layers, duplicates)
     if not any(layer.keyword == "DIELECTRIC" for layer in layers):
         raise ItfError(f"{path}: no DIELECTRIC")
+    # a conductor is embedded in the dielectric listed just above it and sits on one below
+    if layers[0].keyword != "DIELECTRIC":
+        raise ItfError(f"{path}:{layers[0].line}: the top layer {layers[0].name} is not a dielectric, so no air "
+                       "lies over the stack")
+    for index, layer in enumerate(layers):
+        if layer.keyword != "CONDUCTOR":
+            continue
+        if layers[index - 1].keyword != "DIELECTRIC":
+            raise ItfError(f"{path}:{layer.line}: CONDUCTOR {layer.name} has no dielectric listed just above it")
+        if not any(below.keyword == "DIELECTRIC" for below in layers[index + 1:]):
+            raise ItfError(f"{path}:{layer.line}: CONDUCTOR {layer.name} has no dielectric below it")
 
     slices, conductors, height = [], [], 0.0
     for layer in reversed(layers):

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from nadir_load.config import ROOT, ConfigError
+from nadir_load.compare.meas_batch import CheckError
 from nadir_load.engine.pool import workers
-from nadir_load.interconnect import field
+from nadir_load.engine.session import SimulationError
+from nadir_load.interconnect import field, transfer
 from nadir_load.interconnect import settings as interconnect
 from nadir_load.interconnect.itf import ItfError, kit_stack
 from nadir_load.kit import KitError, kit_file
@@ -110,7 +112,7 @@ def _percent(value):
     return f"{100 * value:.3g}%"
 
 
-def write(settings, stack, tops, readings, checks, patterns, resistances, seconds, count, out, picture):
+def write(settings, stack, tops, readings, checks, patterns, resistances, seconds, count, out, picture, margin=()):
     field_settings = settings.field
     mesh = field.mesh_of(settings)
     base = list(readings[field_settings.duplicates].values())
@@ -199,6 +201,7 @@ def write(settings, stack, tops, readings, checks, patterns, resistances, second
     solves = field.solved()
     refined = [solution[2] for key, solution in solves.items() if key[4].refine]
     where = f"on {count} worker processes" if count > 1 else "in one process"
+    lines += list(margin)
     lines += ["", "## Potential", "",
               f"![Potential around the {field_settings.layer} lines]({Path(picture).name})", "",
               f"{field_settings.layer} at {field_settings.patterns_spacing_um:g} um with the victim at 1 V. The "
@@ -226,6 +229,24 @@ def run_checks(settings, count):
     return 0 if all(check.passed for check in checks) else 1
 
 
+def margin_section(settings, engine, batch):
+    """The receiver's DC noise margins from the engine's transfer curve, beside a batch .dc run."""
+    lines = ["", "## Noise margin of the receiver", "",
+             f"The transfer curve of {settings.receiver} is swept at its input from 0 to {settings.vdd:g} V in "
+             f"{transfer.STEP_V * 1e3:g} mV steps with its output unloaded, at {settings.corner} ({settings.mos}, "
+             f"{settings.temp:g} C). VIL and VIH are the inputs where the gain is -1, VOH and VOL the outputs "
+             "there. The low margin is VIL - VOL, the high margin VOH - VIH. A batch ngspice run of the same "
+             f"curve with meas on deriv(v(out)) must agree within {transfer.BATCH_BOUND_V * 1e3:g} mV, one step.", "",
+             "| Figure | Engine (V) | Batch .dc (V) | Difference (mV) | Share of vdd |", "|---|---|---|---|---|"]
+    for name in transfer.FIGURES:
+        share = f"{100 * engine[name] / settings.vdd:.2f}%" if name.startswith("nm_") else ""
+        lines.append(f"| {name} | {engine[name]:.5f} | {batch[name]:.5f} | {1e3 * (engine[name] - batch[name]):.4f} "
+                     f"| {share} |")
+    verdict = "passes" if transfer.agrees(engine, batch) else "FAILS"
+    lines += ["", f"The smaller margin is {engine['margin_pct']:.2f}% of vdd. The batch check {verdict}."]
+    return lines
+
+
 def report(settings, count, out, picture):
     start = time.perf_counter()
     stacks = {reading: kit_stack(settings, reading) for reading in ("once", "both")}
@@ -242,13 +263,14 @@ def report(settings, count, out, picture):
     draw(settings, stack, settings.field.layer, settings.field.patterns_spacing_um, picture)
     patterns = field.read_patterns(kit_file(settings.field.patterns_file), settings.field.patterns_table,
                                    settings.field.patterns_spacing_um)
+    engine, batch = transfer.noise_margin(settings), transfer.batch_margins(settings)
     write(settings, stack, {reading: other.top for reading, other in stacks.items()}, readings, checks, patterns,
-          resistances, time.perf_counter() - start, count, out, picture)
+          resistances, time.perf_counter() - start, count, out, picture, margin_section(settings, engine, batch))
     for check in checks:
         print(check_line(check))
     print(out)
     print(picture)
-    return 0 if all(check.passed for check in checks) else 1
+    return 0 if all(check.passed for check in checks) and transfer.agrees(engine, batch) else 1
 
 
 def main(argv=None):
@@ -263,7 +285,7 @@ def main(argv=None):
         if args.check:
             return run_checks(settings, count)
         return report(settings, count, args.out, args.picture)
-    except (ConfigError, ItfError, KitError, field.FieldError, WireReportError) as err:
+    except (ConfigError, ItfError, KitError, field.FieldError, WireReportError, SimulationError, CheckError) as err:
         print(f"wire_rc: {err}", file=sys.stderr)
         return 2
 
