@@ -18,8 +18,8 @@ Findings R1 to R16
    * - R1
      - The OpenRCX coupling tables end at 2.52 um with a zero-coupling row, so S = 2.4 um would read Metal2 coupling 67% low.
      - serious
-     - Spacing ends at 2.1 um and R and C come from our own field solution. The part is not built yet.
-     - pending row project:charts:field_solution
+     - Spacing ends at 2.1 um, and the settings loader refuses a spacing above it. R and C come from our own field solution of the ITF cross-section.
+     - tests/test_interconnect_settings.py (a spacing of 2.101 um refused, 2.099 um read)
    * - R2
      - The cache key missed the point's alter values and the OSDI files, so a 50 pF point could hit a 0.1 pF entry.
      - blocker
@@ -68,8 +68,8 @@ Findings R1 to R16
    * - R11
      - A crosstalk peak moved by 2.25% of vdd between a 10 ps and a 200 ps step.
      - minor
-     - Each arc run takes its maximum step from the fastest output edge expected at its load, and the step is part of the cache key. Halving it moved no delay or slew by more than 0.08%.
-     - reports/step_convergence.md (scripts/step_convergence.py)
+     - Each arc run takes its maximum step from the fastest output edge expected at its load, and the step is part of the cache key. Halving it moved no delay or slew by more than 0.08%. A coupled-line run takes its step from the fastest edge of its own drivers and lines, and make segments halves it at 50 um and 5 mm on both layers, where every figure must stay within 0.5% or its floor.
+     - reports/step_convergence.md (scripts/step_convergence.py); reports/segments.md (make segments); tests/test_lines.py (the step bound and its floors)
    * - R12
      - The ring oscillators measure a whole stage, not a wire.
      - serious
@@ -78,8 +78,8 @@ Findings R1 to R16
    * - R13
      - The OpenRCX magic rules give 3.9 times the patterns file's coupling and half the ITF's resistance.
      - blocker
-     - Not built yet. R and C will come from the ITF stack by our own field solution.
-     - pending row project:charts:field_solution
+     - R per um is the ITF's RPSQ over the drawn width (0.44 ohm/um), and ground and coupling capacitance per um come from a P2 field solution of the ITF cross-section with scikit-fem. The Metal2 coupling at 0.21 um is 0.1234 fF/um, 4.9% above the patterns file's 0.1176 fF/um, and the LEF's RPERSQ is reported beside the ITF's.
+     - make wirecheck in CI (plate, half mesh, twice the side distance, patterns file); reports/wire_rc.md; tests/test_field.py
    * - R14
      - The mA-as-A fault escaped because the current criterion never binds.
      - serious
@@ -133,6 +133,46 @@ Findings R17 to R21
      - minor
      - Peak, average and RMS of each branch and of the pad terminal are compared at each sample pin with a batch deck using .meas MAX, MIN, AVG and RMS, within 1% of the figure or 0.1% of its terminal's peak.
      - make currentchecks in CI; tests/test_current_sim.py
+
+Findings R22 to R26
+-------------------
+
+The third round of the plan's review covered the interconnect charts. Its findings on the laws, the routes and the switching neighbours belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R22
+     - sg13g2_buf_16 got no crosstalk law, because its noise climbs in an S-shape in ln L and the best decade misses by 3.27% of vdd.
+     - serious
+     - Not built yet. The first chart shows the noise of sg13g2_inv_1 over the whole grid with both aggressor drivers, and no law is fitted to it.
+     - pending row project:charts:laws
+   * - R23
+     - Noise does not rise with length under strong aggressors, so a route search from 5 mm down wrote unsafe routes.
+     - serious
+     - Not built yet.
+     - pending rows project:charts:longest_route and project:charts:aggressor_strength
+   * - R24
+     - The route check failed on correct routes that end at the ladder.
+     - serious
+     - Not built yet.
+     - pending row project:charts:longest_route
+   * - R25
+     - The route table had no budget row.
+     - minor
+     - Not built yet. The run kinds of the charts are timed in reports/segments.md and the first chart's run in its closing note.
+     - pending row project:charts:longest_route
+   * - R26
+     - The delay law saw only quiet neighbours, though at 0.21 um coupling is 95% of a Metal2 line's capacitance.
+     - minor
+     - Not built yet. The delay kind runs quiet neighbours only, and the first chart shows quiet-neighbour delay.
+     - pending row project:charts:sweeps
 
 Second review of the plan
 -------------------------
@@ -241,3 +281,68 @@ The repairs of the review of the load limits (the disable transition, the librar
      - tests/test_pool.py (logs named after the label, the same label afresh, another label left alone)
 
 The reviewer found no case in which the content-keyed cache lets two different simulations share a key, and no path from the producer module to the Liberty writer.
+
+Review of the wire cross-section and the coupled-line runs
+-----------------------------------------------------------
+
+The choices of the charts' first part that the plan leaves open (the ITF reader's rules, the mesh and the charge sum of the field solution, the settings file, the deck's line text, the quiet levels, the settle, window and step rules of the two line kinds, the segment rule, the transfer curve and the first chart) were written down before they were built. One reviewer with no part in them read the plan, the issue and the note, wrote its own ITF reader and P2 solver with scikit-fem to the note, and ran batch ngspice decks of three coupled Metal2 lines with the kit's sg13g2_stdcell drivers at mos_tt, 1.2 V and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Every line got the victim's ground capacitance, though an outer line's is 0.0381 fF/um against the victim's 0.0175 on Metal2 at 0.21 um. With sg13g2_inv_1 on all three lines the noise at 1077 um read 47.2% of vdd rising against 39.4% with each line's own value.
+     - serious
+     - Each line takes its own ground capacitance, a row sum of the Maxwell matrix, and the outer lines are coupled to each other across the victim. The outer values are in the report and in the mesh and side checks.
+     - tests/test_lines.py (each line's totals); reports/wire_rc.md; make wirecheck in CI
+   * - W2
+     - A batch .meas deck run on the same netlist cannot see a coupling capacitor on the wrong node, a missing end half or ground and coupling swapped.
+     - serious
+     - Every filled deck is audited before it runs: each line a chain of its segments, every capacitor to ground or between nodes of the same index on two lines, and each line's resistance, ground and coupling totals within a part in a million of the per-um figures times the length. The batch comparison stands beside it.
+     - tests/test_lines.py (audit: a coupling tied to ground, on the next node, doubled, its end halves written whole, a resistor skipping a node or missing)
+   * - W3
+     - The time step study had no bound and no chosen point. At 50 um with sg13g2_buf_16 aggressors the peak fell from 51.28% of vdd at a 0.5 ps step to 48.37% at 20 ps, while at 1077 um no step moved it by 0.1%.
+     - serious
+     - make segments halves every run's step at 50 um and 5 mm on both layers with sg13g2_inv_1, sg13g2_buf_16 and the mixed pair, and fails where a figure moves by more than 0.5% or its floor.
+     - reports/segments.md; tests/test_lines.py (the bound and each floor just inside and just past)
+   * - W4
+     - The fastest edge that sets the step was not defined for a run with different victim and aggressor drivers.
+     - minor
+     - A crosstalk run takes its step from the aggressors' drive and line and its window from the slower of the two drivers; a delay run takes both from the victim's. The edge includes the 25 ps input ramp, so it is never faster than the ramp.
+     - reports/segments.md (the mixed pair at 50 um)
+   * - W5
+     - An sg13g2_inv_1 line delay at 50 um is 0.226 ps, so a relative bound on it is ill-posed.
+     - minor
+     - The step bound is 0.5% or 0.1 ps for times and 0.5% or 2 mV for the peak. A run whose far end has not settled within 2% of its rail is extended before any crossing is read.
+     - tests/test_lines.py (the floors)
+   * - W6
+     - Delay with switching neighbours, which the plan asks for, is missing from the delay kind.
+     - minor
+     - Not built yet; the first chart asks only for the quiet case.
+     - pending row project:charts:sweeps
+   * - W7
+     - Read once, the repeated oxTopMetal2 leaves TopMetal2 standing out into nitTop and the air; read twice, the dielectric ends at its top. The Metal5 ground capacitance moves by up to 1.09%.
+     - minor
+     - The plan reads the pair once, and the charts do. The report solves both readings and gives the change of every charted value.
+     - reports/wire_rc.md (the repeated dielectric)
+   * - W8
+     - The note did not say which ITF attributes are names, and missed several errors.
+     - minor
+     - LAYER_TYPE, FROM and TO are read as names and every other attribute as a number. The reader refuses ER below 1, a top layer that is not a dielectric, a conductor with no dielectric just above it or none below, and a layer the stack lacks.
+     - tests/test_itf.py
+   * - W9
+     - The plate is exact in P2, so its 1% bound catches only gross faults, and the 0.21 um rows of Metal 2 OVER 1 and Metal 5 OVER 0 lie within 0.5% of Metal 2 OVER 0, so a wrong table would pass.
+     - minor
+     - The plan's bounds stay. The tests hold the plate to the hand value 0.016609 fF/um^2 within 1e-4, pin the patterns row to 0.117597 fF/um and its table by a test file with two tables, and hold the Maxwell matrix symmetric.
+     - tests/test_field.py
+   * - W10
+     - Two spacings and four lengths did not follow their stated log steps, and the segment count stood in the settings with no run behind it.
+     - minor
+     - The grid was corrected and is tested against its steps. The count is 20 on both layers from make segments, the first count whose figures move by less than 0.5% when doubled (at most 0.077%). The reviewer's advice to take the finer count of the pair was not followed, because the plan's rule names the first count, and its own error is about 0.1%.
+     - tests/test_interconnect_settings.py; reports/segments.md

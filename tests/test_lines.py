@@ -400,3 +400,23 @@ def test_segment_count_past_the_cap_is_an_error(settings):
     with pytest.raises(segments.SegmentError, match="pass the cap of 320"):
         segments.choose(settings, "Metal2", NARROW, run=made_up_run(float, counts), say=lambda text: None)
     assert max(counts) == 320
+
+
+# TIME STEP BOUND
+
+@pytest.mark.parametrize("figure, base, halved, misses", [
+    # 0.5% of a large figure, just inside and just past
+    ("peak_v", 0.5, 0.5 * 1.00499, False),
+    ("peak_v", 0.5, 0.5 * 1.00503, True),
+    # the 2 mV floor of a small peak, just inside and just past
+    ("peak_v", 0.05, 0.05 + 0.00199, False),
+    ("peak_v", 0.05, 0.05 - 0.00201, True),
+    # the 0.1 ps floor of a line delay of a fraction of a ps
+    ("line_delay_ps", 0.226, 0.226 + 0.0999, False),
+    ("line_delay_ps", 0.226, 0.226 - 0.1001, True),
+    ("slew_ps", 100.0, 100.51, True),
+    ("stage_delay_ps", 100.0, 99.51, False),
+])
+def test_step_bound_and_floors(figure, base, halved, misses):
+    row = ("sg13g2_inv_1", "crosstalk rise", figure)
+    assert segments.step_misses({row: base}, {row: halved}) == ([row] if misses else [])
