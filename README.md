@@ -1,6 +1,6 @@
 # nadir-load
 
-nadir-load characterises the IHP SG13G2 pad cells (sg13g2_io) with its own ngspice runs and writes Liberty that a chip team can sign with, at the kit's nominal IO supply and at the reduced 1.8 V supply of a low-voltage pad ring. Every number in a written library comes from a transient that we ran on the kit's device models. The kit's shipped Liberty is read for its units and thresholds and for comparison only.
+nadir-load characterises the IHP SG13G2 pad cells (sg13g2_io) with its own ngspice runs and writes Liberty that a chip team can sign with, at the kit's nominal IO supply and at the reduced 1.8 V supply of a low-voltage pad ring. Every number in a written library comes from a transient that we ran on the kit's device models. The kit's shipped Liberty is read for its units and thresholds and for comparison only. It also charts the crosstalk and line delay of core nets driven by sg13g2_stdcell inverters and buffers, on wires whose R and C come from our own field solution of the kit's ITF stack.
 
 The design is described in ../shared/architecture.md. The method, with the runs behind each figure, is in doc/method.rst, and the project's review table is doc/design_review.rst.
 
@@ -28,21 +28,26 @@ Its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 
 Our own checks, which signoff does not make, run as `make viewcheck` (every netlist view against the kit netlist, device by device), `make yosysmap` (Yosys maps synth/pad_ring.v with every written library) and `make kitcompare` (our tables against the kit's at the nominal corner, median bound 25%, every kit point simulated afresh). `make kitcompare-committed` makes the same comparison from the committed tables and simulates only the kit points outside their axes. The disable arcs, which signoff does not simulate, and the arcs of the bidirectional pad that signoff cannot drive are held against batch ngspice decks with .meas in the tests (nadir_load/compare/meas_batch.py).
 
-The wires of the interconnect charts take their R and C per um from `make wirerc`, which solves the kit's ITF cross-section of three Metal2 and three Metal5 lines with scikit-fem (config/interconnect.toml) and writes reports/wire_rc.md and reports/wire_rc_potential.png with the solution's checks: a plate against eps0 / sum(t / er), half the mesh, twice the side distance, and the Metal2 coupling of the kit's patterns file. `make wirecheck` runs the checks alone, as CI does, and fails when one fails.
+## Interconnect charts
+
+The charts give the peak crosstalk and the line delay of a core net between two neighbours, from sg13g2_stdcell drivers on three parallel 0.2 um lines of Metal2 or Metal5 (config/interconnect.toml). The wires take their R and C per um from `make wirerc`, which solves the kit's ITF cross-section with scikit-fem and writes reports/wire_rc.md and reports/wire_rc_potential.png with the solution's checks (a plate against eps0 / sum(t / er), half the mesh, twice the side distance, and the Metal2 coupling of the kit's patterns file) and the receiver's DC noise margins. `make wirecheck` runs the checks alone, as CI does, and fails when one fails. `make segments` writes reports/segments.md, the study behind the segment count in config/interconnect.toml and the time step of the coupled-line runs.
+
+`make chart` runs the first chart, sg13g2_inv_1 on Metal2 over the whole length and spacing grid, with progress lines. The sweep goes to build/charts/sg13g2_inv_1_Metal2.csv, the picture to charts/sg13g2_inv_1_Metal2.png and a summary to reports/chart_sg13g2_inv_1_Metal2.md. The runs are cached in build/cache like the pad points.
 
 ## CI
 
-`bash .ci/run` installs what it uses and runs `make test`. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+`bash .ci/run` installs what it uses, runs `make test` and the field solution's checks (`make wirecheck`). A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| config/ | corners, cells, table grids, load-limit rules |
+| config/ | corners, cells, table grids, load-limit rules, interconnect settings |
 | decks/ | SPICE deck templates, one per measurement kind |
-| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
+| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), interconnect (ITF reader, field solution, coupled lines, transfer curve, segments, chart), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
 | scripts/ | one-off studies whose reports are in reports/ |
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | lib/ | the committed library, one file per cell and corner; CI's sample is compared with a fresh build by signoff |
+| charts/ | the committed charts, each naming its command |
 | tests/ | pytest cases, inputs written here (cases/), planted faults (faults/) |
