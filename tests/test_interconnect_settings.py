@@ -52,8 +52,8 @@ def test_garbled_file(tmp_path):
     ("width_um = 0.2 ", "width_um = \"0.2\" ", r"\[wire\] width_um"),
     ("ramp_ps = 20.0", "ramp_ps = nan", r"\[input\] ramp_ps: nan"),
     ("vdd = 1.2", "vdd = inf", r"\[corner\] vdd"),
-    ("Metal2 = 40", "Metal2 = 40.0", r"\[segments\] Metal2: 40.0 is not a whole"),
-    ("Metal5 = 40", "Metal5 = 0", r"\[segments\] Metal5: 0 lies outside"),
+    ("Metal2 = 20", "Metal2 = 20.0", r"\[segments\] Metal2: 20.0 is not a whole"),
+    ("Metal5 = 20", "Metal5 = 0", r"\[segments\] Metal5: 0 lies outside"),
     ("grading = 1.2", "grading = 2.1", r"\[field\] grading"),
     ("duplicates = \"once\"", "duplicates = \"twice\"", r"\[field\] duplicates: 'twice'"),
     ("patterns = 0.10", "patterns = true", r"\[field.checks\] patterns: True"),
@@ -68,7 +68,7 @@ def test_garbled_entry_names_key(tmp_path, old, new, words):
 @pytest.mark.parametrize("old, new, words", [
     ("ramp_ps = 20.0", "", r"\[input\] ramp_ps: missing"),
     ("[receiver]\ncell = \"sg13g2_inv_1\"", "", r"missing table \[receiver\]"),
-    ("Metal5 = 40\n", "", r"\[segments\] Metal5: missing"),
+    ("Metal5 = 20\n", "", r"\[segments\] Metal5: missing"),
     ("patterns_table = \"Metal 2 OVER 0\"\n", "", r"\[field.checks\] patterns_table: missing"),
 ])
 def test_missing_entry_names_key(tmp_path, old, new, words):

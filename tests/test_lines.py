@@ -420,3 +420,12 @@ def test_segment_count_past_the_cap_is_an_error(settings):
 def test_step_bound_and_floors(figure, base, halved, misses):
     row = ("sg13g2_inv_1", "crosstalk rise", figure)
     assert segments.step_misses({row: base}, {row: halved}) == ([row] if misses else [])
+
+
+@pytest.mark.parametrize("first, second", [(1.010, 1.002), (1.002, 1.010)])
+def test_largest_change_in_both_orders(first, second):
+    rows = [("sg13g2_inv_1", "crosstalk rise", "peak_v"), ("sg13g2_buf_16", "delay fall", "line_delay_ps")]
+    coarse = {rows[0]: first, rows[1]: second}
+    fine = {rows[0]: 1.0, rows[1]: 1.0}
+    moved, row = segments.largest_change(coarse, fine)
+    assert moved == pytest.approx(0.010) and row == rows[0 if first > second else 1]
