@@ -1,6 +1,5 @@
 import argparse
 import csv
-import subprocess
 import sys
 from datetime import date
 from pathlib import Path
@@ -11,6 +10,7 @@ from nadir_load.engine.session import SimulationError
 from nadir_load.interconnect import field, lines, settings as settings_module
 from nadir_load.interconnect.itf import ItfError, kit_stack
 from nadir_load.kit import KitError
+from nadir_load.report import commit
 
 CHARTS = ROOT / "build" / "charts"
 PICTURES = ROOT / "charts"
@@ -27,15 +27,6 @@ class ChartError(RuntimeError):
 
 def say(text):
     print(f"chart: {text}", file=sys.stderr, flush=True)
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 # GRID

@@ -9,6 +9,7 @@ from nadir_load.engine import pool
 from nadir_load.engine.session import SimulationError
 from nadir_load.interconnect import field, settings as settings_module
 from nadir_load.interconnect.lines import (DIRECTIONS, EDGES, CoupledLines, WireRC, crosstalk_job, delay_job)
+from nadir_load.report import commit
 
 # victim and aggressor drivers; the strongest aggressors beside the weakest victim set the
 # fastest edges of the charts
@@ -208,12 +209,6 @@ def study_layer(settings, layer, say=progress):
         text += [f"config/interconnect.toml holds {settings.segments[layer]} segments for {layer}, not the {count} "
                  "chosen here.", ""]
     return text, count, not misses
-
-
-def commit():
-    import subprocess
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "no commit"
 
 
 def main(argv=None):
