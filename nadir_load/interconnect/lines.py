@@ -276,13 +276,7 @@ def deck(settings, lines, point=None, control="* no control block"):
         "spacing_um": f"{lines.spacing_um:g}",
         "length_um": f"{lines.length_um:g}",
         "segments": str(lines.segments),
-        "corner": settings.corner,
-        "models": str(models_dir()),
-        "mos": settings.mos,
-        "netlist": str(kit_file(settings.netlist)),
-        "temp": f"{settings.temp:g}",
-        "options": decks.OPTIONS,
-        "vdd": f"{settings.vdd:g}",
+        **kit_values(settings),
         "inputs": input_text(point),
         "lines": line_text(lines),
         "receiver": settings.receiver,
@@ -299,6 +293,13 @@ def deck(settings, lines, point=None, control="* no control block"):
     text = fill(TEMPLATE, values)
     audit(text, lines)
     return text
+
+
+def kit_values(settings):
+    """Template values of the corner, models and netlist that every interconnect deck shares."""
+    return {"corner": settings.corner, "models": str(models_dir()), "mos": settings.mos,
+            "netlist": str(kit_file(settings.netlist)), "temp": f"{settings.temp:g}", "options": decks.OPTIONS,
+            "vdd": f"{settings.vdd:g}"}
 
 
 def fill(path, values):
@@ -434,23 +435,27 @@ def larger_noise(figures):
     return found, figures[found]
 
 
-class CrosstalkKind:
-    settings = {"peak": "largest excursion of the victim's far end from its level at the edge start",
-                "aggressor_settle": AGGRESSOR_SETTLE, "victim_settle": VICTIM_SETTLE, "quiet_share": QUIET_SHARE,
-                "start": START, "grain": GRAIN}
-
-    @property
-    def sources(self):
-        return (CrosstalkKind, excursion, _timed, _pwl, max_step, first_window, time_constant, ramp, waveform)
-
-    def vectors(self, point):
-        return [point.context["victim"]] + point.context["aggressors"]
+class LineKind:
+    """A run of the coupled lines, extended by doubling its window and restepped on a failed last step."""
 
     def extend(self, point):
         return _timed(point, 2 * point.context["window"])
 
     def restep(self, point):
         return _timed(replace(point, max_step=point.max_step * RESTEP), point.context["window"])
+
+
+class CrosstalkKind(LineKind):
+    settings = {"peak": "largest excursion of the victim's far end from its level at the edge start",
+                "aggressor_settle": AGGRESSOR_SETTLE, "victim_settle": VICTIM_SETTLE, "quiet_share": QUIET_SHARE,
+                "start": START, "grain": GRAIN}
+
+    @property
+    def sources(self):
+        return (LineKind, CrosstalkKind, excursion, _timed, _pwl, max_step, first_window, time_constant, ramp, waveform)
+
+    def vectors(self, point):
+        return [point.context["victim"]] + point.context["aggressors"]
 
     def measure(self, data, point):
         c = point.context
@@ -471,22 +476,16 @@ class CrosstalkKind:
         return {"peak_v": peak, "peak_pct": 100 * abs(peak) / vdd}
 
 
-class LineDelayKind:
+class LineDelayKind(LineKind):
     settings = {"delay": "50% of vdd", "slew": SLEW_SHARES, "settle": EDGE_SETTLE, "start": START, "grain": GRAIN}
 
     @property
     def sources(self):
-        return (LineDelayKind, crossing, _timed, _pwl, max_step, first_window, time_constant, ramp, waveform)
+        return (LineKind, LineDelayKind, crossing, _timed, _pwl, max_step, first_window, time_constant, ramp, waveform)
 
     def vectors(self, point):
         c = point.context
         return [c["input"], c["near"], c["far"]]
-
-    def extend(self, point):
-        return _timed(point, 2 * point.context["window"])
-
-    def restep(self, point):
-        return _timed(replace(point, max_step=point.max_step * RESTEP), point.context["window"])
 
     def measure(self, data, point):
         c = point.context

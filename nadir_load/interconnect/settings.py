@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from nadir_load.config import CONFIG, ConfigError
+from nadir_load.config import CONFIG, ConfigError, _read
 
 PATH = CONFIG / "interconnect.toml"
 
@@ -124,16 +123,6 @@ class _Table:
         unknown = sorted(set(self.table) - self.read)
         if unknown:
             raise ConfigError(f"{self.path}: [{self.name}] unknown key {', '.join(unknown)}")
-
-
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ConfigError(f"{path}: missing")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise ConfigError(f"{path}: {err}") from None
 
 
 def _tables(path, data, names):

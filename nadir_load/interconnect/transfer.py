@@ -7,8 +7,7 @@ import numpy as np
 from nadir_load.compare.meas_batch import CheckError, run_batch
 from nadir_load.engine.pool import Job, Point, run_all
 from nadir_load.interconnect import settings as settings_module
-from nadir_load.interconnect.lines import cell_ports, fill, instance_ports, receiver_output
-from nadir_load.kit import kit_file, models_dir
+from nadir_load.interconnect.lines import cell_ports, fill, instance_ports, kit_values, receiver_output
 from nadir_load.pads import decks, waveform
 
 TEMPLATE = decks.DECKS / "transfer.sp"
@@ -27,14 +26,8 @@ def deck(settings, control="* no control block"):
     output = receiver_output(settings)
     ports = cell_ports(settings, settings.receiver, output, "[receiver] cell")
     return fill(TEMPLATE, {
+        **kit_values(settings),
         "cell": settings.receiver,
-        "corner": settings.corner,
-        "models": str(models_dir()),
-        "mos": settings.mos,
-        "netlist": str(kit_file(settings.netlist)),
-        "temp": f"{settings.temp:g}",
-        "options": decks.OPTIONS,
-        "vdd": f"{settings.vdd:g}",
         "ports": instance_ports(ports, {output: "out", "A": "in", "VDD": "vdd", "VSS": "vss"}),
         "control": control,
     })
