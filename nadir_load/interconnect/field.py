@@ -319,9 +319,7 @@ def layer_rc(settings, layer, stack=None, side_um=None, refine=0):
 
 def potential(settings, layer, spacing_um, stack=None):
     """The cross-section of wire_rc and its potential with the victim at 1 V, for a plot."""
-    stack = stack or kit_stack(settings)
-    rectangles, left, right = lines(stack, layer, settings.width_um, spacing_um, settings.field.side_um)
-    section = CrossSection(stack, rectangles, left, right, mesh_of(settings))
+    section = CrossSection(*wire_key(settings, layer, spacing_um, stack or kit_stack(settings)))
     return section, section.potential(VICTIM)
 
 
