@@ -13,12 +13,13 @@ SAMPLE := build/lib/typ_1p2V_3p3V_25C/sg13g2_IOPadInOut4mA.lib build/lib/typ_1p2
 SOURCES := $(shell find nadir_load -name '*.py') $(wildcard decks/*.sp config/*.toml)
 
 cell_libs = $(foreach cell,$(CELLS_$(1)),build/lib/$(1)/$(cell).lib)
+CELL_LIBS := $(foreach corner,$(CORNERS),$(call cell_libs,$(corner)))
 MERGED := $(foreach corner,$(CORNERS),build/lib/$(corner)/nadir_io_$(corner).lib)
 VIEWS := $(foreach cell,$(VIEW_CELLS),build/netlist/$(cell).sp)
 
 STAMP := PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.input_stamp
 LIB_TARGETS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(corner)),$(corner)/$(cell)))
-LIB_GOALS := all lib sample rebuild-sample fresh currentchecks signoff ci
+LIB_GOALS := all lib sample rebuild-sample fresh currentchecks signoff ci bench
 VIEW_GOALS := $(LIB_GOALS) netlist viewcheck kitcompare kitcompare-committed
 GOALS := $(or $(MAKECMDGOALS),all)
 
@@ -33,7 +34,7 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments chart test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments chart bench test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -64,11 +65,22 @@ viewcheck: $(VIEWS)
 	PYTHONPATH=$(CURDIR) /usr/bin/python3 -m nadir_load.kit.viewcheck $(VIEWS)
 
 # LIBERTY
-lib: $(MERGED)
+# Every stale cell file of a goal is built in one schedule on one worker pool. A sub-make in
+# request mode lists them, as make itself judges them stale, in build/requests/GOAL, and one
+# cli build runs them all.
+define schedule
+@mkdir -p build/requests && rm -f build/requests/$(2) && touch build/requests/$(2)
+$(MAKE) -s --no-print-directory REQUEST=build/requests/$(2) $(1)
+$(PY) -m nadir_load.cli build --from-list build/requests/$(2)
+endef
 
-# build/lib/CORNER/CELL.lib, one cell at one corner
+lib: | venv
+	$(call schedule,$(CELL_LIBS),lib)
+	$(MAKE) --no-print-directory $(MERGED)
+
+# build/lib/CORNER/CELL.lib, one cell at one corner; in request mode only its name is listed
 build/lib/%.lib: build/netlist/$$(notdir $$*).sp build/stamp/%.inputs $(SOURCES) | venv
-	$(PY) -m nadir_load.cli cell --corner $(patsubst %/,%,$(dir $*)) --cell $(notdir $*)
+	$(if $(REQUEST),@echo $* >> $(REQUEST),$(PY) -m nadir_load.cli cell --corner $(patsubst %/,%,$(dir $*)) --cell $(notdir $*))
 
 define merge_rule
 build/lib/$(1)/nadir_io_$(1).lib: $(call cell_libs,$(1))
@@ -77,10 +89,15 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(corner))))
 
 # lib/CORNER/CELL.lib, the committed library, refreshed from a whole fresh build
-sample: $(MERGED)
+sample: lib
 	$(foreach corner,$(CORNERS),mkdir -p lib/$(corner) && cp $(call cell_libs,$(corner)) lib/$(corner)/ &&) true
 
-rebuild-sample: $(SAMPLE)
+rebuild-sample: | venv
+	$(call schedule,$(SAMPLE),sample)
+
+# reports/benchmark.md: every cell at every corner from an empty cache in build/bench
+bench: $(VIEWS) | venv
+	$(PY) -m nadir_load.bench --build build/bench $(LIB_TARGETS)
 
 # build/lib/CORNER/nadir_io_CORNER.lib from the committed cell files
 committed: | venv
@@ -124,7 +141,7 @@ chart: | venv
 
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search
-fresh: $(SAMPLE) | venv
+fresh: rebuild-sample | venv
 	$(PY) -m nadir_load.limits.fresh --corner typ_1p2V_3p3V_25C --cell sg13g2_IOPadInOut4mA
 	$(PY) -m nadir_load.limits.fresh --corner typ_1p2V_1p8V_25C --cell sg13g2_IOPadOut16mA
 
@@ -139,7 +156,7 @@ limitscheck: | venv
 
 # each branch's average current at its current-limited load, and the toggle currents, from
 # batch decks with .meas, on the pins of CI's sample
-currentchecks: $(SAMPLE) | venv
+currentchecks: rebuild-sample | venv
 	$(PY) -m nadir_load.limits.branch_batch --corner typ_1p2V_3p3V_25C --cell sg13g2_IOPadInOut4mA
 	$(PY) -m nadir_load.limits.branch_batch --corner typ_1p2V_1p8V_25C --cell sg13g2_IOPadOut16mA
 

@@ -1,12 +1,15 @@
 import argparse
 import json
 import sys
+import traceback
+from functools import partial
 from pathlib import Path
 
 from nadir_load import config, input_stamp
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import CacheError
 from nadir_load.engine import inputs
+from nadir_load.engine.executor import PoolClosed, WorkerDied
 from nadir_load.engine.inputs import StaleError
 from nadir_load.engine.session import SimulationError
 from nadir_load.kit import KitError
@@ -14,17 +17,22 @@ from nadir_load.liberty.merge import MergeError
 from nadir_load.liberty.reader import ReaderError
 from nadir_load.liberty.writer import WriterError
 from nadir_load.limits.bisection import LimitError
+from nadir_load.limits.currents import CurrentError
 from nadir_load.pads.tables import TableError
 
 BUILD = ROOT / "build"
 
 
-def lib_path(corner, cell):
-    return BUILD / "lib" / corner / f"{cell}.lib"
+class BuildError(RuntimeError):
+    pass
 
 
-def tables_path(corner, cell):
-    return BUILD / "tables" / corner / f"{cell}.json"
+def lib_path(corner, cell, build=None):
+    return Path(build or BUILD) / "lib" / corner / f"{cell}.lib"
+
+
+def tables_path(corner, cell, build=None):
+    return Path(build or BUILD) / "tables" / corner / f"{cell}.json"
 
 
 def first_line(corner, cell):
@@ -32,23 +40,73 @@ def first_line(corner, cell):
             "from our own ngspice runs")
 
 
-# CELL
+# CELLS
 
 def cmd_cell(args):
+    build_cells([(args.corner, args.cell)])
+
+
+def cmd_build(args):
+    names = list(args.cells)
+    if args.listed:
+        path = Path(args.listed)
+        if not path.is_file():
+            raise BuildError(f"{path}: no such list of cells")
+        names += path.read_text().split()
+    pairs = []
+    for name in names:
+        corner, _, cell = name.partition("/")
+        if not corner or not cell or "/" in cell:
+            raise BuildError(f"{name!r} is not CORNER/CELL")
+        if (corner, cell) in pairs:
+            raise BuildError(f"{name} is named twice")
+        pairs.append((corner, cell))
+    if pairs:
+        build_cells(pairs, ROOT / args.build if args.build else None, Path(args.record) if args.record else None)
+
+
+def build_cells(pairs, build=None, record_path=None):
+    """Every named cell at its corner as one schedule on one pool. Each cell's tables and Liberty
+    are written as soon as its own runs end; a failed cell is named and the others go on."""
     from nadir_load import produce
-    corner = config.corner(args.corner)
-    cell = config.cell(args.cell)
-    record = produce.cell_tables(cell, corner, tables_path(corner.name, cell.name))
-    write_liberty(corner, cell, record)
+    from nadir_load.engine import schedule
+    build = Path(build or BUILD)
+    found = [(config.corner(corner), config.cell(cell)) for corner, cell in pairs]
+    prepared = [produce.prepare(cell, corner) for corner, cell in found]
+
+    def flow(corner, cell, ready):
+        record = produce.cell_tables(cell, corner, tables_path(corner.name, cell.name, build), ready)
+        write_liberty(corner, cell, record, build=build)
+
+    flows = [(f"cell-{corner.name}-{cell.name}", partial(flow, corner, cell, ready))
+             for (corner, cell), ready in zip(found, prepared)]
+    outcomes, record = schedule.run_flows(flows, build)
+    schedule.say(schedule.summary(record))
+    failed = []
+    for (corner, cell), outcome in zip(found, outcomes):
+        if isinstance(outcome, BaseException):
+            failed.append(f"{corner.name}/{cell.name}")
+            if isinstance(outcome, _errors()):
+                schedule.say(f"nadir_load: {corner.name}/{cell.name}: {outcome}")
+            else:
+                schedule.say(f"nadir_load: {corner.name}/{cell.name} ended by an error of the program:\n"
+                             + "".join(traceback.format_exception(outcome)).rstrip())
+    if record_path is not None:
+        record_path.parent.mkdir(parents=True, exist_ok=True)
+        record_path.write_text(json.dumps(dict(record, cells=[f"{c}/{x}" for c, x in pairs], failed=failed),
+                                          indent=1))
+    if failed:
+        raise BuildError(f"{len(failed)} of {len(pairs)} cells failed and are not written: {', '.join(failed)}")
+    return record
 
 
-def write_liberty(corner, cell, record, line=None):
+def write_liberty(corner, cell, record, line=None, build=None):
     from nadir_load.kit.header import lef_area, read_header
     from nadir_load.liberty.writer import cell_lines, write_library
     from nadir_load.limits.rules import library_defaults, load_rules
     capacitances = {pin: tuple(value) for pin, value in record["capacitance_pf"].items()}
     group = cell_lines(cell, corner, record["arcs"], capacitances, lef_area(cell.name), record.get("limits"))
-    path = write_library(lib_path(corner.name, cell.name), corner, read_header(),
+    path = write_library(lib_path(corner.name, cell.name, build), corner, read_header(),
                          line or first_line(corner.name, cell.name), [group], library_defaults(load_rules()))
     print(path)
 
@@ -95,6 +153,12 @@ def cmd_merge(args):
     print(out)
 
 
+def _errors():
+    from nadir_load.produce import CellError
+    return (ConfigError, KitError, SimulationError, CacheError, StaleError, WriterError, MergeError, ReaderError,
+            TableError, LimitError, CurrentError, CellError, BuildError, WorkerDied, PoolClosed)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nadir_load")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -115,14 +179,16 @@ def main(argv=None):
     merge.add_argument("--with", dest="fresh", action="append", default=[],
                        help="a cell file that stands in for the folder's file of the same name")
     merge.set_defaults(run=cmd_merge)
+    build = commands.add_parser("build", help="characterise cells at their corners as one schedule")
+    build.add_argument("cells", nargs="*", metavar="CORNER/CELL")
+    build.add_argument("--from-list", dest="listed", help="a file of CORNER/CELL names, added to those given")
+    build.add_argument("--build", help="build folder for the cache, run folders, tables and Liberty (default build)")
+    build.add_argument("--record", help="a JSON file for the schedule's counts by run kind")
+    build.set_defaults(run=cmd_build)
     args = parser.parse_args(argv)
     try:
-        if args.command == "cell":
-            from nadir_load.engine import pool
-            pool.set_label(f"cell-{args.corner}-{args.cell}")
         args.run(args)
-    except (ConfigError, KitError, SimulationError, CacheError, StaleError, WriterError, MergeError,
-            ReaderError, TableError, LimitError) as err:
+    except _errors() as err:
         print(f"nadir_load: {err}", file=sys.stderr)
         return 2
     return 0

@@ -1,11 +1,12 @@
 import json
-import sys
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 from nadir_load import config, input_stamp
 from nadir_load.config import CONFIG, ConfigError
-from nadir_load.engine import inputs
+from nadir_load.engine import inputs, schedule
+from nadir_load.engine.schedule import say
 from nadir_load.limits import check, currents, transition
 from nadir_load.limits.conductors import BRANCHES, branch_limit_ma, load_conductors
 from nadir_load.limits.rules import load_rules, toggle_rate_hz, transition_ns
@@ -15,6 +16,10 @@ AC_BOUND = 0.05
 LIMITS = CONFIG / "limits.toml"
 CONDUCTORS = CONFIG / "conductors.toml"
 TYPED = check.TYPED
+
+
+class CellError(RuntimeError):
+    pass
 
 
 # CHECKS BEFORE ANY RUN
@@ -42,28 +47,42 @@ def checked_limits(cell):
 
 # CELL
 
-def cell_tables(cell, corner, path):
-    """Arcs, pin capacitances and load limits of one cell at one corner, written to its tables file
-    at path with the inputs they were made from."""
+def prepare(cell, corner):
+    """The checks and shared files of a cell, made before any run and before flows start."""
     rules, conductors = checked_limits(cell)
     decks.check_ports(cell, decks.netlist_path(cell.name))
     if input_stamp.has_branches(cell):
         currents.write_probed(cell)
+    return rules, conductors
+
+
+def arc_tables(cell, corner, arc):
+    grid = config.load_grid(cell.name, corner.name, arc.related)
+    refine = config.load_refine()
+    if grid.max_points:
+        refine = replace(refine, max_points=grid.max_points)
+    record = tables.characterise(cell, corner, arc, grid, refine, say=say)
+    left = record["refinement"]["remaining_misses"]
+    if left:
+        say(f"{cell.name} {corner.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
+            f"interpolation with both axes at {refine.max_points} points")
+    return record
+
+
+def cell_capacitances(cell, corner):
+    with schedule.step("capacitance"):
+        return capacitance.pin_capacitances(cell, corner)
+
+
+def cell_tables(cell, corner, path, prepared=None):
+    """Arcs, pin capacitances and load limits of one cell at one corner, written to its tables file
+    at path with the inputs they were made from. The arcs and the capacitances run together."""
+    rules, conductors = prepared or prepare(cell, corner)
     files = input_stamp.input_files(cell, corner)
 
-    arcs = []
-    for arc in cell.arcs:
-        grid = config.load_grid(cell.name, corner.name, arc.related)
-        refine = config.load_refine()
-        if grid.max_points:
-            refine = replace(refine, max_points=grid.max_points)
-        arcs.append(tables.characterise(cell, corner, arc, grid, refine))
-        left = arcs[-1]["refinement"]["remaining_misses"]
-        if left:
-            print(f"{cell.name} {arc.related}->{arc.pin}: {len(left)} midpoints still miss linear "
-                  f"interpolation with both axes at {refine.max_points} points", file=sys.stderr)
-    capacitances, checks, entries = capacitance.pin_capacitances(cell, corner)
-    print(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done", file=sys.stderr)
+    *arcs, (capacitances, checks, entries) = schedule.together(
+        [partial(arc_tables, cell, corner, arc) for arc in cell.arcs] + [partial(cell_capacitances, cell, corner)])
+    say(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done")
     bad = [found for found in checks if abs(found["error"]) > AC_BOUND]
     entries += [entry for arc in arcs for entry in arc.pop("entries")]
     record = {"cell": cell.name, "corner": corner.name, "arcs": arcs,
@@ -76,22 +95,25 @@ def cell_tables(cell, corner, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1))
     if bad:
-        raise SystemExit(f"{cell.name}: charge over swing misses AC by more than {AC_BOUND:.0%}: {bad}")
+        raise CellError(f"{cell.name}: charge over swing misses AC by more than {AC_BOUND:.0%}: {bad}")
     return record
 
 
 def load_limits(cell, corner, arcs, capacitances, rules, conductors):
-    found = transition.cell_limits(cell, corner, arcs, lambda pin: transition_ns(pin, rules))
+    with schedule.step("transition limit"):
+        found = transition.cell_limits(cell, corner, arcs, lambda pin: transition_ns(pin, rules))
     found["transition_pf"] = dict(found["max_capacitance"])
     if input_stamp.has_branches(cell) and cell.pad_pin in found["max_capacitance"]:
-        current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules, conductors)
+        with schedule.step("current"):
+            current = currents.cell_currents(cell, corner, found["max_capacitance"][cell.pad_pin], rules,
+                                             conductors)
         found["current"] = current
         found["max_capacitance"][cell.pad_pin] = current["limit_pf"]
     limits = transition.with_own_capacitance(found, capacitances, arcs, lambda pin: transition_ns(pin, rules))
     written = [f"{pin} max_capacitance {value:.4g} pF" for pin, value in limits["max_capacitance"].items()]
     written += [f"{pin} max_transition {value:.4g} ns" for pin, value in limits["max_transition"].items()]
-    print(f"{cell.name} {corner.name}: {', '.join(written)}", file=sys.stderr)
+    say(f"{cell.name} {corner.name}: {', '.join(written)}")
     for pin, miss in limits["no_limit"].items():
-        print(f"{cell.name} {corner.name}: {pin} has no max_capacitance; its own {miss['edge']} transition at "
-              f"0.01 pF is {miss['own_transition_ns']:.4g} ns, past the rule", file=sys.stderr)
+        say(f"{cell.name} {corner.name}: {pin} has no max_capacitance; its own {miss['edge']} transition at "
+            f"0.01 pF is {miss['own_transition_ns']:.4g} ns, past the rule")
     return limits

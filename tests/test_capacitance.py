@@ -97,7 +97,7 @@ def cell_command(tmp_path, monkeypatch, view_folder):
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     monkeypatch.setattr(decks, "NETLISTS", view_folder)
     monkeypatch.setattr(tables, "characterise", lambda *args, **kwargs: arc)
-    monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record: written.append(record))
+    monkeypatch.setattr(cli, "write_liberty", lambda corner, cell, record, build=None: written.append(record))
     monkeypatch.setattr(produce, "load_limits", lambda *args: {"max_capacitance": {}})
 
     def run(error):
@@ -117,6 +117,7 @@ def test_ac_check_just_inside(cell_command, tmp_path, error):
 
 
 @pytest.mark.parametrize("error", [0.0501, -0.0501])
-def test_ac_check_just_past(cell_command, error):
-    with pytest.raises(SystemExit, match="misses AC by more than 5%"):
+def test_ac_check_just_past(cell_command, error, capsys):
+    with pytest.raises(cli.BuildError, match="1 of 1 cells failed"):
         cell_command(error)
+    assert "charge over swing misses AC by more than 5%" in capsys.readouterr().err

@@ -167,7 +167,7 @@ def test_cell_limits_picks_least_edge_and_least_slew(out16, nominal):
                ("slew", "rise"): {"pin": "c2p", "edge": "rise", "limit_ns": 2.5},
                ("slew", "fall"): {"pin": "c2p", "edge": "fall", "limit_ns": 1.9}}
 
-    def run(function, tasks):
+    def run(function, tasks, what, deck):
         assert function is transition.run_task
         return [answers[(kind, item["edge"])] for kind, item in tasks]
 

@@ -320,7 +320,7 @@ def test_restep_anywhere_only_on_timestep_failures():
 @pytest.fixture
 def thread_pool(monkeypatch):
     # run_all's calls on one thread of this process, where the fake engine lives
-    monkeypatch.setattr(pool, "_pool", lambda count, build: ThreadPoolExecutor(1))
+    monkeypatch.setattr(pool, "_pool", lambda count, build, note: ThreadPoolExecutor(1))
 
 
 def points(count):
@@ -363,10 +363,10 @@ class HeldPool:
     def __init__(self):
         self.futures = []
 
-    def submit(self, function, argument):
+    def submit(self, call):
         future = Future()
         if not self.futures:
-            future.set_exception(SimulationError("fake deck", argument, "singular matrix"))
+            future.set_exception(SimulationError("fake deck", call, "singular matrix"))
         self.futures.append(future)
         return future
 
@@ -374,7 +374,7 @@ class HeldPool:
 def test_failure_cancels_the_calls_not_started():
     held = HeldPool()
     with pytest.raises(SimulationError, match="singular matrix"):
-        pool._gather(held, [(None, index) for index in range(5)])
+        pool._gather(held, list(range(5)))
     assert [future.cancelled() for future in held.futures] == [False] + [True] * 4
 
 
@@ -452,20 +452,19 @@ def test_workers_end_with_their_parent(tmp_path):
                 os.kill(pid, signal.SIGKILL)
 
 
-def test_pool_refused_off_the_main_thread(tmp_path):
-    caught = []
+def worker_pid(task):
+    return os.getpid()
 
-    def start():
-        try:
-            pool.run_calls(os.getpid, [()], tmp_path / "build")
-        except RuntimeError as err:
-            caught.append(str(err))
 
-    thread = threading.Thread(target=start, name="side")
+def test_pool_started_off_the_main_thread(tmp_path, monkeypatch):
+    # the dispatcher thread starts the workers and outlives the thread that asked for them
+    monkeypatch.setenv("NADIR_JOBS", "2")
+    answers = []
+    thread = threading.Thread(target=lambda: answers.extend(pool.run_calls(worker_pid, [()] * 4, tmp_path / "build")),
+                              name="side")
     thread.start()
     thread.join()
-    assert len(caught) == 1 and "must be started from the main thread, not from side" in caught[0]
-    assert not (tmp_path / "build" / "run").exists()
+    assert len(answers) == 4 and len(set(answers)) <= 2 and os.getpid() not in answers
 
 
 def where(task):

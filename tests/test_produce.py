@@ -44,8 +44,8 @@ def copy_of(monkeypatch, folder, name, text):
 
 
 def test_checked_files_reach_the_first_run(no_runs, capsys):
-    with pytest.raises(Started):
-        cell_command(capsys)
+    status, said = cell_command(capsys)
+    assert status == 2 and "Started: a simulation started" in said
 
 
 @pytest.mark.parametrize("name", ["limits.toml", "conductors.toml", "process_spec_2_15.csv"])

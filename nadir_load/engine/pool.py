@@ -1,21 +1,21 @@
 import ctypes
 import importlib
 import json
-import multiprocessing
 import os
 import re
 import shutil
 import signal
 import sys
-import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import Cache, CacheError, code_digest, included_files, osdi_files, point_key
+from nadir_load.engine import executor
 from nadir_load.engine import session as session_module
+from nadir_load.engine.executor import Call
 from nadir_load.engine.session import SimulationError
 from nadir_load.kit import spiceinit
 
@@ -123,19 +123,35 @@ def _settle(folder, build, name):
     _worker["includes"] = {}
 
 
-def _start_worker(slots, build, name):
-    _settle(Path(build) / "run" / f"w{slots.get()}", build, name)
-
-
-def _start_pool_worker(slots, build, parent, name):
-    # Linux kills this worker when its parent ends, so a killed build leaves no
-    # worker behind. The parent may have ended before prctl took effect.
+def _start_pool_worker(slot, build, parent, name):
+    # Linux kills this worker when the pool's dispatcher thread ends, so a killed build
+    # leaves no worker behind. The parent may have ended before prctl took effect.
     libc = ctypes.CDLL(None, use_errno=True)
     if libc.prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL), 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) refused")
     if os.getppid() != parent:
         os._exit(1)
-    _start_worker(slots, build, name)
+    _settle(Path(build) / "run" / f"w{slot}", build, name)
+
+
+def _use_label(name):
+    # a worker serves every flow of a schedule, each into the log of its own label
+    _worker["log"] = _worker["folder"] / f"{name}.log"
+
+
+@dataclass
+class Task:
+    """A call as a worker runs it: the flow's log label and run kind for the counts."""
+    function: object
+    argument: object
+    label: str
+    step: str
+
+
+def _in_worker(task):
+    _use_label(task.label)
+    _worker["step"] = task.step
+    return task.function(task.argument)
 
 
 def _session():
@@ -188,6 +204,7 @@ def run_job(job, build=None):
         key = point_key(alters=point.alters, stop=point.stop, max_step=point.max_step, **common)
         entry = cache.entry(key) if job.cached else None
         if entry is None:
+            executor.note({"point": f"{job.name} {point.label}"})
             try:
                 figures = _simulate(session, job, kind, point)
                 digest = cache.put(key, figures) if job.cached else "uncached"
@@ -201,6 +218,9 @@ def run_job(job, build=None):
             cached = False
         else:
             figures, digest, cached = entry["figures"], entry["digest"], True
+        executor.note({"step": _worker.get("step", ""), "kind": job.kind, "cached": cached,
+                       "stored": not cached and job.cached, "transients": 0 if cached else figures["transients"],
+                       "analysis_s": 0.0 if cached else figures["analysis_s"]})
         # the key and digest let a tables file tell later whether its entries changed
         results.append(dict(figures, entry=f"{key}:{digest}", cached=cached))
     return results
@@ -228,6 +248,8 @@ def last_step_failure(message, stop):
 
 
 def _simulate(session, job, kind, point):
+    if getattr(session, "loaded", None) != (job.name, job.deck):
+        executor.note({"load": True})
     try:
         session.load(job.name, job.deck)
     except SimulationError as err:
@@ -301,28 +323,15 @@ class Tally:
         self.tenths = tenths
 
 
-def _pool(count, build):
+def _pool(count, build, note=None):
     """Worker processes, each with its own run folder build/run/wN and its own libngspice."""
-    if threading.current_thread() is not threading.main_thread():
-        # Workers start inside submit() on the calling thread, and Linux sends their
-        # death signal when that thread ends, not when the process does.
-        raise RuntimeError(f"a worker pool must be started from the main thread, not from "
-                           f"{threading.current_thread().name}; its workers would be killed when that "
-                           "thread ends")
-    name = label()
-    _start_logs(build, name)
-    context = multiprocessing.get_context("spawn")
-    slots = context.Queue()
-    for index in range(count):
-        slots.put(index)
-    return ProcessPoolExecutor(max_workers=count, mp_context=context, initializer=_start_pool_worker,
-                               initargs=(slots, str(build), os.getpid(), name))
+    return executor.WorkerPool(count, _start_pool_worker, (str(build), os.getpid(), label()), note=note)
 
 
 def _gather(pool, calls, done=None):
-    """Results of (function, argument) calls in order; done(result) as each ends. The first
-    failure cancels every call not yet started."""
-    futures = {pool.submit(function, argument): index for index, (function, argument) in enumerate(calls)}
+    """Results of the calls in order; done(result) as each ends. The first failure cancels
+    every call not yet started."""
+    futures = {pool.submit(call): index for index, call in enumerate(calls)}
     results = [None] * len(calls)
     try:
         for future in as_completed(futures):
@@ -336,26 +345,42 @@ def _gather(pool, calls, done=None):
     return results
 
 
+def deck_name(job):
+    return f"{job.name}\n{job.deck}"
+
+
 def run_all(jobs, build=None, done=None):
-    """Run every job on the pool, one call per point so that a pass reports as it goes, and
-    return their figures in point order; done(figures) as each point ends."""
-    build = Path(build or BUILD)
+    """Run every job on the schedule's pool, one call per point so that a pass reports as it
+    goes, and return their figures in point order; done(figures) as each point ends. Called
+    outside a schedule, it runs as a schedule of its own."""
+    from nadir_load.engine import schedule
+    build = schedule.build_folder(build)
     pieces = [(number, replace(job, points=[point])) for number, job in enumerate(jobs) for point in job.points]
     results = [[] for _ in jobs]
     if not pieces:
         return results
-    with _pool(min(workers(), len(pieces)), build) as pool:
-        answers = _gather(pool, [(run_job, piece) for _, piece in pieces],
-                          None if done is None else lambda answer: done(answer[0]))
+    if not schedule.running():
+        return schedule.alone(lambda: run_all(jobs, build, done), build, len(pieces))
+    calls = [schedule.call(run_job, piece, f"{piece.name} point {piece.points[0].label}", build, deck_name(piece))
+             for _, piece in pieces]
+    answers = _gather(schedule.pool(), calls, None if done is None else lambda answer: done(answer[0]))
     for (number, _), [figures] in zip(pieces, answers):
         results[number].append(figures)
     return results
 
 
-def run_calls(function, tasks, build=None):
-    """function(task) for every task on the pool, in order; each worker runs its tasks in
-    its own session and folder, so a call may run jobs with run_job."""
-    build = Path(build or BUILD)
-    count = min(workers(), len(tasks)) or 1
-    with _pool(count, build) as pool:
-        return _gather(pool, [(function, task) for task in tasks])
+def run_calls(function, tasks, build=None, what=None, deck=None):
+    """function(task) for every task on the schedule's pool, in order; each worker runs its tasks
+    in its own session and folder, so a call may run jobs with run_job. what(task) names a task
+    in messages and deck(task) names the deck it runs, so that a worker holding it is chosen."""
+    from nadir_load.engine import schedule
+    build = schedule.build_folder(build)
+    if not tasks:
+        return []
+    if not schedule.running():
+        return schedule.alone(lambda: run_calls(function, tasks, build, what, deck), build, len(tasks))
+    name = getattr(function, "__name__", "call")
+    calls = [schedule.call(function, task, what(task) if what else f"{name} {index}", build,
+                           deck(task) if deck else None)
+             for index, task in enumerate(tasks)]
+    return _gather(schedule.pool(), calls)

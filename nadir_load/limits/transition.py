@@ -126,7 +126,7 @@ def cell_limits(cell, corner, arcs, rule_of, run=pool.run_calls):
         for edge in ("rise", "fall"):
             tasks.append(("slew", {"cell": cell, "corner": corner, "arc": arc, "edge": edge,
                                    "load": table["load_pf"][0], "slews": table["input_slew_ns"]}))
-    results = run(run_task, tasks)
+    results = run(run_task, tasks, what=task_name, deck=task_deck)
     found = {"max_capacitance": {}, "max_transition": {}, "capacitance_edges": {}, "transition_edges": {},
              "no_limit": {}}
     for (kind, task), result in zip(tasks, results):
@@ -211,3 +211,19 @@ def with_own_capacitance(found, capacitances, arcs=(), rule_of=None):
 def run_task(item):
     kind, task = item
     return capacitance_task(task) if kind == "capacitance" else slew_task(task)
+
+
+def task_name(item):
+    kind, task = item
+    cell, arc, corner = task["cell"], task["arc"], task["corner"]
+    pin = arc.pin if kind == "capacitance" else arc.related
+    return f"{cell.name} {pin} {task['edge']} {kind} limit of {arc_name(arc)} at {corner.name}"
+
+
+def task_deck(item):
+    """The deck a limit task runs, as the pool names it, so that a worker holding it takes the task."""
+    kind, task = item
+    cell, corner, arc = task["cell"], task["corner"], task["arc"]
+    job = one_point(cell, corner, arc, task.get("slew", FLOOR_PF), task.get("load", FLOOR_PF), task["edge"],
+                    netlist_folder=task.get("netlist_folder", decks.NETLISTS))
+    return pool.deck_name(job)

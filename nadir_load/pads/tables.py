@@ -1,9 +1,8 @@
-import sys
 import time
 
 import numpy as np
 
-from nadir_load.engine import pool
+from nadir_load.engine import pool, schedule
 from nadir_load.pads.arcs import TABLES, arc_job, collect
 
 
@@ -63,11 +62,7 @@ def check_rising(slews, loads, tables):
                              f"{loads[j]:g} and {loads[j + 1]:g} pF at {slews[i]:g} ns")
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_folder=None, say=progress):
+def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_folder=None, say=schedule.say):
     """Tables of one arc on a grid refined at interval midpoints."""
     slews, loads = list(grid.slew_ns), list(grid.load_pf)
     figures = {}
@@ -85,7 +80,9 @@ def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_fold
         job = arc_job(cell, corner, arc, missing, **extra) if missing else None
         tally = pool.Tally(f"{title}: pass {passes}", len(job.points) if job else 0, say)
         if job is not None:
-            raw = run([job], done=tally)[0]
+            # the first pass is the bulk of a build; later passes wait on it and go ahead
+            with schedule.step("arc pass", schedule.BULK if passes == 1 else schedule.CHAIN):
+                raw = run([job], done=tally)[0]
             for entry in raw:
                 for key in cost:
                     cost[key] += entry.get(key, 0)

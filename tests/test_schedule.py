@@ -1,0 +1,277 @@
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from nadir_load.config import ROOT
+from nadir_load.engine import pool, schedule
+from nadir_load.engine.executor import Call, WorkerDied, WorkerPool
+
+from conftest import CASES, TYPICAL
+
+sys.path.insert(0, str(CASES))
+import scheduled  # noqa: E402
+
+POLLS = 20_000_000       # a bound by count on a wait for another flow's file
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("NADIR_JOBS", "2")
+    return tmp_path / "build"
+
+
+# FLOWS SIDE BY SIDE
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_neither_flow_waits_for_the_others_pass(build, tmp_path, slow_first):
+    # The slow arc's first pass can only end once the quick arc's second pass has run,
+    # so a schedule that held either arc until the other's pass ended would never finish it.
+    marker = tmp_path / "marker"
+    ended = []
+
+    def slow():
+        first = pool.run_calls(scheduled.wait_for, [(str(marker), POLLS)], build)
+        ended.append("slow pass 1")
+        pool.run_calls(scheduled.quick, [1], build)
+        ended.append("slow pass 2")
+        return first
+
+    def quick():
+        pool.run_calls(scheduled.quick, [1, 2, 3], build)
+        ended.append("quick pass 1")
+        pool.run_calls(scheduled.make, [str(marker)], build)
+        ended.append("quick pass 2")
+        return "made"
+
+    flows = [("slow", slow), ("quick", quick)]
+    outcomes, record = schedule.run_flows(flows if slow_first else flows[::-1], build, 2)
+    assert sorted(map(str, outcomes)) == ["['seen']", "made"]
+    assert sorted(ended) == ["quick pass 1", "quick pass 2", "slow pass 1", "slow pass 2"]
+    assert record["replaced"] == 0
+
+
+def test_chain_goes_ahead_of_bulk(tmp_path):
+    # one worker, held by a first call while a bulk pass and a chain step queue behind it
+    log, marker = tmp_path / "order", tmp_path / "marker"
+    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
+    try:
+        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), rank=schedule.CHAIN))
+        bulk = [workers.submit(Call(scheduled.append, (str(log), f"bulk {index}"), rank=schedule.BULK)) for index in range(3)]
+        chain = workers.submit(Call(scheduled.append, (str(log), "chain"), rank=schedule.CHAIN))
+        marker.write_text("")
+        assert held.result() == "seen"
+        for future in bulk + [chain]:
+            future.result()
+    finally:
+        workers.shutdown()
+    assert log.read_text().split("\n")[:-1] == ["chain", "bulk 0", "bulk 1", "bulk 2"]
+
+
+def test_worker_takes_its_own_deck_first(tmp_path):
+    log, marker = tmp_path / "order", tmp_path / "marker"
+    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
+    try:
+        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), deck="deck a"))
+        others = [workers.submit(Call(scheduled.append, (str(log), name), deck=deck))
+                  for name, deck in (("b 1", "deck b"), ("a 1", "deck a"), ("b 2", "deck b"), ("a 2", "deck a"))]
+        marker.write_text("")
+        held.result()
+        for future in others:
+            future.result()
+    finally:
+        workers.shutdown()
+    assert log.read_text().split("\n")[:-1] == ["a 1", "a 2", "b 1", "b 2"]
+
+
+def test_together_keeps_the_flow(build):
+    seen = []
+
+    def look():
+        current = schedule.flow()
+        seen.append((current.label, current.step, current.rank))
+
+    def flow():
+        with schedule.step("transition limit"):
+            schedule.together([look, look])
+
+    outcomes, _ = schedule.run_flows([("cell-typ-x", flow)], build, 1)
+    assert outcomes == [None]
+    assert seen == [("cell-typ-x", "transition limit", schedule.CHAIN)] * 2
+
+
+def test_together_raises_after_all_end(build):
+    ended = []
+
+    def fails():
+        raise ValueError("first arc")
+
+    def ends():
+        ended.append("second arc")
+        return 2
+
+    def flow():
+        return schedule.together([fails, ends])
+
+    [outcome], _ = schedule.run_flows([("cell", flow)], build, 1)
+    assert isinstance(outcome, ValueError) and ended == ["second arc"]
+
+
+def test_failed_flow_leaves_the_others(build):
+    def fails():
+        raise SystemExit("a cell that exits")
+
+    outcomes, _ = schedule.run_flows([("a", fails), ("b", lambda: pool.run_calls(scheduled.quick, [5], build))],
+                                     build, 2)
+    assert isinstance(outcomes[0], SystemExit) and outcomes[1] == [5]
+
+
+# WORKER DEATHS
+
+def test_dead_worker_replaced_and_call_rerun(build, tmp_path):
+    marker = tmp_path / "died"
+    outcomes, record = schedule.run_flows(
+        [("cell", lambda: pool.run_calls(scheduled.die_once, [str(marker)], build))], build, 2)
+    assert marker.exists() and isinstance(outcomes[0][0], int)
+    assert record["replaced"] == 1
+
+
+def test_second_death_names_the_point(build):
+    outcomes, record = schedule.run_flows(
+        [("cell", lambda: pool.run_calls(scheduled.die_always, ["(0.2, 1.0, 'rise')"], build,
+                                         what=lambda task: "made-up arc c2p->pad"))], build, 2)
+    [error] = outcomes
+    assert isinstance(error, WorkerDied)
+    assert str(error).startswith("made-up arc c2p->pad at point (0.2, 1.0, 'rise'): the worker running it "
+                                 "died 2 times (exit code 3)")
+    assert record["replaced"] == 2
+
+
+def test_interrupt_stops_the_workers(tmp_path):
+    folder = tmp_path / "pids"
+    folder.mkdir()
+    command = [sys.executable, str(CASES / "small_pool.py"), "orphan", str(tmp_path / "build"), str(folder)]
+    parent = subprocess.Popen(command, env=dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2"),
+                              stderr=subprocess.DEVNULL, start_new_session=True)
+    pids = []
+    try:
+        for _ in range(300):
+            pids = [int(path.stem) for path in folder.glob("*.pid")]
+            if len(pids) == 2 or parent.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert len(pids) == 2, "the pool did not start two workers"
+        os.killpg(parent.pid, signal.SIGINT)
+        assert parent.wait(timeout=60) != 0
+        for _ in range(100):
+            if not any(alive(pid) for pid in pids):
+                break
+            time.sleep(0.1)
+        assert not any(alive(pid) for pid in pids), f"workers {pids} outlived an interrupted build"
+    finally:
+        if parent.poll() is None:
+            parent.kill()
+            parent.wait()
+        for pid in pids:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+# COUNTS
+
+def test_counts_add_up_to_the_cache(build, tmp_path):
+    marker = tmp_path / "died"
+
+    def cell_a():
+        with schedule.step("arc pass"):
+            return pool.run_calls(scheduled.fake_points, [[1.0, 2.0, 3.0], [4.0, 5.0]], build)
+
+    def cell_b():
+        with schedule.step("transition limit"):
+            first = pool.run_calls(scheduled.fake_points_die_once, [([6.0, 7.0], str(marker))], build)
+            return first + pool.run_calls(scheduled.fake_points, [[6.0, 8.0]], build)
+
+    outcomes, record = schedule.run_flows([("cell-a", cell_a), ("cell-b", cell_b)], build, 2)
+    assert outcomes == [[[1.0, 2.0, 3.0], [4.0, 5.0]], [[6.0, 7.0], [6.0, 8.0]]]
+    entries = [json.loads(path.read_text())["figures"] for path in (build / "cache").rglob("*.json")]
+    rows = record["kinds"]
+    ran = sum(row["points"] - row["cached"] for row in rows)
+    assert record["replaced"] == 1
+    assert ran == sum(row["stored"] for row in rows) == len(entries) == 8
+    assert sum(row["cached"] for row in rows) == 3          # 6 and 7 on the rerun, then 6 again
+    assert sum(row["transients"] for row in rows) == sum(entry["transients"] for entry in entries)
+    assert sum(row["analysis_s"] for row in rows) == pytest.approx(sum(entry["analysis_s"] for entry in entries))
+    assert {(row["label"], row["step"]) for row in rows} == {("cell-a", "arc pass"), ("cell-b", "transition limit")}
+    line = schedule.summary(record)
+    assert line.startswith("schedule: 8 points run, 3 from the cache, 8 transients, ")
+
+
+def test_summary_ratio_by_hand():
+    record = {"workers": 8, "wall_s": 1100.0, "kinds": [
+        {"points": 10, "cached": 2, "transients": 12, "analysis_s": 5000.0},
+        {"points": 4, "cached": 0, "transients": 4, "analysis_s": 3000.0}]}
+    assert schedule.summary(record) == ("schedule: 12 points run, 2 from the cache, 16 transients, 8000 s of "
+                                        "analysis on 8 workers, 1100 s wall; 1.10 times the analysis time over "
+                                        "the workers")
+
+
+# HELPERS
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, ProcessLookupError):
+        return False
+    return state not in ("Z", "X")
+
+
+# MAKE
+
+def checkout_copy(folder):
+    for name in ("Makefile", "requirements.txt"):
+        shutil.copy2(ROOT / name, folder / name)
+    for name in ("nadir_load", "config", "decks"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+def make(folder, *arguments):
+    environment = dict(os.environ, NADIR_VENV=os.environ.get("NADIR_VENV", str(ROOT / ".venv")))
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_make_lists_only_stale_cells(tmp_path):
+    copy = checkout_copy(tmp_path)
+    cells = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"]
+    targets = [f"build/lib/{TYPICAL}/{cell}.lib" for cell in cells]
+    listed = copy / "build" / "requests" / "test"
+
+    def requested():
+        listed.parent.mkdir(parents=True, exist_ok=True)
+        listed.write_text("")
+        done = make(copy, "-s", f"REQUEST={listed}", *targets)
+        assert done.returncode == 0, done.stderr
+        return listed.read_text().split()
+
+    assert requested() == [f"{TYPICAL}/{cell}" for cell in cells]
+    for target in targets:
+        (copy / target).parent.mkdir(parents=True, exist_ok=True)
+        (copy / target).write_text("library (made-up) { }\n")
+    assert requested() == []
+    (copy / targets[1]).unlink()
+    assert requested() == [f"{TYPICAL}/{cells[1]}"]
+
+
+def test_dry_run_of_lib_builds_nothing(tmp_path):
+    copy = checkout_copy(tmp_path)
+    done = make(copy, "-n", "lib")
+    assert done.returncode == 0, done.stderr
+    assert "nadir_load.cli build --from-list build/requests/lib" in done.stdout
+    assert not (copy / "build" / "requests").exists() and not (copy / "build" / "lib").exists()
