@@ -346,3 +346,63 @@ The choices of the charts' first part that the plan leaves open (the ITF reader'
      - minor
      - The grid was corrected and is tested against its steps. The count is 20 on both layers from make segments, the first count whose figures move by less than 0.5% when doubled (at most 0.077%). The reviewer's advice to take the finer count of the pair was not followed, because the plan's rule names the first count, and its own error is about 0.1%.
      - tests/test_interconnect_settings.py; reports/segments.md
+
+Review of the one schedule
+--------------------------
+
+The choices of the one schedule that the plan leaves open (an executor of our own in place of the process pool, flows as threads, the rank of a call, worker replacement, the make rule that lists stale cells, and the benchmark) were written down before they were built. One reviewer with no part in them read the note, the issue and the code of pool, produce, tables, capacitance, transition, currents, the Makefile and CI at commit 39a190d, and ran small probes with one libngspice session on the sg13g2_IOPadOut4mA arc and pin capacitance decks and with Python 3.13 futures and threads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A worker that lives for the whole build loads a deck more slowly with every deck it has loaded, though remcirc leaves one circuit: 0.65 s a load over the first 20 loads, 2.6 s over loads 41 to 60 and 7.2 s over loads 101 to 120, with memory growing by about 0.08 MB a load. Until now a pool lived for one pass, so a worker loaded one or two decks.
+     - blocker
+     - Each worker reports each deck load, and the pool replaces a worker after 16 loads as a planned replacement that is not a death. Among the calls of the best rank, an idle worker takes one on the deck it already holds.
+     - tests/test_schedule.py (a worker takes its own deck first; a worker is retired after its loads); the count of retired workers in reports/benchmark.md
+   * - S2
+     - Ctrl-C reaches the workers too, which share the process group. The dispatcher would replace them and queue their calls again while the main thread shut down. A flow that cancelled its future while the dispatcher was taking it would make set_result raise InvalidStateError and end the dispatcher, after which every flow waits for ever.
+     - blocker
+     - Workers ignore SIGINT and the parent alone stops them. The dispatcher sends a call only after set_running_or_notify_cancel, fails every outstanding future when its loop raises or the pool is killed, and reads a worker's answers before it handles the worker's death. The flows run in daemon threads.
+     - tests/test_schedule.py (an interrupted build leaves no worker; a flow's failure leaves the others)
+   * - S3
+     - A worker that died inside a limit search, after it had stored five points, took their counts with it, since counts travelled with the call's answer. The rerun found them in the cache, so the summary showed five points fewer than new cache entries, and a second death named the search but not the point.
+     - major
+     - The worker reports each point as it starts it and each point's counts as it ends, so the counts add up to the cache, and WorkerDied names the last point the worker started.
+     - tests/test_schedule.py (counts add up to the cache across a death; the second death names the point)
+   * - S4
+     - The rank counted the calls made by each thread, and the threads of together() inherited neither it nor the run kind, so a cell's limit searches and current steps would queue behind every other cell's first pass and run alone at the end.
+     - major
+     - The rank is set by the step, not counted: the first pass of a table is bulk, and every later pass, the capacitance, the limit searches and the current steps go ahead of it. together() threads take the flow's label, step and rank. A bisection still runs inside one worker, step after step, as a single call, so its next step starts as soon as the last ends, on the deck that the worker holds.
+     - tests/test_schedule.py (a chain call goes ahead of queued bulk calls; together() keeps the flow)
+   * - S5
+     - A request file left by an interrupted make could add cells, two goals under make -j could share it, a make -n lib could run the build if the sub-make and the build shared a line, and fresh and currentchecks could build the sample cells alone while the schedule built them.
+     - major
+     - Each goal has its own request file, emptied before its sub-make. The sub-make, the build and the merge are separate recipe lines. fresh and currentchecks depend on rebuild-sample. cli build refuses a cell named twice.
+     - tests/test_schedule.py (make lists only stale cells; a dry run of make lib builds nothing)
+   * - S6
+     - The AC check ended a cell with SystemExit, which a flow's handler for Exception would not catch, so the cell would be lost with no name and exit 0.
+     - major
+     - The check raises a project error, and a flow keeps any exception that ends it. cli build names every failed cell and exits 2.
+     - tests/test_capacitance.py (the AC check just past); tests/test_schedule.py (a failed flow leaves the others)
+   * - S7
+     - Progress lines written with print from several threads could mix, the line of midpoints still missing did not name the corner, and the ngspice log label was one for the whole process.
+     - minor
+     - Every progress line is written whole under a lock, the missing-midpoint line names the corner, and each call carries its flow's label, so each cell's ngspice messages go to build/run/wN/cell-CORNER-CELL.log.
+     - tests/test_pool.py (logs named after the label)
+   * - S8
+     - A byte comparison made on a warm cache proves nothing of the scheduler, and the benchmark's build folder did not reach the tables and Liberty paths, so it could overwrite build/lib.
+     - minor
+     - The benchmark empties build/bench and writes its tables and Liberty there, and refuses build itself. Its report compares every cell file with lib/ byte for byte.
+     - tests/test_bench.py; reports/benchmark.md
+   * - S9
+     - A run_all outside a schedule would start NADIR_JOBS workers for one point.
+     - minor
+     - Workers start only as calls wait for them, up to the count.
+     - tests/test_schedule.py (a small call starts one worker)

@@ -11,6 +11,7 @@ from nadir_load.limits import check, currents, transition
 from nadir_load.limits.conductors import BRANCHES, branch_limit_ma, load_conductors
 from nadir_load.limits.rules import load_rules, toggle_rate_hz, transition_ns
 from nadir_load.pads import capacitance, decks, tables
+from nadir_load.pads.arcs import runs_of
 
 AC_BOUND = 0.05
 LIMITS = CONFIG / "limits.toml"
@@ -56,6 +57,17 @@ def prepare(cell, corner):
     return rules, conductors
 
 
+def largest_table(cell, corner):
+    """Runs of the cell's largest table with both axes at their cap, so that a build can start
+    the cells with the longest chain of refinement passes first."""
+    largest = 0
+    for arc in cell.arcs:
+        grid = config.load_grid(cell.name, corner.name, arc.related)
+        cap = grid.max_points or config.load_refine().max_points
+        largest = max(largest, cap * cap * len(arc.sides) * len(runs_of(arc)))
+    return largest
+
+
 def arc_tables(cell, corner, arc):
     grid = config.load_grid(cell.name, corner.name, arc.related)
     refine = config.load_refine()
@@ -69,6 +81,25 @@ def arc_tables(cell, corner, arc):
     return record
 
 
+def arc_chains(cell):
+    """The cell's arcs as chains that run side by side. A disable arc follows the enable arc of
+    its pins, so that its transition runs find the enable arc's edges in the cache."""
+    chains = [[arc] for arc in cell.arcs if arc.timing_type != "three_state_disable"]
+    for arc in cell.arcs:
+        if arc.timing_type == "three_state_disable":
+            enable = [chain for chain in chains if (chain[0].related, chain[0].pin, chain[0].timing_type)
+                      == (arc.related, arc.pin, "three_state_enable")]
+            if enable:
+                enable[0].append(arc)
+            else:
+                chains.append([arc])
+    return chains
+
+
+def chain_tables(cell, corner, chain):
+    return [arc_tables(cell, corner, arc) for arc in chain]
+
+
 def cell_capacitances(cell, corner):
     with schedule.step("capacitance"):
         return capacitance.pin_capacitances(cell, corner)
@@ -80,8 +111,11 @@ def cell_tables(cell, corner, path, prepared=None):
     rules, conductors = prepared or prepare(cell, corner)
     files = input_stamp.input_files(cell, corner)
 
-    *arcs, (capacitances, checks, entries) = schedule.together(
-        [partial(arc_tables, cell, corner, arc) for arc in cell.arcs] + [partial(cell_capacitances, cell, corner)])
+    chains = arc_chains(cell)
+    *made, (capacitances, checks, entries) = schedule.together(
+        [partial(chain_tables, cell, corner, chain) for chain in chains] + [partial(cell_capacitances, cell, corner)])
+    tables_of = {id(arc): record for chain, records in zip(chains, made) for arc, record in zip(chain, records)}
+    arcs = [tables_of[id(arc)] for arc in cell.arcs]
     say(f"{cell.name} {corner.name}: capacitance of {', '.join(capacitances)} done")
     bad = [found for found in checks if abs(found["error"]) > AC_BOUND]
     entries += [entry for arc in arcs for entry in arc.pop("entries")]

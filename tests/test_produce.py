@@ -1,6 +1,6 @@
 import pytest
 
-from nadir_load import cli, produce
+from nadir_load import cli, config, produce
 from nadir_load.config import CONFIG
 from nadir_load.engine import pool
 from nadir_load.limits import check, currents, rules, transition
@@ -127,3 +127,14 @@ def test_input_pad_needs_no_branch(no_runs, monkeypatch, capsys):
 
 def test_typed_rows_in_config():
     assert check.TYPED == CONFIG / "process_spec_2_15.csv" and produce.TYPED == check.TYPED
+
+
+def test_longest_chains_start_first():
+    cells = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadIn"]
+    sizes = {(corner, cell): produce.largest_table(config.cell(cell), config.corner(corner))
+             for corner in (TYPICAL, "typ_1p2V_1p8V_25C") for cell in cells}
+    # 22 points an axis on the input pad at 1.8 V, 20 at 3.3 V, a disable arc's two runs on 12 x 12
+    assert sizes[("typ_1p2V_1p8V_25C", "sg13g2_IOPadIn")] == 22 * 22
+    assert sizes[(TYPICAL, "sg13g2_IOPadIn")] == 20 * 20
+    assert sizes[(TYPICAL, "sg13g2_IOPadInOut4mA")] == 2 * 12 * 12
+    assert sizes[(TYPICAL, "sg13g2_IOPadOut4mA")] == 12 * 12

@@ -90,6 +90,24 @@ def test_worker_takes_its_own_deck_first(tmp_path):
     assert log.read_text().split("\n")[:-1] == ["a 1", "a 2", "b 1", "b 2"]
 
 
+def test_worker_retired_after_its_loads(tmp_path):
+    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),), max_loads=2)
+    try:
+        pids = [workers.submit(Call(scheduled.load_and_pid, index)).result() for index in range(5)]
+    finally:
+        workers.shutdown()
+    # two loads a worker: calls 1 and 2 on the first, 3 and 4 on the second, 5 on the third
+    assert workers.retired == 2 and workers.replaced == 0
+    assert pids[0] == pids[1] != pids[2] == pids[3] != pids[4]
+
+
+def test_small_call_starts_one_worker(tmp_path, monkeypatch):
+    monkeypatch.setenv("NADIR_JOBS", "4")
+    build = tmp_path / "build"
+    assert pool.run_calls(scheduled.quick, [7], build) == [7]
+    assert sorted(path.name for path in (build / "run").iterdir()) == ["w0"]
+
+
 def test_together_keeps_the_flow(build):
     seen = []
 

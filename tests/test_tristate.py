@@ -4,13 +4,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from nadir_load import config
+from nadir_load import config, produce
 from nadir_load.compare import meas_batch
 from nadir_load.config import CONFIG, ConfigError
 from nadir_load.engine.pool import Unsettled
 from nadir_load.liberty.writer import WriterError, cell_lines, write_library
 from nadir_load.pads import decks
-from nadir_load.pads.arcs import ARC, DISABLE, DRIVEN_SHARE, RELEASE, START, arc_job, arc_point, collect
+from nadir_load.pads.arcs import ARC, DISABLE, DRIVEN_SHARE, RELEASE, START, arc_job, arc_point, collect, run_by_kind
 from nadir_load.pads.capacitance import pincap_job
 from nadir_load.pads.waveform import WaveformError
 
@@ -476,3 +476,47 @@ def test_inout_pin_left_open(inout, typical, netlists):
     assert inout.held["c2p"] == {"c2p_en": 1, "pad": "open"}
     deck = pincap_job(inout, typical, "c2p", netlist_folder=netlists).deck
     assert "vtie_c2p_en c2p_en 0 dc 1.2" in deck and "vtie_pad" not in deck
+
+
+# DISABLE TRANSITION RUNS SHARED WITH THE ENABLE ARC
+
+@pytest.mark.parametrize("name", ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut4mA"])
+def test_disable_transition_run_is_the_enable_edge(name, typical, netlists):
+    cell = config.cell(name)
+    enable = next(arc for arc in cell.arcs if arc.timing_type == "three_state_enable")
+    disable = next(arc for arc in cell.arcs if arc.timing_type == "three_state_disable")
+    points = [(0.08, 0.9), (2.5, 20.0)]
+    enabling = arc_job(cell, typical, enable, points, netlist_folder=netlists)
+    disabling = arc_job(cell, typical, disable, points, netlist_folder=netlists)
+    runs = [point for point in disabling.points if point.context["run"] == "transition"]
+    assert (enabling.name, enabling.deck) == (disabling.name, disabling.deck)
+    assert [(point.alters, point.analysis, point.stop, point.max_step) for point in runs] == \
+        [(point.alters, point.analysis, point.stop, point.max_step) for point in enabling.points]
+
+
+def test_disable_runs_split_by_kind(tri, typical, netlists):
+    job = arc_job(tri, typical, arc_of(tri, "three_state_disable"), [(0.08, 0.9)], netlist_folder=netlists)
+    asked = []
+
+    def run(jobs, done=None):
+        asked.extend((part.kind, len(part.points)) for part in jobs)
+        answers = []
+        for part in jobs:
+            answers.append([{"cell_rise": 1.0, "rise_transition": 2.0, "run": point.context["run"]}
+                            for point in part.points])
+        return answers
+
+    merged = run_by_kind(run, job)
+    assert asked == [("disable", 2), ("arc", 2)]
+    assert [entry["run"] for entry in merged] == [point.context["run"] for point in job.points]
+    assert all("cell_rise" not in entry for entry in merged if entry["run"] == "transition")
+    assert all(entry["cell_rise"] == 1.0 for entry in merged if entry["run"] == "delay")
+
+
+def test_enable_arc_runs_before_its_disable_arc():
+    cell = config.cell("sg13g2_IOPadInOut4mA")
+    chains = produce.arc_chains(cell)
+    assert sorted(len(chain) for chain in chains) == [1, 1, 2]
+    [pair] = [chain for chain in chains if len(chain) == 2]
+    assert [arc.timing_type for arc in pair] == ["three_state_enable", "three_state_disable"]
+    assert sorted(id(arc) for chain in chains for arc in chain) == sorted(id(arc) for arc in cell.arcs)

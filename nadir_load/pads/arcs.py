@@ -237,6 +237,26 @@ def arc_job(cell, corner, arc, points, netlist_folder=decks.NETLISTS, step_scale
                options=decks.OPTIONS)
 
 
+def run_by_kind(run, job, done=None):
+    """Figures of every point of an arc job, in point order. A disable arc's transition run is
+    its enable arc's own edge with the same sources, load and pull, so it runs under the arc
+    kind, whose measurement gives the same transition, and shares the enable arc's cache
+    entries. Its delay there is the enable delay and is dropped."""
+    if job.kind != "disable":
+        return run([job], done=done)[0]
+    transition = [index for index, point in enumerate(job.points) if point.context["run"] == "transition"]
+    delay = [index for index in range(len(job.points)) if index not in set(transition)]
+    jobs = [replace(job, points=[job.points[index] for index in delay]),
+            replace(job, kind="arc", points=[job.points[index] for index in transition])]
+    first, second = run(jobs, done=done)
+    merged = [None] * len(job.points)
+    for index, figures in zip(delay, first):
+        merged[index] = figures
+    for index, figures in zip(transition, second):
+        merged[index] = {name: value for name, value in figures.items() if name not in ("cell_rise", "cell_fall")}
+    return merged
+
+
 def collect(figures, arc):
     """Figures of each point, from the slowest side state for each output edge."""
     runs = len(runs_of(arc))

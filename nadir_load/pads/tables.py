@@ -3,7 +3,7 @@ import time
 import numpy as np
 
 from nadir_load.engine import pool, schedule
-from nadir_load.pads.arcs import TABLES, arc_job, collect
+from nadir_load.pads.arcs import TABLES, arc_job, collect, run_by_kind
 
 
 class TableError(ValueError):
@@ -82,7 +82,7 @@ def characterise(cell, corner, arc, grid, refine, run=pool.run_all, netlist_fold
         if job is not None:
             # the first pass is the bulk of a build; later passes wait on it and go ahead
             with schedule.step("arc pass", schedule.BULK if passes == 1 else schedule.CHAIN):
-                raw = run([job], done=tally)[0]
+                raw = run_by_kind(run, job, done=tally)
             for entry in raw:
                 for key in cost:
                     cost[key] += entry.get(key, 0)

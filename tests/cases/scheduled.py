@@ -108,3 +108,8 @@ def fake_points_die_once(task):
         Path(marker).write_text("")
         os._exit(3)
     return answer
+
+
+def load_and_pid(task):
+    executor.note({"load": True})
+    return os.getpid()

@@ -16,7 +16,7 @@ Pass the tests:
 
     make test
 
-`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. A cell's Liberty is remade when the content of any file behind its figures changes, the kit's model files included. Make keeps the digest of each in build/stamp, because every kit file carries the same 1970 date. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows a progress line at each tenth of a refinement pass and one at its end, with the points that came from the cache and the points that ran. ngspice's own messages go to build/run/wN/LABEL.log, where LABEL is cell-CORNER-CELL for one cell and the program's name for the other steps, and each run of a step starts its log afresh. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS. `make lib` holds both files against the rows typed from the process specification (config/process_spec_2_15.csv) before its first run, and `make limitscheck` and `make currentchecks` check them too.
+`make lib` writes one file per cell and corner in build/lib/CORNER/CELL.lib and merges them into build/lib/CORNER/nadir_io_CORNER.lib. A cell can be rebuilt alone, for example `make build/lib/typ_1p2V_1p8V_25C/sg13g2_IOPadOut16mA.lib`. Measured figures are cached in build/cache, so a second `make lib` after a change reruns only what the change touched. A cell's Liberty is remade when the content of any file behind its figures changes, the kit's model files included. Make keeps the digest of each in build/stamp, because every kit file carries the same 1970 date. `make lib` runs every stale cell file in one schedule on one pool of worker processes. make itself lists the stale files, and one `python -m nadir_load.cli build` runs them together, so the passes and limit searches of different cells and arcs keep every worker busy, and each cell's Liberty is written as soon as its own runs end. A cell that fails is named at the end and the others are still written. `NADIR_JOBS` sets the number of worker processes (default: one per core). The console shows a progress line at each tenth of a refinement pass and one at its end, with the points that came from the cache and the points that ran, and a closing line with the points run, the points from the cache, the transients, the summed ngspice analysis time and the wall time against that time spread over the workers. `make bench` builds every cell at every corner from an empty cache in build/bench and writes reports/benchmark.md. ngspice's own messages go to build/run/wN/LABEL.log, where LABEL is cell-CORNER-CELL for one cell and the program's name for the other steps, and each run of a step starts its log afresh. `make sample` copies a whole fresh build into lib/, the committed library. `make lib` also finds max_capacitance and max_transition of every pin by bisection on direct transients and writes them into the Liberty; `make limitsreport` writes reports/load_limits.md from a whole build, `make fresh` finds the limits of CI's sample again without the cache, and `make stalimits` runs OpenSTA on loads just inside and just past each limit. The current criterion comes from config/limits.toml and the output-stage conductors in config/conductors.toml, which `.venv/bin/python scripts/conductors.py --out config/conductors.toml --report reports/conductors.md` measures from the kit's GDS. `make lib` holds both files against the rows typed from the process specification (config/process_spec_2_15.csv) before its first run, and `make limitscheck` and `make currentchecks` check them too.
 
 ## Sign-off
 
