@@ -12,9 +12,12 @@ from nadir_load.config import ROOT, ConfigError
 REPORT = ROOT / "reports" / "benchmark.md"
 GOAL = 1.1
 
-# make lib of the six cells at both corners, one cell at a time, on a clean clone of 7a62fed
-# with NADIR_JOBS=8, as the issue that asked for one schedule gives it
-BEFORE = {"commit": "7a62fed", "wall_s": 3139.0, "analysis_s": 16375.0, "workers": 8}
+# Earlier full builds on 8 cores with NADIR_JOBS=8: make lib one cell at a time on a clean
+# clone of 7a62fed, as the issue that asked for one schedule gives it, and the first run of
+# this benchmark, before a disable arc's transition runs were read from its enable arc's.
+EARLIER = ({"build": "one cell at a time, 7a62fed", "wall_s": 3139.0, "analysis_s": 16375.0, "workers": 8},
+           {"build": "one schedule, 04902d4 (2026-12-21)", "wall_s": 2197.0, "analysis_s": 16270.0,
+            "workers": 8, "points": 14858, "cached": 80, "transients": 15384})
 
 # run kinds by the step of the flow and the kind of the job
 NAMES = {("arc pass", "arc"): "arc pass", ("arc pass", "disable"): "arc pass, disable arcs",
@@ -25,6 +28,12 @@ NAMES = {("arc pass", "arc"): "arc pass", ("arc pass", "disable"): "arc pass, di
 
 def kind_name(row):
     return NAMES.get((row["step"], row["kind"]), f"{row['step'] or 'other'}, {row['kind']}")
+
+
+def cell_name(row):
+    """cell-CORNER-CELL, a build's flow label, as the cell at its corner."""
+    corner, _, cell = row["label"].removeprefix("cell-").partition("-")
+    return f"{cell} at {corner}" if cell else row["label"]
 
 
 def ratio(wall, analysis, workers):
@@ -61,19 +70,22 @@ def write(record, command, differ, path=REPORT):
     cached = sum(row["cached"] for row in rows)
     transients = sum(row["transients"] for row in rows)
     measured = ratio(wall, analysis, workers)
-    before = ratio(BEFORE["wall_s"], BEFORE["analysis_s"], BEFORE["workers"])
     lines = [report.stamp(command), "", "# Benchmark of the full library build", "",
-             f"`{command}` builds every cell at every corner as one schedule on one pool of {workers} workers, "
+             f"`make bench` builds every cell at every corner as one schedule on one pool of {workers} workers, "
              f"from an empty cache in {record['build']}, on a machine with {os.cpu_count()} cores. "
              f"The limit is the summed ngspice analysis time over the workers, and the goal is at most "
              f"{GOAL:g} times the limit.", "",
              "| Build | Workers | Wall (s) | Analysis (s) | Limit (s) | Ratio | Points run | From the cache | "
              "Transients |", "|---|---|---|---|---|---|---|---|---|",
              f"| one schedule, this run | {workers} | {wall:,.0f} | {analysis:,.0f} | {analysis / workers:,.0f} | "
-             f"{measured:.2f} | {points - cached:,} | {cached:,} | {transients:,} |",
-             f"| one cell at a time, {BEFORE['commit']} | {BEFORE['workers']} | {BEFORE['wall_s']:,.0f} | "
-             f"{BEFORE['analysis_s']:,.0f} | {BEFORE['analysis_s'] / BEFORE['workers']:,.0f} | {before:.2f} | | | |",
-             "", f"The goal is {'met' if measured <= GOAL else 'not met'}.", ""]
+             f"{measured:.2f} | {points - cached:,} | {cached:,} | {transients:,} |"]
+    for earlier in EARLIER:
+        counts = [f"{earlier[name]:,}" if name in earlier else "" for name in ("points", "cached", "transients")]
+        lines.append(f"| {earlier['build']} | {earlier['workers']} | {earlier['wall_s']:,.0f} | "
+                     f"{earlier['analysis_s']:,.0f} | {earlier['analysis_s'] / earlier['workers']:,.0f} | "
+                     f"{ratio(earlier['wall_s'], earlier['analysis_s'], earlier['workers']):.2f} |"
+                     + "".join(f" {count} |" if count else " |" for count in counts))
+    lines += ["", f"The goal is {'met' if measured <= GOAL else 'not met'}.", ""]
 
     lines += ["## By run kind", "", "| Run kind | Points run | From the cache | Transients | Analysis (s) | Share |",
               "|---|---|---|---|---|---|"]
@@ -82,8 +94,7 @@ def write(record, command, differ, path=REPORT):
                      f"{entry['transients']:,} | {entry['analysis_s']:,.0f} | {entry['analysis_s'] / analysis:.1%} |")
     lines += ["", "## By cell and corner", "", "| Cell and corner | Points run | Transients | Analysis (s) |",
               "|---|---|---|---|"]
-    for name, entry in sorted(totals(rows, lambda row: row["label"].removeprefix("cell-")).items(),
-                              key=lambda item: -item[1]["analysis_s"]):
+    for name, entry in sorted(totals(rows, cell_name).items(), key=lambda item: -item[1]["analysis_s"]):
         lines.append(f"| {name} | {entry['points'] - entry['cached']:,} | {entry['transients']:,} | "
                      f"{entry['analysis_s']:,.0f} |")
 
@@ -126,7 +137,7 @@ def main(argv=None):
         return done.returncode
     record = json.loads(record_path.read_text())
     record["build"] = args.build
-    measured = write(record, f"make bench (python -m nadir_load.bench --build {args.build})",
+    measured = write(record, f"make bench (python -m nadir_load.bench --build {args.build} ...)",
                      compare_files(build, ROOT / "lib", args.cells), Path(args.out))
     print(f"{args.out}: {measured:.2f} times the limit")
     return 0

@@ -420,11 +420,13 @@ def small_pool(*args, wait=True):
     command = [sys.executable, str(ROOT / "tests" / "cases" / "small_pool.py"), *map(str, args)]
     environment = dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2")
     if not wait:
-        return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL)
+        return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL, start_new_session=True)
     return subprocess.run(command, env=environment, capture_output=True, text=True, check=True).stdout.split()
 
 
-def test_workers_end_with_their_parent(tmp_path):
+def stop_small_pool(tmp_path, stop, what):
+    """Starts a pool of two waiting workers in a program of its own, stops the program with
+    stop(program) and expects both workers gone."""
     folder = tmp_path / "pids"
     folder.mkdir()
     parent = small_pool("orphan", tmp_path / "build", folder, wait=False)
@@ -436,13 +438,12 @@ def test_workers_end_with_their_parent(tmp_path):
                 break
             time.sleep(0.1)
         assert len(pids) == 2, "the pool did not start two workers"
-        parent.send_signal(signal.SIGKILL)
-        parent.wait()
+        stop(parent)
         for _ in range(100):
             if not any(alive(pid) for pid in pids):
                 break
             time.sleep(0.1)
-        assert not any(alive(pid) for pid in pids), f"workers {pids} outlived their parent"
+        assert not any(alive(pid) for pid in pids), f"workers {pids} outlived {what}"
     finally:
         if parent.poll() is None:
             parent.kill()
@@ -450,6 +451,23 @@ def test_workers_end_with_their_parent(tmp_path):
         for pid in pids:
             if alive(pid):
                 os.kill(pid, signal.SIGKILL)
+
+
+def test_workers_end_with_their_parent(tmp_path):
+    def kill(parent):
+        parent.send_signal(signal.SIGKILL)
+        parent.wait()
+
+    stop_small_pool(tmp_path, kill, "their parent")
+
+
+def test_interrupt_stops_the_workers(tmp_path):
+    # Ctrl-C reaches the whole process group; the workers ignore it and the parent stops them
+    def interrupt(parent):
+        os.killpg(parent.pid, signal.SIGINT)
+        assert parent.wait(timeout=60) != 0
+
+    stop_small_pool(tmp_path, interrupt, "an interrupted build")
 
 
 def worker_pid(task):

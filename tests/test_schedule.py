@@ -1,11 +1,8 @@
 import json
 import os
 import shutil
-import signal
 import subprocess
 import sys
-import time
-from pathlib import Path
 
 import pytest
 
@@ -108,20 +105,49 @@ def test_small_call_starts_one_worker(tmp_path, monkeypatch):
     assert sorted(path.name for path in (build / "run").iterdir()) == ["w0"]
 
 
+@pytest.mark.parametrize("submitted", [(1, 0), (0, 1)])
+def test_first_listed_flow_goes_first(tmp_path, submitted):
+    # one worker, held while the bulk passes of two flows queue, in either order
+    log, marker = tmp_path / "order", tmp_path / "marker"
+    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
+    try:
+        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS)))
+        futures = [workers.submit(Call(scheduled.append, (str(log), f"flow {order}"), rank=(schedule.BULK, order)))
+                   for order in submitted for _ in range(2)]
+        marker.write_text("")
+        held.result()
+        for future in futures:
+            future.result()
+    finally:
+        workers.shutdown()
+    assert log.read_text().split("\n")[:-1] == ["flow 0", "flow 0", "flow 1", "flow 1"]
+
+
+def test_calls_carry_the_flow_order(build):
+    ranks = []
+
+    def flow():
+        with schedule.step("arc pass", schedule.BULK):
+            ranks.append(schedule.call(scheduled.quick, 1, "made-up", build).rank)
+
+    schedule.run_flows([("first", lambda: None), ("second", flow)], build, 1)
+    assert ranks == [(schedule.BULK, 1)]
+
+
 def test_together_keeps_the_flow(build):
     seen = []
 
     def look():
         current = schedule.flow()
-        seen.append((current.label, current.step, current.rank))
+        seen.append((current.label, current.step, current.rank, current.order))
 
     def flow():
         with schedule.step("transition limit"):
             schedule.together([look, look])
 
-    outcomes, _ = schedule.run_flows([("cell-typ-x", flow)], build, 1)
-    assert outcomes == [None]
-    assert seen == [("cell-typ-x", "transition limit", schedule.CHAIN)] * 2
+    outcomes, _ = schedule.run_flows([("cell-typ-w", lambda: None), ("cell-typ-x", flow)], build, 1)
+    assert outcomes == [None, None]
+    assert seen == [("cell-typ-x", "transition limit", schedule.CHAIN, 1)] * 2
 
 
 def test_together_raises_after_all_end(build):
@@ -171,34 +197,15 @@ def test_second_death_names_the_point(build):
     assert record["replaced"] == 2
 
 
-def test_interrupt_stops_the_workers(tmp_path):
-    folder = tmp_path / "pids"
-    folder.mkdir()
-    command = [sys.executable, str(CASES / "small_pool.py"), "orphan", str(tmp_path / "build"), str(folder)]
-    parent = subprocess.Popen(command, env=dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2"),
-                              stderr=subprocess.DEVNULL, start_new_session=True)
-    pids = []
+def test_worker_that_cannot_start_fails_its_call(tmp_path):
+    workers = WorkerPool(1, scheduled.never_starts, (str(tmp_path),))
     try:
-        for _ in range(300):
-            pids = [int(path.stem) for path in folder.glob("*.pid")]
-            if len(pids) == 2 or parent.poll() is not None:
-                break
-            time.sleep(0.1)
-        assert len(pids) == 2, "the pool did not start two workers"
-        os.killpg(parent.pid, signal.SIGINT)
-        assert parent.wait(timeout=60) != 0
-        for _ in range(100):
-            if not any(alive(pid) for pid in pids):
-                break
-            time.sleep(0.1)
-        assert not any(alive(pid) for pid in pids), f"workers {pids} outlived an interrupted build"
+        future = workers.submit(Call(scheduled.quick, 1, what="made-up arc"))
+        with pytest.raises(WorkerDied, match="made-up arc: the worker running it died 2 times"):
+            future.result()
     finally:
-        if parent.poll() is None:
-            parent.kill()
-            parent.wait()
-        for pid in pids:
-            if alive(pid):
-                os.kill(pid, signal.SIGKILL)
+        workers.shutdown()
+    assert workers.replaced == 2
 
 
 # COUNTS
@@ -237,16 +244,6 @@ def test_summary_ratio_by_hand():
     assert schedule.summary(record) == ("schedule: 12 points run, 2 from the cache, 16 transients, 8000 s of "
                                         "analysis on 8 workers, 1100 s wall; 1.10 times the analysis time over "
                                         "the workers")
-
-
-# HELPERS
-
-def alive(pid):
-    try:
-        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
-    except (FileNotFoundError, ProcessLookupError):
-        return False
-    return state not in ("Z", "X")
 
 
 # MAKE

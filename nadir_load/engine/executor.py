@@ -27,7 +27,8 @@ class Call:
     the deck it already holds."""
 
     def __init__(self, function, argument, what="", rank=0, deck=None):
-        self.function, self.argument, self.what, self.rank, self.deck = function, argument, what, rank, deck
+        self.function, self.argument, self.what, self.deck = function, argument, what, deck
+        self.rank = tuple(rank) if isinstance(rank, (tuple, list)) else (rank,)   # compared as tuples
 
     def __call__(self):
         return self.function(self.argument)
@@ -107,10 +108,9 @@ class WorkerPool(Executor):
         self._closing = False
         self._killing = False
         self._wake_read, self._wake_write = self._context.Pipe(duplex=False)
-        self.replaced = 0            # workers replaced after a death
+        self.replaced = 0            # workers that died running a call
         self.retired = 0             # workers replaced after MAX_LOADS deck changes
         self.busy_s = 0.0            # worker-seconds spent in calls
-        self.started = time.monotonic()
         self._thread = threading.Thread(target=self._dispatch, name="dispatcher", daemon=True)
         self._thread.start()
 
@@ -230,27 +230,26 @@ class WorkerPool(Executor):
             self._retire(worker)
 
     def _died(self, workers, worker):
+        # A new worker starts in the slot when a call waits for one, so a worker that cannot
+        # start is not started again and again with nothing to run.
         worker.process.join()
         entry, code = worker.entry, worker.process.exitcode
         worker.connection.close()
         worker.gone = True
-        index = workers.index(worker)
-        if entry is not None:
-            worker.entry = None
-            self.busy_s += time.monotonic() - worker.began
-            where = entry.call.what + (f" at point {entry.point}" if entry.point is not None else "")
-            entry.deaths += 1
-            if entry.deaths >= 2 or self._closing:
-                entry.future.set_exception(WorkerDied(f"{where}: the worker running it died "
-                                                      f"{entry.deaths} times (exit code {code})"))
-            else:
-                with self._lock:
-                    self._queue.setdefault(min(self._queue, default=entry.call.rank), []).insert(0, entry)
-        if self._killing:
-            workers.pop(index)
+        workers.remove(worker)
+        if entry is None:
             return
-        workers[index] = self._spawn(worker.slot)
+        worker.entry = None
+        self.busy_s += time.monotonic() - worker.began
         self.replaced += 1
+        where = entry.call.what + (f" at point {entry.point}" if entry.point is not None else "")
+        entry.deaths += 1
+        if entry.deaths >= 2:
+            entry.future.set_exception(WorkerDied(f"{where}: the worker running it died "
+                                                  f"{entry.deaths} times (exit code {code})"))
+            return
+        with self._lock:
+            self._queue.setdefault(min(self._queue, default=entry.call.rank), []).insert(0, entry)
 
     def _retire(self, worker):
         try:

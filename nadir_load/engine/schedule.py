@@ -20,10 +20,12 @@ _print = threading.Lock()
 
 @dataclass
 class Flow:
-    """What a flow thread's calls carry: its log label, its run kind and its rank."""
+    """What a flow thread's calls carry: its log label, its run kind and its rank. Calls of
+    the same rank go in the order of their flows."""
     label: str
     step: str = ""
     rank: int = CHAIN
+    order: int = 0
 
 
 def flow():
@@ -73,7 +75,7 @@ def call(function, argument, what, build, deck=None):
         raise RuntimeError(f"a call on build folder {build} inside a schedule of {_state['build']}")
     current = flow()
     task = pool_module.Task(function, argument, current.label, current.step)
-    return Call(pool_module._in_worker, task, what=what, rank=current.rank, deck=deck)
+    return Call(pool_module._in_worker, task, what=what, rank=(current.rank, current.order), deck=deck)
 
 
 def together(functions):
@@ -83,7 +85,7 @@ def together(functions):
     results, errors = [None] * len(functions), [None] * len(functions)
 
     def body(index, function):
-        _local.flow = Flow(parent.label, parent.step, parent.rank)
+        _local.flow = Flow(parent.label, parent.step, parent.rank, parent.order)
         try:
             results[index] = function()
         except BaseException as err:
@@ -130,8 +132,9 @@ class Counts:
 # A SCHEDULE
 
 def run_flows(flows, build, count=None):
-    """Every flow, a (label, function) pair, in its own thread on one pool of count workers.
-    Returns each flow's result or the exception that ended it, and a record of the schedule."""
+    """Every flow, a (label, function) pair, in its own thread on one pool of count workers; of
+    two calls of one rank, the call of the flow listed first goes first. Returns each flow's
+    result or the exception that ended it, and a record of the schedule."""
     if running():
         raise RuntimeError("a schedule is already running in this process")
     build = Path(build)
@@ -145,7 +148,7 @@ def run_flows(flows, build, count=None):
     outcomes = [None] * len(flows)
 
     def body(index, label, function):
-        _local.flow = Flow(label)
+        _local.flow = Flow(label, order=index)
         try:
             outcomes[index] = function()
         except BaseException as err:

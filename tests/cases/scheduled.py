@@ -113,3 +113,7 @@ def fake_points_die_once(task):
 def load_and_pid(task):
     executor.note({"load": True})
     return os.getpid()
+
+
+def never_starts(slot, folder):
+    os._exit(4)
