@@ -13,11 +13,15 @@ REPORT = ROOT / "reports" / "benchmark.md"
 GOAL = 1.1
 
 # Earlier full builds on 8 cores with NADIR_JOBS=8: make lib one cell at a time on a clean
-# clone of 7a62fed, as the issue that asked for one schedule gives it, and the first run of
-# this benchmark, before a disable arc's transition runs were read from its enable arc's.
+# clone of 7a62fed, as the issue that asked for one schedule gives it; the first run of this
+# benchmark, before a disable arc's transition runs were read from its enable arc's; and a run
+# that started the cells with the largest tables first, which left the current searches of
+# the output cells to run alone at the end.
 EARLIER = ({"build": "one cell at a time, 7a62fed", "wall_s": 3139.0, "analysis_s": 16375.0, "workers": 8},
            {"build": "one schedule, 04902d4 (2026-12-21)", "wall_s": 2197.0, "analysis_s": 16270.0,
-            "workers": 8, "points": 14858, "cached": 80, "transients": 15384})
+            "workers": 8, "points": 14858, "cached": 80, "transients": 15384},
+           {"build": "one schedule, largest tables first, 513695f (2026-12-21)", "wall_s": 2500.0,
+            "analysis_s": 17070.0, "workers": 8, "points": 13714, "cached": 1224, "transients": 14185})
 
 # run kinds by the step of the flow and the kind of the job
 NAMES = {("arc pass", "arc"): "arc pass", ("arc pass", "disable"): "arc pass, disable arcs",

@@ -78,8 +78,7 @@ def build_cells(pairs, build=None, record_path=None):
         record = produce.cell_tables(cell, corner, tables_path(corner.name, cell.name, build), ready)
         write_liberty(corner, cell, record, build=build)
 
-    # the longest chains of passes start first, so that the last cell to end is a short one
-    order = sorted(range(len(found)), key=lambda index: -produce.largest_table(found[index][1], found[index][0]))
+    order = sorted(range(len(found)), key=lambda index: produce.start_order(found[index][1], found[index][0]))
     flows = [(f"cell-{found[index][0].name}-{found[index][1].name}",
               partial(flow, *found[index], prepared[index])) for index in order]
     outcomes, record = schedule.run_flows(flows, build)

@@ -57,15 +57,17 @@ def prepare(cell, corner):
     return rules, conductors
 
 
-def largest_table(cell, corner):
-    """Runs of the cell's largest table with both axes at their cap, so that a build can start
-    the cells with the longest chain of refinement passes first."""
+def start_order(cell, corner):
+    """Sort key that starts first the cells with the longest chains of steps that wait on each
+    other: a cell with a current search (its secant steps and toggle run follow the limits),
+    then the cell with the largest table. A wide table keeps every worker busy at the end of a
+    build, and a chain of single runs does not."""
     largest = 0
     for arc in cell.arcs:
         grid = config.load_grid(cell.name, corner.name, arc.related)
         cap = grid.max_points or config.load_refine().max_points
         largest = max(largest, cap * cap * len(arc.sides) * len(runs_of(arc)))
-    return largest
+    return (not input_stamp.has_branches(cell), -largest)
 
 
 def arc_tables(cell, corner, arc):

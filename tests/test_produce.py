@@ -130,11 +130,13 @@ def test_typed_rows_in_config():
 
 
 def test_longest_chains_start_first():
-    cells = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadInOut4mA", "sg13g2_IOPadIn"]
-    sizes = {(corner, cell): produce.largest_table(config.cell(cell), config.corner(corner))
-             for corner in (TYPICAL, "typ_1p2V_1p8V_25C") for cell in cells}
-    # 22 points an axis on the input pad at 1.8 V, 20 at 3.3 V, a disable arc's two runs on 12 x 12
-    assert sizes[("typ_1p2V_1p8V_25C", "sg13g2_IOPadIn")] == 22 * 22
-    assert sizes[(TYPICAL, "sg13g2_IOPadIn")] == 20 * 20
-    assert sizes[(TYPICAL, "sg13g2_IOPadInOut4mA")] == 2 * 12 * 12
-    assert sizes[(TYPICAL, "sg13g2_IOPadOut4mA")] == 12 * 12
+    names = [(corner, cell) for corner in (TYPICAL, "typ_1p2V_1p8V_25C")
+             for cell in ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadInOut4mA")]
+    keys = {name: produce.start_order(config.cell(name[1]), config.corner(name[0])) for name in names}
+    # a disable arc's two runs on 12 x 12, one run on 12 x 12, 22 and 20 points an axis on the input pad
+    assert keys[(TYPICAL, "sg13g2_IOPadInOut4mA")] == (False, -2 * 12 * 12)
+    assert keys[(TYPICAL, "sg13g2_IOPadOut4mA")] == (False, -12 * 12)
+    assert keys[("typ_1p2V_1p8V_25C", "sg13g2_IOPadIn")] == (True, -22 * 22)
+    assert keys[(TYPICAL, "sg13g2_IOPadIn")] == (True, -20 * 20)
+    assert [cell for _, cell in sorted(names, key=keys.get)] == ["sg13g2_IOPadInOut4mA"] * 2 + \
+        ["sg13g2_IOPadOut4mA"] * 2 + ["sg13g2_IOPadIn"] * 2

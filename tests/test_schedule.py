@@ -193,7 +193,7 @@ def test_second_death_names_the_point(build):
     [error] = outcomes
     assert isinstance(error, WorkerDied)
     assert str(error).startswith("made-up arc c2p->pad at point (0.2, 1.0, 'rise'): the worker running it "
-                                 "died 2 times (exit code 3)")
+                                 "died 2 times (exit code -9)")
     assert record["replaced"] == 2
 
 
@@ -290,3 +290,28 @@ def test_dry_run_of_lib_builds_nothing(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "nadir_load.cli build --from-list build/requests/lib" in done.stdout
     assert not (copy / "build" / "requests").exists() and not (copy / "build" / "lib").exists()
+
+
+@pytest.mark.parametrize("chain", [False, True])
+def test_own_deck_taken_across_flows_of_one_class(tmp_path, chain):
+    # a worker holding deck b takes flow 1's bulk call on it before flow 0's, but a chain call
+    # on another deck goes before both
+    log, marker = tmp_path / "order", tmp_path / "marker"
+    calls = [("bulk flow 0 deck a", (schedule.BULK, 0), "deck a"), ("bulk flow 1 deck b", (schedule.BULK, 1), "deck b")]
+    if chain:
+        calls.append(("chain flow 1 deck c", (schedule.CHAIN, 1), "deck c"))
+    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
+    try:
+        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), deck="deck b"))
+        futures = [workers.submit(Call(scheduled.append, (str(log), name), rank=rank, deck=deck))
+                   for name, rank, deck in calls]
+        marker.write_text("")
+        held.result()
+        for future in futures:
+            future.result()
+    finally:
+        workers.shutdown()
+    expected = ["bulk flow 1 deck b", "bulk flow 0 deck a"]
+    if chain:
+        expected = ["chain flow 1 deck c", "bulk flow 0 deck a", "bulk flow 1 deck b"]
+    assert log.read_text().split("\n")[:-1] == expected

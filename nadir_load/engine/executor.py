@@ -23,8 +23,8 @@ class PoolClosed(RuntimeError):
 
 class Call:
     """One call to run on a worker, function(argument), with what it is for the messages.
-    Calls of lower rank go first; among the calls of the best rank a worker takes one on
-    the deck it already holds."""
+    Calls of lower rank go first, but a worker takes a call on the deck it already holds
+    from any rank of the best class (the rank's first figure)."""
 
     def __init__(self, function, argument, what="", rank=0, deck=None):
         self.function, self.argument, self.what, self.deck = function, argument, what, deck
@@ -288,16 +288,23 @@ class WorkerPool(Executor):
                                                         f"({type(err).__name__}: {err})"))
 
     def _take(self, worker):
-        """The first call of the best rank, on the worker's own deck if one is queued."""
+        """A call on the worker's own deck from the best class of rank (the rank's first
+        figure), the first such in rank order; else the first call of the best rank."""
         with self._lock:
             while True:
-                ranks = [rank for rank, entries in self._queue.items() if entries]
+                ranks = sorted(rank for rank, entries in self._queue.items() if entries)
                 if not ranks:
                     return None
-                entries = self._queue[min(ranks)]
-                index = next((number for number, entry in enumerate(entries)
-                              if worker.deck is not None and entry.call.deck == worker.deck), 0)
-                entry = entries.pop(index)
+                found = None
+                if worker.deck is not None:
+                    for rank in [rank for rank in ranks if rank[0] == ranks[0][0]]:
+                        entries = self._queue[rank]
+                        index = next((number for number, entry in enumerate(entries)
+                                      if entry.call.deck == worker.deck), None)
+                        if index is not None:
+                            found = entries.pop(index)
+                            break
+                entry = found or self._queue[ranks[0]].pop(0)
                 if entry.deaths or entry.future.set_running_or_notify_cancel():
                     return entry
 

@@ -1,4 +1,5 @@
 import os
+import signal
 from pathlib import Path
 
 import numpy as np
@@ -46,13 +47,13 @@ def die_once(marker):
     if not Path(marker).exists():
         Path(marker).write_text("")
         executor.note({"point": "first try"})
-        os._exit(3)
+        os.kill(os.getpid(), signal.SIGKILL)
     return os.getpid()
 
 
 def die_always(label):
     executor.note({"point": label})
-    os._exit(3)
+    os.kill(os.getpid(), signal.SIGKILL)
 
 
 # POINTS THAT REACH THE CACHE
@@ -106,7 +107,7 @@ def fake_points_die_once(task):
     answer = fake_points(values)
     if not Path(marker).exists():
         Path(marker).write_text("")
-        os._exit(3)
+        os.kill(os.getpid(), signal.SIGKILL)
     return answer
 
 

@@ -44,7 +44,7 @@ The charts give the peak crosstalk and the line delay of a core net between two 
 |---|---|
 | config/ | corners, cells, table grids, load-limit rules, interconnect settings |
 | decks/ | SPICE deck templates, one per measurement kind |
-| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), engine (libngspice session, pool, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), interconnect (ITF reader, field solution, coupled lines, transfer curve, segments, chart), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
+| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), bench (the benchmark of a full build), engine (libngspice session, worker pool and its executor, the schedule of a build, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), interconnect (ITF reader, field solution, coupled lines, transfer curve, segments, chart), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
 | scripts/ | one-off studies whose reports are in reports/ |
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configuration, the locked limits and the pending list |
