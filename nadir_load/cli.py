@@ -94,8 +94,8 @@ def build_cells(pairs, build=None, record_path=None):
                              + "".join(traceback.format_exception(outcome)).rstrip())
     if record_path is not None:
         record_path.parent.mkdir(parents=True, exist_ok=True)
-        record_path.write_text(json.dumps(dict(record, cells=[f"{c}/{x}" for c, x in pairs], failed=failed),
-                                          indent=1))
+        named = [f"{corner}/{cell}" for corner, cell in pairs]
+        record_path.write_text(json.dumps(dict(record, cells=named, failed=failed), indent=1))
     if failed:
         raise BuildError(f"{len(failed)} of {len(pairs)} cells failed and are not written: {', '.join(failed)}")
     return record

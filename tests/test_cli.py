@@ -56,3 +56,30 @@ def test_liberty_from_committed_library(build, capsys):
     committed = ROOT / "lib" / TYPICAL / f"{CELL}.lib"
     ours = read_cell(path.read_text(), CELL, path)
     assert ours["arcs"] == read_cell(committed.read_text(), CELL, committed)["arcs"]
+
+
+# BUILD
+
+@pytest.mark.parametrize("argv, said", [
+    (["build", f"{TYPICAL}/{CELL}", f"{TYPICAL}/{CELL}"], f"{TYPICAL}/{CELL} is named twice"),
+    (["build", CELL], f"'{CELL}' is not CORNER/CELL"),
+    (["build", f"{TYPICAL}/{CELL}/pad"], f"'{TYPICAL}/{CELL}/pad' is not CORNER/CELL"),
+    (["build", "nokit_typ/" + CELL], "unknown corner 'nokit_typ'"),
+])
+def test_build_refuses_bad_names(build, capsys, argv, said):
+    assert cli.main(argv) == 2
+    assert said in capsys.readouterr().err
+    assert not any(build.iterdir())
+
+
+def test_build_list_missing(build, tmp_path, capsys):
+    assert cli.main(["build", "--from-list", str(tmp_path / "requests")]) == 2
+    assert "no such list of cells" in capsys.readouterr().err
+
+
+def test_build_of_an_empty_list_runs_nothing(build, tmp_path, capsys):
+    listed = tmp_path / "requests"
+    listed.write_text("")
+    assert cli.main(["build", "--from-list", str(listed)]) == 0
+    assert capsys.readouterr().err == ""
+    assert [path.name for path in build.iterdir()] == ["requests"]

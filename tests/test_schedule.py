@@ -60,7 +60,8 @@ def test_chain_goes_ahead_of_bulk(tmp_path):
     workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
     try:
         held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), rank=schedule.CHAIN))
-        bulk = [workers.submit(Call(scheduled.append, (str(log), f"bulk {index}"), rank=schedule.BULK)) for index in range(3)]
+        bulk = [workers.submit(Call(scheduled.append, (str(log), f"bulk {index}"), rank=schedule.BULK))
+                for index in range(3)]
         chain = workers.submit(Call(scheduled.append, (str(log), "chain"), rank=schedule.CHAIN))
         marker.write_text("")
         assert held.result() == "seen"

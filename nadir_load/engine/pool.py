@@ -15,7 +15,6 @@ from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine.cache import Cache, CacheError, code_digest, included_files, osdi_files, point_key
 from nadir_load.engine import executor
 from nadir_load.engine import session as session_module
-from nadir_load.engine.executor import Call
 from nadir_load.engine.session import SimulationError
 from nadir_load.kit import spiceinit
 
