@@ -379,8 +379,8 @@ The choices of the one schedule that the plan leaves open (an executor of our ow
    * - S4
      - The rank counted the calls made by each thread, and the threads of together() inherited neither it nor the run kind, so a cell's limit searches and current steps would queue behind every other cell's first pass and run alone at the end.
      - major
-     - The rank is set by the step, not counted: the first pass of a table is bulk, and every later pass, the capacitance, the limit searches and the current steps go ahead of it. together() threads take the flow's label, step and rank. A bisection still runs inside one worker, step after step, as a single call, so its next step starts as soon as the last ends, on the deck that the worker holds.
-     - tests/test_schedule.py (a chain call goes ahead of queued bulk calls; together() keeps the flow)
+     - The rank is set by the step, not counted: the first pass of a table is bulk, and every later pass, the capacitance, the limit searches and the current steps go ahead of it. Within each class the calls of the cell started first go first, and the cells with a current search start first, the input pads last. together() threads take the flow's label, step, rank and order. A bisection still runs inside one worker, step after step, as a single call, so its next step starts as soon as the last ends, on the deck that the worker holds.
+     - tests/test_schedule.py (a chain call goes ahead of queued bulk calls; the first listed flow goes first; together() keeps the flow); tests/test_produce.py (the longest chains start first); reports/benchmark.md
    * - S5
      - A request file left by an interrupted make could add cells, two goals under make -j could share it, a make -n lib could run the build if the sub-make and the build shared a line, and fresh and currentchecks could build the sample cells alone while the schedule built them.
      - major
