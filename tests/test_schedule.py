@@ -54,38 +54,32 @@ def test_neither_flow_waits_for_the_others_pass(build, tmp_path, slow_first):
     assert record["replaced"] == 0
 
 
-def test_chain_goes_ahead_of_bulk(tmp_path):
-    # one worker, held by a first call while a bulk pass and a chain step queue behind it
+def run_order(tmp_path, calls, rank=schedule.CHAIN, deck=None):
+    """The order in which one worker runs calls (name, rank, deck) that queue while a first call
+    at rank on deck holds it."""
     log, marker = tmp_path / "order", tmp_path / "marker"
     workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
     try:
-        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), rank=schedule.CHAIN))
-        bulk = [workers.submit(Call(scheduled.append, (str(log), f"bulk {index}"), rank=schedule.BULK))
-                for index in range(3)]
-        chain = workers.submit(Call(scheduled.append, (str(log), "chain"), rank=schedule.CHAIN))
+        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), rank=rank, deck=deck))
+        futures = [workers.submit(Call(scheduled.append, (str(log), name), rank=queued_rank, deck=queued_deck))
+                   for name, queued_rank, queued_deck in calls]
         marker.write_text("")
         assert held.result() == "seen"
-        for future in bulk + [chain]:
+        for future in futures:
             future.result()
     finally:
         workers.shutdown()
-    assert log.read_text().split("\n")[:-1] == ["chain", "bulk 0", "bulk 1", "bulk 2"]
+    return log.read_text().split("\n")[:-1]
+
+
+def test_chain_goes_ahead_of_bulk(tmp_path):
+    calls = [(f"bulk {index}", schedule.BULK, None) for index in range(3)] + [("chain", schedule.CHAIN, None)]
+    assert run_order(tmp_path, calls) == ["chain", "bulk 0", "bulk 1", "bulk 2"]
 
 
 def test_worker_takes_its_own_deck_first(tmp_path):
-    log, marker = tmp_path / "order", tmp_path / "marker"
-    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
-    try:
-        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), deck="deck a"))
-        others = [workers.submit(Call(scheduled.append, (str(log), name), deck=deck))
-                  for name, deck in (("b 1", "deck b"), ("a 1", "deck a"), ("b 2", "deck b"), ("a 2", "deck a"))]
-        marker.write_text("")
-        held.result()
-        for future in others:
-            future.result()
-    finally:
-        workers.shutdown()
-    assert log.read_text().split("\n")[:-1] == ["a 1", "a 2", "b 1", "b 2"]
+    calls = [(name, 0, f"deck {name[0]}") for name in ("b 1", "a 1", "b 2", "a 2")]
+    assert run_order(tmp_path, calls, 0, "deck a") == ["a 1", "a 2", "b 1", "b 2"]
 
 
 def test_worker_retired_after_its_loads(tmp_path):
@@ -108,20 +102,9 @@ def test_small_call_starts_one_worker(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("submitted", [(1, 0), (0, 1)])
 def test_first_listed_flow_goes_first(tmp_path, submitted):
-    # one worker, held while the bulk passes of two flows queue, in either order
-    log, marker = tmp_path / "order", tmp_path / "marker"
-    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
-    try:
-        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS)))
-        futures = [workers.submit(Call(scheduled.append, (str(log), f"flow {order}"), rank=(schedule.BULK, order)))
-                   for order in submitted for _ in range(2)]
-        marker.write_text("")
-        held.result()
-        for future in futures:
-            future.result()
-    finally:
-        workers.shutdown()
-    assert log.read_text().split("\n")[:-1] == ["flow 0", "flow 0", "flow 1", "flow 1"]
+    # the bulk passes of two flows queue in either order
+    calls = [(f"flow {order}", (schedule.BULK, order), None) for order in submitted for _ in range(2)]
+    assert run_order(tmp_path, calls) == ["flow 0", "flow 0", "flow 1", "flow 1"]
 
 
 def test_calls_carry_the_flow_order(build):
@@ -297,22 +280,9 @@ def test_dry_run_of_lib_builds_nothing(tmp_path):
 def test_own_deck_taken_across_flows_of_one_class(tmp_path, chain):
     # a worker holding deck b takes flow 1's bulk call on it before flow 0's, but a chain call
     # on another deck goes before both
-    log, marker = tmp_path / "order", tmp_path / "marker"
     calls = [("bulk flow 0 deck a", (schedule.BULK, 0), "deck a"), ("bulk flow 1 deck b", (schedule.BULK, 1), "deck b")]
-    if chain:
-        calls.append(("chain flow 1 deck c", (schedule.CHAIN, 1), "deck c"))
-    workers = WorkerPool(1, scheduled.settle, (str(tmp_path),))
-    try:
-        held = workers.submit(Call(scheduled.wait_for, (str(marker), POLLS), deck="deck b"))
-        futures = [workers.submit(Call(scheduled.append, (str(log), name), rank=rank, deck=deck))
-                   for name, rank, deck in calls]
-        marker.write_text("")
-        held.result()
-        for future in futures:
-            future.result()
-    finally:
-        workers.shutdown()
     expected = ["bulk flow 1 deck b", "bulk flow 0 deck a"]
     if chain:
+        calls.append(("chain flow 1 deck c", (schedule.CHAIN, 1), "deck c"))
         expected = ["chain flow 1 deck c", "bulk flow 0 deck a", "bulk flow 1 deck b"]
-    assert log.read_text().split("\n")[:-1] == expected
+    assert run_order(tmp_path, calls, deck="deck b") == expected
