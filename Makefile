@@ -34,7 +34,7 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments chart bench test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments charts heldout-sample bench test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -135,9 +135,14 @@ wirecheck: | venv
 segments: | venv
 	$(PY) -m nadir_load.interconnect.segments
 
-# the first chart: sg13g2_inv_1 on Metal2 over the length and spacing grid, sweep in build/charts
-chart: | venv
-	$(PY) -m nadir_load.interconnect.chart --victim sg13g2_inv_1 --layer Metal2
+# every chart driver on every layer over the grid and the held-out points: sweeps in build/charts,
+# charts/laws.csv, the pictures in charts/ and reports/charts.md
+charts: | venv
+	$(PY) -m nadir_load.interconnect.charts
+
+# CI's chart sample: the held-out points of its drivers run afresh against charts/laws.csv
+heldout-sample: | venv
+	$(PY) -m nadir_load.interconnect.charts --sample
 
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search
@@ -170,7 +175,7 @@ test: venv
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test wirecheck netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
+ci: test wirecheck heldout-sample netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
 	signoff run signoff/nadir_io.toml
 
 clean:

@@ -368,18 +368,19 @@ def run_all(jobs, build=None, done=None):
     return results
 
 
-def run_calls(function, tasks, build=None, what=None, deck=None):
+def run_calls(function, tasks, build=None, what=None, deck=None, done=None):
     """function(task) for every task on the schedule's pool, in order; each worker runs its tasks
     in its own session and folder, so a call may run jobs with run_job. what(task) names a task
-    in messages and deck(task) names the deck it runs, so that a worker holding it is chosen."""
+    in messages and deck(task) names the deck it runs, so that a worker holding it is chosen;
+    done(result) as each ends."""
     from nadir_load.engine import schedule
     build = schedule.build_folder(build)
     if not tasks:
         return []
     if not schedule.running():
-        return schedule.alone(lambda: run_calls(function, tasks, build, what, deck), build, len(tasks))
+        return schedule.alone(lambda: run_calls(function, tasks, build, what, deck, done), build, len(tasks))
     name = getattr(function, "__name__", "call")
     calls = [schedule.call(function, task, what(task) if what else f"{name} {index}", build,
                            deck(task) if deck else None)
              for index, task in enumerate(tasks)]
-    return _gather(schedule.pool(), calls)
+    return _gather(schedule.pool(), calls, done)

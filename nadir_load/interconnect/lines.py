@@ -18,6 +18,7 @@ LINES = ("left", "victim", "right")
 AGGRESSORS = ("left", "right")
 DIRECTIONS = ("rise", "fall")    # crosstalk: the aggressors' edge; the victim sits at the other rail
 EDGES = ("rise", "fall")         # delay: the victim's far-end edge
+NEIGHBOURS = ("quiet", "with", "against")   # delay: aggressors held low, or switching with or against the victim
 CELL_PORTS = ("A", "VDD", "VSS")
 
 START = 0.1e-9                   # input edges start here, after the operating point
@@ -373,20 +374,30 @@ def crosstalk_point(settings, lines, direction, step_scale=1):
                   max(victim.drive_ohm, aggressor.drive_ohm), step_scale)
 
 
-def delay_point(settings, lines, edge, step_scale=1):
-    """The victim switching alone, with both aggressors held low by their drivers."""
+def delay_point(settings, lines, edge, step_scale=1, neighbours="quiet"):
+    """The victim switching, with both aggressors held low by their drivers (quiet), or with both
+    switching at the same instant so that their far ends move with the victim's or against it."""
     if edge not in EDGES:
         raise ValueError(f"edge {edge!r} is neither rise nor fall")
+    if neighbours not in NEIGHBOURS:
+        raise ValueError(f"neighbours {neighbours!r} is not one of {', '.join(NEIGHBOURS)}")
     victim, aggressor = settings.driver(lines.victim), settings.driver(lines.aggressor)
     rising = edge == "rise"
     vdd = settings.vdd
-    low = input_level(aggressor, False, vdd)
     shape = (input_level(victim, not rising, vdd), input_level(victim, rising, vdd))
-    shapes = {"left": (low, low), "right": (low, low), "victim": shape}
     measured = {"input": "in_victim", "near": node("victim", 0), "far": far("victim", lines),
-                "rising": rising, "input_rising": shape[1] > shape[0]}
-    return _point(settings, lines, ("delay", edge), shapes, measured, victim.drive_ohm, victim.drive_ohm,
-                  step_scale)
+                "rising": rising, "input_rising": shape[1] > shape[0], "neighbours": neighbours}
+    if neighbours == "quiet":
+        low = input_level(aggressor, False, vdd)
+        shapes = {"left": (low, low), "right": (low, low), "victim": shape}
+        return _point(settings, lines, ("delay", edge), shapes, measured, victim.drive_ohm, victim.drive_ohm,
+                      step_scale)
+    along = rising if neighbours == "with" else not rising
+    moving = (input_level(aggressor, not along, vdd), input_level(aggressor, along, vdd))
+    shapes = {"left": moving, "right": moving, "victim": shape}
+    measured.update(aggressors=[far(line, lines) for line in AGGRESSORS], aggressor_final=vdd if along else 0.0)
+    return _point(settings, lines, ("delay", edge, neighbours), shapes, measured,
+                  min(victim.drive_ohm, aggressor.drive_ohm), max(victim.drive_ohm, aggressor.drive_ohm), step_scale)
 
 
 def crosstalk_job(settings, lines, directions=DIRECTIONS, step_scale=1):
@@ -395,9 +406,11 @@ def crosstalk_job(settings, lines, directions=DIRECTIONS, step_scale=1):
                options=decks.OPTIONS)
 
 
-def delay_job(settings, lines, edges=EDGES, step_scale=1):
+def delay_job(settings, lines, edges=EDGES, step_scale=1, neighbours=("quiet",)):
+    """Delay points of every neighbour state, each with every edge, in that order."""
     return Job(name=lines.name, kind="line_delay", deck=deck(settings, lines), template="decks/coupled_lines.sp",
-               points=[delay_point(settings, lines, edge, step_scale) for edge in edges],
+               points=[delay_point(settings, lines, edge, step_scale, state) for state in neighbours
+                       for edge in edges],
                options=decks.OPTIONS)
 
 
@@ -414,12 +427,17 @@ def excursion(time, value, start):
     return float(offsets[index])
 
 
-def crossing(time, value, level, rising, what):
-    """The one crossing of level, which must run in the wanted direction."""
+def crossing(time, value, level, rising, what, last=False):
+    """The one crossing of level, which must run in the wanted direction. With last, a node that
+    coupling pushes back across the level may cross it more than once, and the figure is its last
+    crossing, which must run in the wanted direction, as a timing tool takes the last crossing."""
     at, direction = waveform.crossings(time, value, level)
-    if len(at) != 1 or direction[0] != (1 if rising else -1):
-        raise waveform.WaveformError(f"{what}: {len(at)} crossings of {level:.4g} V, wanted one "
-                                     f"{'rising' if rising else 'falling'}")
+    wanted = 1 if rising else -1
+    if last and len(at) and direction[-1] == wanted:
+        return float(at[-1])
+    if len(at) != 1 or direction[0] != wanted:
+        raise waveform.WaveformError(f"{what}: {len(at)} crossings of {level:.4g} V, wanted "
+                                     f"{'a last' if last else 'one'} {'rising' if rising else 'falling'}")
     return float(at[0])
 
 
@@ -485,7 +503,7 @@ class LineDelayKind(LineKind):
 
     def vectors(self, point):
         c = point.context
-        return [c["input"], c["near"], c["far"]]
+        return [c["input"], c["near"], c["far"]] + list(c.get("aggressors", ()))
 
     def measure(self, data, point):
         c = point.context
@@ -494,14 +512,20 @@ class LineDelayKind(LineKind):
         end = float(np.interp(c["stop"], time, data[c["far"]]))
         if abs(end - final) > EDGE_SETTLE * vdd:
             raise Unsettled(f"victim far end at {end:.4g} V at {c['stop']:.4g} s, wanted {final:g} V")
+        for name in c.get("aggressors", ()):
+            end = float(np.interp(c["stop"], time, data[name]))
+            if abs(end - c["aggressor_final"]) > EDGE_SETTLE * vdd:
+                raise Unsettled(f"aggressor far end {name} at {end:.4g} V at {c['stop']:.4g} s, "
+                                f"wanted {c['aggressor_final']:g} V")
+        switching = c.get("neighbours", "quiet") != "quiet"
         after = time >= START
         time = time[after]
         half = DELAY_SHARE * vdd
         started = crossing(time, data[c["input"]][after], half, c["input_rising"], "driver input")
-        near = crossing(time, data[c["near"]][after], half, rising, "driver output")
+        near = crossing(time, data[c["near"]][after], half, rising, "driver output", switching)
         far_end = data[c["far"]][after]
-        arrived = crossing(time, far_end, half, rising, "far end")
-        low, high = (crossing(time, far_end, share * vdd, rising, "far end") for share in SLEW_SHARES)
+        arrived = crossing(time, far_end, half, rising, "far end", switching)
+        low, high = (crossing(time, far_end, share * vdd, rising, "far end", switching) for share in SLEW_SHARES)
         return {"line_delay_ps": (arrived - near) * 1e12, "stage_delay_ps": (arrived - started) * 1e12,
                 "slew_ps": abs(high - low) * 1e12}
 

@@ -39,6 +39,15 @@ class Field:
 
 
 @dataclass(frozen=True)
+class Laws:
+    window_lengths: int          # least number of grid lengths in a window
+    crosstalk_fit_pct: float     # of vdd, at a fit point of the window
+    crosstalk_gate_pct: float    # of vdd, at a held-out point inside the window
+    delay_share: float           # of the simulated delay
+    delay_floor_ps: float        # a delay miss passes within the larger of the two
+
+
+@dataclass(frozen=True)
 class Interconnect:
     corner: str
     mos: str
@@ -55,6 +64,9 @@ class Interconnect:
     receiver: str
     ramp_ps: float
     segments: dict
+    laws: Laws = None
+    heldout: tuple = ()          # (length, spacing) pairs in um, off the grid in both axes
+    sample: tuple = ()           # drivers of CI's chart sample, on every layer
 
     def driver(self, name):
         if name not in self.drivers:
@@ -146,7 +158,8 @@ def _driver(path, name, entry):
 def load(path=PATH):
     path = Path(path)
     data = _read(path)
-    tables = _tables(path, data, ("corner", "wire", "field", "drivers", "receiver", "input", "segments"))
+    tables = _tables(path, data, ("corner", "wire", "field", "drivers", "receiver", "input", "segments", "laws",
+                                  "heldout"))
 
     corner = tables["corner"]
     name, mos = corner.text("name"), corner.text("mos")
@@ -208,6 +221,61 @@ def load(path=PATH):
     segments = {layer: segment_table.number(layer, *SEGMENT_RANGE, whole=True) for layer in layers}
     segment_table.done()
 
+    law_table = tables["laws"]
+    laws = Laws(window_lengths=law_table.number("window_lengths", 3, len(lengths), whole=True),
+                crosstalk_fit_pct=law_table.number("crosstalk_fit_pct", 0.01, 50.0),
+                crosstalk_gate_pct=law_table.number("crosstalk_gate_pct", 0.01, 50.0),
+                delay_share=law_table.number("delay_share", 1e-4, 0.5),
+                delay_floor_ps=law_table.number("delay_floor_ps", 0.0, 1000.0))
+    law_table.done()
+
+    heldout_table = tables["heldout"]
+    heldout = _heldout(heldout_table, "points", lengths, spacings)
+    sample = heldout_table.get("sample")
+    if not isinstance(sample, list) or not sample or not all(isinstance(name, str) for name in sample):
+        raise ConfigError(f"{heldout_table.where('sample')}: needs a list of driver names")
+    for name in sample:
+        if name not in drivers:
+            raise ConfigError(f"{heldout_table.where('sample')}: {name!r} is not a driver of [drivers]")
+    if len(set(sample)) != len(sample):
+        raise ConfigError(f"{heldout_table.where('sample')}: a driver is named twice")
+    heldout_table.done()
+
     return Interconnect(corner=name, mos=mos, vdd=vdd, temp=temp, itf=itf, layers=tuple(layers), width_um=width,
                         spacing_um=spacings, length_um=lengths, field=field, netlist=netlist, drivers=drivers,
-                        receiver=receiver, ramp_ps=ramp, segments=segments)
+                        receiver=receiver, ramp_ps=ramp, segments=segments, laws=laws, heldout=heldout,
+                        sample=tuple(sample))
+
+
+# a held-out value closer than this share to a grid value would test the fit on its own points
+OFF_GRID = 0.01
+
+
+def _heldout(table, key, lengths, spacings):
+    """(length, spacing) pairs strictly between grid points in both axes, with at least one pair in
+    the last interval of each axis."""
+    values = table.get(key)
+    where = table.where(key)
+    if not isinstance(values, list) or not values:
+        raise ConfigError(f"{where}: needs a list of [length_um, spacing_um] pairs")
+    points = []
+    for value in values:
+        if (not isinstance(value, list) or len(value) != 2 or
+                any(isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item)
+                    for item in value)):
+            raise ConfigError(f"{where}: {value!r} is not a pair of finite numbers")
+        point = (float(value[0]), float(value[1]))
+        for item, axis, name in ((point[0], lengths, "length"), (point[1], spacings, "spacing")):
+            if not axis[0] < item < axis[-1]:
+                raise ConfigError(f"{where}: {value!r} has its {name} outside the grid, {axis[0]:g} to {axis[-1]:g}")
+            near = min(axis, key=lambda grid: abs(math.log(item / grid)))
+            if abs(math.log(item / near)) < OFF_GRID:
+                raise ConfigError(f"{where}: {value!r} has its {name} on the grid value {near:g}")
+        if point in points:
+            raise ConfigError(f"{where}: {value!r} stands twice")
+        points.append(point)
+    if not any(length > lengths[-2] for length, _ in points):
+        raise ConfigError(f"{where}: no point in the last length interval, {lengths[-2]:g} to {lengths[-1]:g}")
+    if not any(spacing > spacings[-2] for _, spacing in points):
+        raise ConfigError(f"{where}: no point in the last spacing interval, {spacings[-2]:g} to {spacings[-1]:g}")
+    return tuple(points)

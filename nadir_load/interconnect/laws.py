@@ -1,0 +1,315 @@
+import csv
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import lmfit
+import numpy as np
+
+CROSSTALK = "crosstalk"
+DELAY = {"delay_rise": "rise", "delay_fall": "fall"}     # law -> edge of the far end
+LAWS = (CROSSTALK,) + tuple(DELAY)
+PARAMETERS = {CROSSTALK: ("a1", "a0", "b1", "b0"), "delay_rise": ("t0", "k1", "k2"), "delay_fall": ("t0", "k1", "k2")}
+UNITS = {CROSSTALK: "pct_vdd", "delay_rise": "of_bound", "delay_fall": "of_bound"}
+OHM_FF_PS = 1e-3                  # ohm times fF in ps
+
+COLUMNS = ("driver", "layer", "law", "claimed", "window_from_um", "window_to_um", "a1_v", "a0_v", "b1_v", "b0_v",
+           "t0_ps", "k1", "k2", "rd_ohm", "r_ohm_per_um", "worst_fit", "worst_heldout", "error_unit")
+COEFFICIENT_COLUMNS = {"a1": "a1_v", "a0": "a0_v", "b1": "b1_v", "b0": "b0_v", "t0": "t0_ps", "k1": "k1", "k2": "k2"}
+
+
+class LawError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One simulated figure of a law: the larger crosstalk peak of the two directions in V, or a
+    quiet-neighbour stage delay in ps, with the victim's total capacitance per um at its spacing."""
+    length_um: float
+    spacing_um: float
+    value: float
+    capacitance_ff_per_um: float = 0.0
+
+
+@dataclass(frozen=True)
+class Bound:
+    """A miss passes within pct_vdd of vdd (crosstalk), or within the larger of share of the
+    simulated delay and floor_ps (delay)."""
+    pct_vdd: float = 0.0
+    share: float = 0.0
+    floor_ps: float = 0.0
+
+    def limit(self, law, value, vdd):
+        if law == CROSSTALK:
+            return self.pct_vdd / 100 * vdd
+        return max(self.share * abs(value), self.floor_ps)
+
+
+@dataclass(frozen=True)
+class Law:
+    driver: str
+    layer: str
+    law: str
+    claimed: bool
+    window: tuple                 # (first, last) length of the window, or of the best run when not claimed
+    coefficients: dict
+    rd_ohm: float = 0.0
+    r_ohm_per_um: float = 0.0
+    worst_fit: float = math.nan   # in error_unit
+    worst_heldout: float = math.nan
+
+    @property
+    def name(self):
+        return f"{self.driver}/{self.layer}/{self.law}"
+
+    def value(self, length_um, spacing_um, capacitance_ff_per_um=0.0):
+        """The law's crosstalk peak in V or stage delay in ps."""
+        row = terms(self.law, length_um, spacing_um, capacitance_ff_per_um, self.rd_ohm, self.r_ohm_per_um)
+        return float(np.dot(row, [self.coefficients[name] for name in PARAMETERS[self.law]]))
+
+    def inside(self, length_um):
+        return self.window[0] <= length_um <= self.window[1]
+
+
+# FORMS
+
+def terms(law, length_um, spacing_um, capacitance_ff_per_um=0.0, rd_ohm=0.0, r_ohm_per_um=0.0):
+    """The row of the law's linear form at one point, in the order of PARAMETERS."""
+    if law == CROSSTALK:
+        ln_length, ln_spacing = math.log(length_um), math.log(spacing_um)
+        return [ln_spacing * ln_length, ln_length, ln_spacing, 1.0]
+    if law in DELAY:
+        wire = capacitance_ff_per_um * length_um
+        return [1.0, rd_ohm * wire * OHM_FF_PS, r_ohm_per_um * wire * length_um * OHM_FF_PS]
+    raise LawError(f"unknown law {law!r}")
+
+
+def fit(law, samples, rd_ohm=0.0, r_ohm_per_um=0.0):
+    """Least-squares coefficients of the law over the samples, with lmfit from the linear solution."""
+    names = PARAMETERS[law]
+    if len(samples) < len(names):
+        raise LawError(f"{law}: {len(samples)} points for {len(names)} coefficients")
+    matrix = np.array([terms(law, sample.length_um, sample.spacing_um, sample.capacitance_ff_per_um, rd_ohm,
+                             r_ohm_per_um) for sample in samples])
+    values = np.array([sample.value for sample in samples])
+    start = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    parameters = lmfit.Parameters()
+    for name, guess in zip(names, start):
+        parameters.add(name, value=float(guess))
+
+    def residual(trial):
+        return matrix @ np.array([trial[name].value for name in names]) - values
+
+    result = lmfit.minimize(residual, parameters, method="leastsq")
+    if not result.success:
+        raise LawError(f"{law}: the fit did not converge: {result.message}")
+    return {name: float(result.params[name].value) for name in names}
+
+
+def misses(law, coefficients, samples, bound, vdd, rd_ohm=0.0, r_ohm_per_um=0.0):
+    """(sample, law value, miss, miss over its limit) for every sample."""
+    trial = Law("", "", law, True, (0.0, math.inf), coefficients, rd_ohm, r_ohm_per_um)
+    found = []
+    for sample in samples:
+        predicted = trial.value(sample.length_um, sample.spacing_um, sample.capacitance_ff_per_um)
+        miss = predicted - sample.value
+        found.append((sample, predicted, miss, abs(miss) / bound.limit(law, sample.value, vdd)))
+    return found
+
+
+def in_unit(law, ratio, bound):
+    """A miss over its limit in the law's error unit: % of vdd for crosstalk, the ratio itself for delay."""
+    return ratio * bound.pct_vdd if law == CROSSTALK else ratio
+
+
+# WINDOWS
+
+@dataclass(frozen=True)
+class Run:
+    first: int
+    last: int
+    coefficients: dict
+    worst: float                  # largest miss over its limit at a fit point
+
+    @property
+    def width(self):
+        return self.last - self.first + 1
+
+
+def runs(law, samples, lengths, least, bound, vdd, rd_ohm=0.0, r_ohm_per_um=0.0):
+    """Every run of at least least consecutive grid lengths, fitted on its own points."""
+    found = []
+    for first in range(len(lengths)):
+        for last in range(first + least - 1, len(lengths)):
+            points = [sample for sample in samples if lengths[first] <= sample.length_um <= lengths[last]]
+            coefficients = fit(law, points, rd_ohm, r_ohm_per_um)
+            worst = max(ratio for *_, ratio in misses(law, coefficients, points, bound, vdd, rd_ohm, r_ohm_per_um))
+            found.append(Run(first, last, coefficients, worst))
+    return found
+
+
+def choose(candidates, least):
+    """(run, claimed): the widest run whose fit misses no point past its limit, of equally wide
+    runs the one with the smaller worst miss, then the one at shorter lengths; with none, the
+    run of least lengths with the smallest worst miss, not claimed."""
+    passing = [run for run in candidates if run.worst <= 1.0]
+    if passing:
+        return min(passing, key=lambda run: (-run.width, run.worst, run.first)), True
+    shortest = [run for run in candidates if run.width == least]
+    if not shortest:
+        raise LawError(f"no run of {least} lengths to choose from")
+    return min(shortest, key=lambda run: (run.worst, run.first)), False
+
+
+def check_grid(samples, lengths, spacings, what):
+    """Every (length, spacing) of the grid exactly once."""
+    seen = {}
+    for sample in samples:
+        key = (sample.length_um, sample.spacing_um)
+        if key in seen:
+            raise LawError(f"{what}: L = {key[0]:g} um, S = {key[1]:g} um stands twice")
+        if not all(math.isfinite(number) for number in (sample.value, sample.capacitance_ff_per_um)):
+            raise LawError(f"{what}: L = {key[0]:g} um, S = {key[1]:g} um is not a finite figure")
+        seen[key] = sample
+    for length in lengths:
+        for spacing in spacings:
+            if (length, spacing) not in seen:
+                raise LawError(f"{what}: no point at L = {length:g} um, S = {spacing:g} um")
+    if len(seen) != len(lengths) * len(spacings):
+        raise LawError(f"{what}: {len(seen) - len(lengths) * len(spacings)} points off the grid")
+
+
+def fit_law(driver, layer, law, samples, lengths, spacings, settings, rd_ohm=0.0, r_ohm_per_um=0.0):
+    """The law of one driver and layer, with its window, from the grid samples."""
+    check_grid(samples, lengths, spacings, f"{driver}/{layer}/{law}")
+    bound = fit_bound(law, settings.laws)
+    candidates = runs(law, samples, lengths, settings.laws.window_lengths, bound, settings.vdd, rd_ohm, r_ohm_per_um)
+    run, claimed = choose(candidates, settings.laws.window_lengths)
+    return Law(driver, layer, law, claimed, (lengths[run.first], lengths[run.last]), run.coefficients, rd_ohm,
+               r_ohm_per_um, in_unit(law, run.worst, bound))
+
+
+def fit_bound(law, rules):
+    return Bound(pct_vdd=rules.crosstalk_fit_pct) if law == CROSSTALK else Bound(share=rules.delay_share,
+                                                                                   floor_ps=rules.delay_floor_ps)
+
+
+def gate_bound(law, rules):
+    return Bound(pct_vdd=rules.crosstalk_gate_pct) if law == CROSSTALK else Bound(share=rules.delay_share,
+                                                                                    floor_ps=rules.delay_floor_ps)
+
+
+# HELD-OUT CHECK
+
+@dataclass(frozen=True)
+class Verdict:
+    law: Law
+    sample: Sample
+    predicted: float
+    miss: float                   # law less simulation, V or ps
+    ratio: float                  # miss over its limit
+    inside: bool
+
+    @property
+    def failed(self):
+        return self.law.claimed and self.inside and self.ratio > 1.0
+
+
+def held_out(law, samples, settings):
+    """A verdict for every held-out sample of the law's driver and layer. A claimed law with no
+    held-out point inside its window cannot be checked, which is an error."""
+    bound = gate_bound(law.law, settings.laws)
+    verdicts = [Verdict(law, sample, predicted, miss, ratio, law.inside(sample.length_um))
+                for sample, predicted, miss, ratio in misses(law.law, law.coefficients, samples, bound, settings.vdd,
+                                                             law.rd_ohm, law.r_ohm_per_um)]
+    if law.claimed and not any(verdict.inside for verdict in verdicts):
+        raise LawError(f"{law.name}: no held-out point lies in its window, {law.window[0]:g} um to "
+                       f"{law.window[1]:g} um, so the law cannot be checked")
+    return verdicts
+
+
+def worst_inside(law, verdicts, settings):
+    """The largest miss inside the window in the law's error unit, NaN when none lies inside."""
+    inside = [verdict.ratio for verdict in verdicts if verdict.inside]
+    if not inside:
+        return math.nan
+    return in_unit(law.law, max(inside), gate_bound(law.law, settings.laws))
+
+
+# LAWS FILE
+
+def _number(value):
+    return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.6g}"
+
+
+def write(laws, path, first_line):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# {first_line}\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for law in laws:
+            row = dict.fromkeys(COLUMNS, "")
+            row.update(driver=law.driver, layer=law.layer, law=law.law, claimed="yes" if law.claimed else "no",
+                       window_from_um=f"{law.window[0]:g}", window_to_um=f"{law.window[1]:g}",
+                       rd_ohm=_number(law.rd_ohm) if law.law in DELAY else "",
+                       r_ohm_per_um=_number(law.r_ohm_per_um) if law.law in DELAY else "",
+                       worst_fit=_number(law.worst_fit), worst_heldout=_number(law.worst_heldout),
+                       error_unit=UNITS[law.law])
+            for name, value in law.coefficients.items():
+                row[COEFFICIENT_COLUMNS[name]] = f"{value:.9g}"
+            writer.writerow(row)
+
+
+def _float(row, name, where, empty=False):
+    text = row.get(name)
+    if text is None:
+        raise LawError(f"{where}: no column {name}")
+    if text == "" and empty:
+        return math.nan
+    try:
+        value = float(text)
+    except ValueError:
+        raise LawError(f"{where}: {name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise LawError(f"{where}: {name} = {text!r} is not finite")
+    return value
+
+
+def read(path):
+    """Laws by (driver, layer, law); every coefficient of a law must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise LawError(f"{path}: missing (run make charts)")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != COLUMNS:
+        raise LawError(f"{path}: columns are not {', '.join(COLUMNS)}")
+    found = {}
+    for number, row in enumerate(reader, start=2):
+        where = f"{path}: row {number - 1}"
+        if row["law"] not in LAWS:
+            raise LawError(f"{where}: unknown law {row['law']!r}")
+        if row["claimed"] not in ("yes", "no"):
+            raise LawError(f"{where}: claimed = {row['claimed']!r} is neither yes nor no")
+        law = row["law"]
+        coefficients = {name: _float(row, COEFFICIENT_COLUMNS[name], where) for name in PARAMETERS[law]}
+        window = (_float(row, "window_from_um", where), _float(row, "window_to_um", where))
+        if not 0 < window[0] < window[1]:
+            raise LawError(f"{where}: the window {window[0]:g} um to {window[1]:g} um is not a rising pair")
+        extra = {}
+        if law in DELAY:
+            extra = {"rd_ohm": _float(row, "rd_ohm", where), "r_ohm_per_um": _float(row, "r_ohm_per_um", where)}
+        key = (row["driver"], row["layer"], law)
+        if key in found:
+            raise LawError(f"{where}: {'/'.join(key)} stands twice")
+        found[key] = Law(row["driver"], row["layer"], law, row["claimed"] == "yes", window, coefficients,
+                         worst_fit=_float(row, "worst_fit", where),
+                         worst_heldout=_float(row, "worst_heldout", where, empty=True), **extra)
+    return found
+
+
+def with_heldout(law, worst):
+    return replace(law, worst_heldout=worst)
