@@ -28,6 +28,8 @@ def test_project_file():
     assert set(wire.segments) == set(wire.layers)
     assert wire.driver("sg13g2_buf_16").output == "X"
     assert wire.driver("sg13g2_inv_1").inverting
+    assert (wire.corner, wire.mos, wire.vdd, wire.temp) == ("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
+    assert wire.sample == ("sg13g2_inv_1", "sg13g2_buf_16") and len(wire.heldout) == 10
 
 
 def test_grid_follows_its_log_steps():
@@ -110,3 +112,47 @@ def test_layer_named_twice(tmp_path):
 def test_unknown_driver():
     with pytest.raises(ConfigError, match="unknown driver 'sg13g2_inv_3'"):
         settings.load().driver("sg13g2_inv_3")
+
+
+# HELD-OUT POINTS AND LAWS
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[64.6, 0.264]", "[83.4, 0.264]", "on the grid value 83.4"),
+    ("[64.6, 0.264]", "[64.6, 0.333]", "on the grid value 0.333"),
+    ("[64.6, 0.264]", "[64.6, 0.3315]", "on the grid value 0.333"),
+    ("[64.6, 0.264]", "[40.0, 0.264]", "length outside the grid"),
+    ("[64.6, 0.264]", "[64.6, 2.2]", "spacing outside the grid"),
+    ("[64.6, 0.264]", "[64.6, nan]", "not a pair of finite numbers"),
+    ("[64.6, 0.264]", "[64.6]", "not a pair of finite numbers"),
+    ("[64.6, 0.264]", "[107.7, 0.419]", "stands twice"),
+    ("[3871.3, 1.052], [3871.3, 1.668]", "[2320.8, 1.668]", "last length interval"),
+    ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', 'sample = ["sg13g2_inv_1", "nokit_inv_1"]', "not a driver"),
+    ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', 'sample = ["sg13g2_inv_1", "sg13g2_inv_1"]', "named twice"),
+    ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', "sample = []", "needs a list"),
+    ("window_lengths = 3", "window_lengths = 2", "window_lengths: 2 lies outside"),
+    ("crosstalk_gate_pct = 2.0", "crosstalk_gate_pct = nan", "crosstalk_gate_pct"),
+    ("delay_floor_ps = 2.0", "delay_floor_ps = 2.0\nfloor = 1", "unknown key floor"),
+])
+def test_bad_heldout_and_law_entries_are_refused(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=message):
+        load_text(tmp_path, replaced(old, new))
+
+
+def test_a_list_without_the_last_spacing_interval_is_refused(tmp_path):
+    text = replaced("[3871.3, 1.052], [3871.3, 1.668]", "[3871.3, 1.052]").replace("[500.0, 1.668]", "[500.0, 1.052]")
+    with pytest.raises(ConfigError, match="last spacing interval"):
+        load_text(tmp_path, text)
+
+
+def test_a_point_just_off_the_grid_is_taken(tmp_path):
+    # 1.2% from a grid length in log, past the 1% that counts as on it
+    wire = load_text(tmp_path, replaced("[64.6, 0.264]", "[84.41, 0.264]"))
+    assert wire.heldout[0] == (84.41, 0.264)
+
+
+def test_missing_law_and_heldout_tables_are_refused(tmp_path):
+    for table in ("[laws]", "[heldout]"):
+        head, tail = TEXT.split(table)
+        text = head + tail.split("\n[", 1)[1].join(["\n[", ""]) if "\n[" in tail else head
+        with pytest.raises(ConfigError, match=f"missing table \\{table[:-1]}"):
+            load_text(tmp_path, text)

@@ -232,11 +232,11 @@ def load(path=PATH):
     heldout_table = tables["heldout"]
     heldout = _heldout(heldout_table, "points", lengths, spacings)
     sample = heldout_table.get("sample")
-    if not isinstance(sample, list) or not sample or not all(isinstance(name, str) for name in sample):
+    if not isinstance(sample, list) or not sample or not all(isinstance(driver, str) for driver in sample):
         raise ConfigError(f"{heldout_table.where('sample')}: needs a list of driver names")
-    for name in sample:
-        if name not in drivers:
-            raise ConfigError(f"{heldout_table.where('sample')}: {name!r} is not a driver of [drivers]")
+    for driver in sample:
+        if driver not in drivers:
+            raise ConfigError(f"{heldout_table.where('sample')}: {driver!r} is not a driver of [drivers]")
     if len(set(sample)) != len(sample):
         raise ConfigError(f"{heldout_table.where('sample')}: a driver is named twice")
     heldout_table.done()

@@ -1,0 +1,259 @@
+import math
+
+import pytest
+
+from nadir_load.interconnect import laws
+from nadir_load.interconnect import settings as settings_module
+from nadir_load.interconnect.laws import Bound, Law, LawError, Run, Sample
+
+LENGTHS = (50.0, 83.4, 139.1, 232.1, 387.1)
+SPACINGS = (0.21, 0.527, 2.1)
+VDD = 1.2
+# made-up crosstalk coefficients in V, of the size the sweeps give
+NOISE = {"a1": -0.03, "a0": 0.07, "b1": 0.05, "b0": -0.2}
+DELAY = {"t0": 30.0, "k1": 0.7, "k2": 0.4}
+CAPACITANCE = {0.21: 0.27, 0.527: 0.16, 2.1: 0.09}     # fF/um
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return settings_module.load()
+
+
+def noise_samples(offsets=None):
+    """The crosstalk law's own values on the grid, with a miss in V added where offsets names one."""
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (1.0, 1e4), NOISE)
+    offsets = offsets or {}
+    return [Sample(length, spacing, law.value(length, spacing) + offsets.get((length, spacing), 0.0))
+            for length in LENGTHS for spacing in SPACINGS]
+
+
+def delay_samples(offsets=None, rd=3000.0, r=0.44):
+    law = Law("d", "Metal2", "delay_rise", True, (1.0, 1e4), DELAY, rd, r)
+    offsets = offsets or {}
+    return [Sample(length, spacing, law.value(length, spacing, CAPACITANCE[spacing]) +
+                   offsets.get((length, spacing), 0.0), CAPACITANCE[spacing])
+            for length in LENGTHS for spacing in SPACINGS]
+
+
+# FORMS
+
+def test_crosstalk_law_against_a_hand_calculation():
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (50.0, 5000.0), {"a1": -0.4659, "a0": 0.1757, "b1": 3.1585,
+                                                                      "b0": -1.1873})
+    # the thesis's own law at S = 0.4 um and L = 5000 um, by hand:
+    # a = -0.4659 ln 0.4 + 0.1757 = 0.602600, b = 3.1585 ln 0.4 - 1.1873 = -4.081404,
+    # a ln 5000 + b = 0.602600 * 8.517193 - 4.081404 = 1.051055 V
+    assert law.value(5000.0, 0.4) == pytest.approx(1.051055, abs=2e-6)
+
+
+def test_delay_law_against_a_hand_calculation():
+    law = Law("d", "Metal2", "delay_fall", True, (50.0, 5000.0), {"t0": 25.0, "k1": 0.6, "k2": 0.4}, 1500.0, 0.44)
+    # C L = 0.2 fF/um * 1000 um = 200 fF; Rd C L = 1500 * 200 = 300000 ohm fF = 300 ps;
+    # r C L^2 = 0.44 * 200 * 1000 = 88000 ohm fF = 88 ps; t = 25 + 0.6 * 300 + 0.4 * 88 = 240.2 ps
+    assert law.value(1000.0, 0.5, 0.2) == pytest.approx(240.2)
+
+
+def test_unknown_law_is_refused():
+    with pytest.raises(LawError, match="unknown law"):
+        laws.terms("noise", 100.0, 0.21)
+
+
+@pytest.mark.parametrize("law, samples, wanted", [(laws.CROSSTALK, noise_samples, NOISE),
+                                                  ("delay_rise", delay_samples, DELAY)])
+def test_fit_returns_the_coefficients_of_exact_points(law, samples, wanted):
+    found = laws.fit(law, samples(), 3000.0, 0.44)
+    for name, value in wanted.items():
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-9)
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(LawError, match="2 points for 4 coefficients"):
+        laws.fit(laws.CROSSTALK, noise_samples()[:2])
+
+
+# BOUNDS
+
+def test_delay_bound_is_the_larger_of_share_and_floor():
+    bound = Bound(share=0.05, floor_ps=2.0)
+    assert bound.limit("delay_rise", 100.0, VDD) == pytest.approx(5.0)
+    assert bound.limit("delay_rise", 20.0, VDD) == pytest.approx(2.0)
+    assert Bound(pct_vdd=1.5).limit(laws.CROSSTALK, 0.3, VDD) == pytest.approx(0.018)
+
+
+# WINDOWS
+
+def test_a_fit_point_at_1_51_percent_of_vdd_leaves_no_window_and_1_49_claims_all(settings):
+    def fitted(pct):
+        # one point pushed up and its neighbour down by pct of vdd; the least-squares fit spreads
+        # the miss, so the offset is scaled until the worst miss is the wanted share
+        offsets = {(LENGTHS[2], SPACINGS[0]): pct / 100 * VDD, (LENGTHS[2], SPACINGS[1]): -pct / 100 * VDD}
+        return laws.runs(laws.CROSSTALK, noise_samples(offsets), LENGTHS, 3, Bound(pct_vdd=1.5), VDD)
+
+    scale = {}
+    for pct in (3.0,):
+        worst = max(run.worst for run in fitted(pct)) * 1.5
+        scale[pct] = worst / pct
+    # the whole run holds the worst miss over its points; find offsets giving 1.49% and 1.51% on it
+    whole = [run for run in fitted(3.0) if run.width == len(LENGTHS)][0]
+    per_offset = whole.worst * 1.5 / 3.0
+    for pct, claimed in ((1.49, True), (1.51, False)):
+        runs = fitted(pct / per_offset)
+        wide = [run for run in runs if run.width == len(LENGTHS)][0]
+        assert wide.worst * 1.5 == pytest.approx(pct, abs=1e-6)
+        chosen, _ = laws.choose(runs, 3)
+        assert (chosen.width == len(LENGTHS)) == claimed
+
+
+def test_two_grid_lengths_are_never_a_window():
+    # only the first two lengths follow the law; every run of three misses badly
+    offsets = {(length, spacing): (0.1 if index % 2 else -0.1) * (index >= 2)
+               for index, length in enumerate(LENGTHS) for spacing in SPACINGS}
+    runs = laws.runs(laws.CROSSTALK, noise_samples(offsets), LENGTHS, 3, Bound(pct_vdd=1.5), VDD)
+    assert min(run.width for run in runs) == 3
+    chosen, claimed = laws.choose(runs, 3)
+    assert not claimed and chosen.width == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_widest_passing_run_wins_in_both_orders(order):
+    candidates = [Run(0, 2, {}, 0.2), Run(1, 5, {}, 0.9), Run(0, 3, {}, 0.5), Run(2, 9, {}, 1.01)][::order]
+    chosen, claimed = laws.choose(candidates, 3)
+    assert claimed and (chosen.first, chosen.last) == (1, 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_widths_go_to_the_smaller_miss_then_the_shorter_lengths(order):
+    candidates = [Run(0, 3, {}, 0.7), Run(2, 5, {}, 0.4), Run(4, 7, {}, 0.4)][::order]
+    chosen, _ = laws.choose(candidates, 3)
+    assert (chosen.first, chosen.last) == (2, 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_with_no_passing_run_the_best_three_lengths_are_reported_unclaimed(order):
+    candidates = [Run(0, 2, {}, 1.8), Run(3, 5, {}, 1.3), Run(0, 5, {}, 1.2)][::order]
+    chosen, claimed = laws.choose(candidates, 3)
+    assert not claimed and (chosen.first, chosen.last) == (3, 5)
+
+
+def test_a_delay_law_with_an_exact_sweep_is_claimed_over_the_whole_grid(settings):
+    law = laws.fit_law("sg13g2_inv_1", "Metal2", "delay_rise", delay_samples(), LENGTHS, SPACINGS, settings, 3000.0,
+                       0.44)
+    assert law.claimed and law.window == (LENGTHS[0], LENGTHS[-1])
+    assert law.worst_fit == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_sweep_with_a_missing_point_is_refused(settings):
+    samples = noise_samples()
+    with pytest.raises(LawError, match="no point at L = 139.1 um, S = 0.527 um"):
+        laws.fit_law("d", "Metal2", laws.CROSSTALK, [sample for sample in samples
+                                                     if (sample.length_um, sample.spacing_um) != (139.1, 0.527)],
+                     LENGTHS, SPACINGS, settings)
+    with pytest.raises(LawError, match="stands twice"):
+        laws.fit_law("d", "Metal2", laws.CROSSTALK, samples + samples[:1], LENGTHS, SPACINGS, settings)
+    with pytest.raises(LawError, match="not a finite figure"):
+        laws.fit_law("d", "Metal2", laws.CROSSTALK, samples[:-1] + [Sample(387.1, 2.1, math.nan)], LENGTHS,
+                     SPACINGS, settings)
+
+
+# HELD-OUT CHECK
+
+def held(law, length, miss):
+    """A held-out sample whose simulated figure lies miss below the law."""
+    capacitance = 0.2
+    return Sample(length, 0.4, law.value(length, 0.4, capacitance) - miss, capacitance)
+
+
+@pytest.mark.parametrize("pct, failed", [(1.99, False), (2.01, True)])
+def test_a_crosstalk_miss_just_past_2_percent_fails(settings, pct, failed):
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (100.0, 1000.0), NOISE)
+    [verdict] = laws.held_out(law, [held(law, 500.0, pct / 100 * settings.vdd)], settings)
+    assert verdict.inside and verdict.failed == failed
+
+
+@pytest.mark.parametrize("miss_ps, failed", [(4.9, False), (5.1, True), (1.9, False), (2.1, True)])
+def test_a_delay_miss_just_past_5_percent_or_2_ps_fails(settings, miss_ps, failed):
+    law = Law("d", "Metal2", "delay_rise", True, (10.0, 10000.0), DELAY, 3000.0, 0.44)
+    length = 300.0 if miss_ps > 3 else 15.0
+    sample = held(law, length, miss_ps)
+    if miss_ps > 3:
+        # a delay of exactly 100 ps, so 5% is 5 ps
+        sample = Sample(length, 0.4, 100.0, (100.0 + miss_ps - DELAY["t0"]) /
+                        (DELAY["k1"] * 3000.0 * length * 1e-3 + DELAY["k2"] * 0.44 * length ** 2 * 1e-3))
+    else:
+        assert sample.value < 40.0    # under 40 ps the 2 ps floor is the bound
+    [verdict] = laws.held_out(law, [sample], settings)
+    assert verdict.miss == pytest.approx(miss_ps)
+    assert verdict.failed == failed
+
+
+def test_points_outside_the_window_and_unclaimed_laws_never_fail(settings):
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (100.0, 1000.0), NOISE)
+    far = held(law, 3000.0, 0.5)
+    near = held(law, 500.0, 0.0)
+    verdicts = laws.held_out(law, [far, near], settings)
+    assert [verdict.inside for verdict in verdicts] == [False, True]
+    assert not any(verdict.failed for verdict in verdicts)
+    unclaimed = Law("d", "Metal2", laws.CROSSTALK, False, (100.0, 1000.0), NOISE)
+    assert not any(verdict.failed for verdict in laws.held_out(unclaimed, [held(law, 500.0, 0.5)], settings))
+
+
+def test_a_claimed_law_with_no_held_out_point_in_its_window_cannot_be_checked(settings):
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (100.0, 1000.0), NOISE)
+    with pytest.raises(LawError, match="cannot be checked"):
+        laws.held_out(law, [held(law, 3000.0, 0.0)], settings)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_held_out_miss_inside_is_taken_in_both_orders(settings, order):
+    law = Law("d", "Metal2", laws.CROSSTALK, True, (100.0, 1000.0), NOISE)
+    samples = [held(law, 200.0, 0.006), held(law, 800.0, -0.018), held(law, 3000.0, 0.05)][::order]
+    verdicts = laws.held_out(law, samples, settings)
+    assert laws.worst_inside(law, verdicts, settings) == pytest.approx(1.5)
+
+
+# LAWS FILE
+
+def written(tmp_path):
+    found = [Law("sg13g2_inv_1", "Metal2", laws.CROSSTALK, True, (139.1, 1077.2), NOISE, worst_fit=1.2,
+                 worst_heldout=0.8),
+             Law("sg13g2_inv_1", "Metal2", "delay_rise", False, (50.0, 139.1), DELAY, 3000.0, 0.44, 1.4)]
+    path = tmp_path / "laws.csv"
+    laws.write(found, path, "Generated by a test")
+    return found, path
+
+
+def test_laws_file_round_trip(tmp_path):
+    found, path = written(tmp_path)
+    assert path.read_text().startswith("# Generated by a test\n")
+    back = laws.read(path)
+    assert back[("sg13g2_inv_1", "Metal2", laws.CROSSTALK)] == found[0]
+    delay = back[("sg13g2_inv_1", "Metal2", "delay_rise")]
+    assert not delay.claimed and math.isnan(delay.worst_heldout)
+    assert delay.value(500.0, 0.3, 0.2) == pytest.approx(found[1].value(500.0, 0.3, 0.2))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("-0.03,", ",", "a1_v = '' is not a number"),
+    ("30,", "thirty,", "t0_ps = 'thirty' is not a number"),
+    (",yes,", ",maybe,", "neither yes nor no"),
+    (",crosstalk,", ",noise,", "unknown law"),
+    ("139.1,1077.2", "1077.2,139.1", "not a rising pair"),
+    ("3000,0.44", "3000,", "r_ohm_per_um = '' is not a number"),
+])
+def test_garbled_laws_file_is_refused(tmp_path, old, new, message):
+    _, path = written(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LawError, match=message):
+        laws.read(path)
+
+
+def test_missing_laws_file_and_columns_are_refused(tmp_path):
+    with pytest.raises(LawError, match="missing"):
+        laws.read(tmp_path / "none.csv")
+    _, path = written(tmp_path)
+    path.write_text(path.read_text().replace("a1_v,", "", 1))
+    with pytest.raises(LawError, match="columns are not"):
+        laws.read(path)
