@@ -29,7 +29,7 @@ def test_project_file():
     assert wire.driver("sg13g2_buf_16").output == "X"
     assert wire.driver("sg13g2_inv_1").inverting
     assert (wire.corner, wire.mos, wire.vdd, wire.temp) == ("typ_1p20V_25C", "mos_tt", 1.2, 25.0)
-    assert wire.sample == ("sg13g2_inv_1", "sg13g2_buf_16") and len(wire.heldout) == 10
+    assert wire.sample == ("sg13g2_inv_1", "sg13g2_buf_16")
 
 
 def test_grid_follows_its_log_steps():
@@ -116,16 +116,21 @@ def test_unknown_driver():
 
 # HELD-OUT POINTS AND LAWS
 
+LENGTHS = "lengths_um = [64.6, 107.7, 179.7, 299.7, 500.0, 834.1, 1391.3, 2320.8, 3871.3]"
+SPACINGS = "spacings_um = [0.264, 0.419, 0.664, 1.052, 1.668]"
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("[64.6, 0.264]", "[83.4, 0.264]", "on the grid value 83.4"),
-    ("[64.6, 0.264]", "[64.6, 0.333]", "on the grid value 0.333"),
-    ("[64.6, 0.264]", "[64.6, 0.3315]", "on the grid value 0.333"),
-    ("[64.6, 0.264]", "[40.0, 0.264]", "length outside the grid"),
-    ("[64.6, 0.264]", "[64.6, 2.2]", "spacing outside the grid"),
-    ("[64.6, 0.264]", "[64.6, nan]", "not a pair of finite numbers"),
-    ("[64.6, 0.264]", "[64.6]", "not a pair of finite numbers"),
-    ("[64.6, 0.264]", "[107.7, 0.419]", "stands twice"),
-    ("[3871.3, 1.052], [3871.3, 1.668]", "[2320.8, 1.668]", "last length interval"),
+    (LENGTHS, LENGTHS.replace("64.6", "83.4"), "lengths_um: 83.4 lies on the grid value 83.4"),
+    (SPACINGS, SPACINGS.replace("0.419", "0.333"), "spacings_um: 0.333 lies on the grid value 0.333"),
+    (SPACINGS, SPACINGS.replace("0.419", "0.3315"), "on the grid value 0.333"),
+    (LENGTHS, LENGTHS.replace("64.6", "40.0"), "lengths_um: values must lie within 50 to 5000"),
+    (SPACINGS, SPACINGS.replace("1.668", "2.2"), "spacings_um: values must lie within"),
+    (SPACINGS, SPACINGS.replace("1.668", "nan"), "spacings_um: nan is not a finite number"),
+    (SPACINGS, "spacings_um = [0.264]", "needs a list of at least two values"),
+    (LENGTHS, LENGTHS.replace("179.7", "107.7"), "values must rise"),
+    (LENGTHS, LENGTHS.replace(", 3871.3]", "]"), "lengths_um: no value in the last interval"),
+    (SPACINGS, SPACINGS.replace(", 1.668]", "]"), "spacings_um: no value in the last interval"),
     ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', 'sample = ["sg13g2_inv_1", "nokit_inv_1"]', "not a driver"),
     ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', 'sample = ["sg13g2_inv_1", "sg13g2_inv_1"]', "named twice"),
     ('sample = ["sg13g2_inv_1", "sg13g2_buf_16"]', "sample = []", "needs a list"),
@@ -138,15 +143,15 @@ def test_bad_heldout_and_law_entries_are_refused(tmp_path, old, new, message):
         load_text(tmp_path, replaced(old, new))
 
 
-def test_a_list_without_the_last_spacing_interval_is_refused(tmp_path):
-    text = replaced("[3871.3, 1.052], [3871.3, 1.668]", "[3871.3, 1.052]").replace("[500.0, 1.668]", "[500.0, 1.052]")
-    with pytest.raises(ConfigError, match="last spacing interval"):
-        load_text(tmp_path, text)
+def test_heldout_points_are_every_pair_of_the_two_lists():
+    wire = settings.load()
+    assert len(wire.heldout) == 9 * 5
+    assert wire.heldout[0] == (64.6, 0.264) and wire.heldout[-1] == (3871.3, 1.668)
 
 
-def test_a_point_just_off_the_grid_is_taken(tmp_path):
+def test_a_value_just_off_the_grid_is_taken(tmp_path):
     # 1.2% from a grid length in log, past the 1% that counts as on it
-    wire = load_text(tmp_path, replaced("[64.6, 0.264]", "[84.41, 0.264]"))
+    wire = load_text(tmp_path, replaced(LENGTHS, LENGTHS.replace("64.6", "84.41")))
     assert wire.heldout[0] == (84.41, 0.264)
 
 

@@ -14,6 +14,7 @@ from nadir_load.interconnect import segments
 from nadir_load.interconnect import settings as settings_module
 from nadir_load.interconnect.lines import CROSSTALK, LINE_DELAY, START, CoupledLines, WireRC
 from nadir_load.pads.waveform import WaveformError
+from nadir_load.pads.waveform import crossings as waveform_crossings
 
 # made-up wire values of the size of Metal2 at 0.21 um, for deck text and timing
 NARROW = WireRC.of(0.44, 0.0175, 0.1234, 0.0381, 0.0142)
@@ -135,6 +136,29 @@ def test_delay_inputs_switch_the_victim_with_aggressors_held_low(settings):
     assert found["victim"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 0"
     assert found["left"] == found["right"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 1.2"
     assert point.context["rising"] and not point.context["input_rising"]
+
+
+@pytest.mark.parametrize("neighbours, aggressor_input", [("with", (1.2, 0.0)), ("against", (0.0, 1.2))])
+def test_switching_neighbours_move_their_far_ends_with_or_against_the_victim(settings, neighbours, aggressor_input):
+    ramp = settings.ramp_ps * 1e-12 / 0.8
+    # an inverter victim's far end rises on a falling input; inverter aggressors moving with it do the same
+    point = lines_module.delay_point(settings, coupled("sg13g2_inv_1", "sg13g2_inv_1"), "rise", neighbours=neighbours)
+    found = shapes(point)
+    before, after = aggressor_input
+    assert found["victim"] == f"0 1.2 {START:g} 1.2 {START + ramp:g} 0"
+    assert found["left"] == found["right"] == f"0 {before:g} {START:g} {before:g} {START + ramp:g} {after:g}"
+    assert point.label == ("delay", "rise", neighbours)
+    assert point.context["aggressor_final"] == (1.2 if neighbours == "with" else 0.0)
+    # buffer aggressors take the opposite inputs for the same far-end edges
+    buffered = shapes(lines_module.delay_point(settings, coupled("sg13g2_inv_1", "sg13g2_buf_16"), "rise",
+                                               neighbours=neighbours))
+    assert buffered["left"] == f"0 {after:g} {START:g} {after:g} {START + ramp:g} {before:g}"
+
+
+def test_a_quiet_delay_point_keeps_its_label_and_an_unknown_state_is_refused(settings):
+    assert lines_module.delay_point(settings, coupled(), "fall").label == ("delay", "fall")
+    with pytest.raises(ValueError, match="neighbours 'idle'"):
+        lines_module.delay_point(settings, coupled(), "fall", neighbours="idle")
 
 
 def test_steps_come_from_the_ladder_and_windows_double(settings):
@@ -330,6 +354,56 @@ def test_delay_of_made_up_ramps(settings):
     assert figures["slew_ps"] == pytest.approx(60.0, abs=0.01)
 
 
+def bounced(time, begin, length, rising, dip=0.0):
+    """A ramp that runs past 50% and back below it before it settles, by dip of vdd."""
+    share = np.clip((time - begin) / length, 0, 1)
+    share = share - dip * np.exp(-((time - begin - 0.7 * length) / (length / 10)) ** 2)
+    return 1.2 * (share if rising else 1 - share)
+
+
+@pytest.mark.parametrize("neighbours, dip, wanted", [("against", 0.3, "last"), ("quiet", 0.3, "error"),
+                                                     ("against", 0.0, "one")])
+def test_switching_delay_takes_the_last_crossing(settings, neighbours, dip, wanted):
+    point = lines_module.delay_point(settings, coupled("sg13g2_inv_1", "sg13g2_inv_1"), "rise", neighbours=neighbours)
+    c = point.context
+    time = np.linspace(0, point.stop, 40001)
+    far_end = bounced(time, 200e-12, 100e-12, True, dip)
+    data = {"time": time, c["input"]: 1.2 - np.clip((time - START) / 25e-12, 0, 1) * 1.2,
+            c["near"]: np.clip((time - 150e-12) / 40e-12, 0, 1) * 1.2, c["far"]: far_end}
+    for name in c.get("aggressors", ()):
+        data[name] = np.full_like(time, c["aggressor_final"])
+    if wanted == "error":
+        with pytest.raises(WaveformError, match="far end: 3 crossings"):
+            LINE_DELAY.measure(data, point)
+        return
+    figures = LINE_DELAY.measure(data, point)
+    at, direction = waveform_crossings(time, far_end, 0.6)
+    assert len(at) == (3 if wanted == "last" else 1) and direction[-1] == 1
+    assert figures["line_delay_ps"] == pytest.approx((at[-1] - 170e-12) * 1e12, abs=0.01)
+
+
+def test_a_last_crossing_the_wrong_way_is_refused():
+    # a settled far end ends on its rail, so its last crossing runs the wanted way; the rule is held alone
+    time = np.linspace(0, 1e-9, 1001)
+    value = 1.2 * np.clip((time - 2e-10) / 1e-10, 0, 1) - 1.0 * np.clip((time - 5e-10) / 1e-10, 0, 1)
+    with pytest.raises(WaveformError, match="2 crossings of 0.6 V, wanted one rising"):
+        lines_module.crossing(time, value, 0.6, True, "far end")
+    with pytest.raises(WaveformError, match="2 crossings of 0.6 V, wanted a last rising"):
+        lines_module.crossing(time, value, 0.6, True, "far end", last=True)
+
+
+def test_an_unsettled_switching_aggressor_asks_for_a_longer_window(settings):
+    point = lines_module.delay_point(settings, coupled("sg13g2_inv_1", "sg13g2_inv_1"), "fall", neighbours="against")
+    c = point.context
+    time = np.linspace(0, point.stop, 2001)
+    data = {"time": time, c["input"]: np.zeros_like(time), c["near"]: np.zeros_like(time),
+            c["far"]: np.zeros_like(time)}
+    for name in c["aggressors"]:
+        data[name] = np.full_like(time, 0.9)
+    with pytest.raises(Unsettled, match="aggressor far end"):
+        LINE_DELAY.measure(data, point)
+
+
 # AGAINST A BATCH DECK
 
 def in_process(build):
@@ -347,6 +421,15 @@ def test_crosstalk_and_delay_against_batch_deck(settings, tmp_path, fresh_worker
     assert [row for row in rows if not row["agrees"]] == []
     peak = rows[0]["engine"]
     assert (peak > 0.1) if edge == "rise" else (peak < -0.1)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("neighbours", ["with", "against"])
+def test_switching_delay_against_batch_deck(settings, tmp_path, fresh_worker, neighbours):
+    lines = coupled("sg13g2_inv_1", "sg13g2_inv_1", length=1000.0, count=20)
+    rows = line_batch.check(settings, lines, in_process(tmp_path / "build"), "rise", "rise", neighbours)
+    assert [row for row in rows if not row["agrees"]] == []
+    assert rows[1]["run"] == f"delay rise {neighbours}"
 
 
 @pytest.mark.sim

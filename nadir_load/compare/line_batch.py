@@ -5,8 +5,8 @@ import tempfile
 from nadir_load.compare.meas_batch import CheckError, run_batch
 from nadir_load.config import ConfigError
 from nadir_load.interconnect import settings as settings_module
-from nadir_load.interconnect.lines import (CROSSTALK, DELAY_SHARE, LINE_DELAY, SLEW_SHARES, START, CoupledLines,
-                                           crosstalk_job, deck, delay_job, far, node)
+from nadir_load.interconnect.lines import (CROSSTALK, DELAY_SHARE, LINE_DELAY, NEIGHBOURS, SLEW_SHARES, START,
+                                           CoupledLines, crosstalk_job, deck, delay_job, far, node)
 from nadir_load.interconnect.segments import SegmentError, wire
 
 # The batch deck is the engine's netlist with the same time step, so the two differ by the
@@ -48,12 +48,15 @@ def delay_deck(settings, lines, point):
     input_edge = "rise" if point.context["input_rising"] else "fall"
     half = DELAY_SHARE * vdd
     first, last = (SLEW_SHARES if edge == "rise" else reversed(SLEW_SHARES))
+    # beside switching neighbours a node may cross a level more than once, and the figure is its last crossing
+    count = "last" if point.context.get("neighbours", "quiet") != "quiet" else "1"
     measures = [
-        f"meas tran line_delay trig v({victim_near}) val={half:g} {edge}=1 targ v({victim_far}) val={half:g} {edge}=1",
+        f"meas tran line_delay trig v({victim_near}) val={half:g} {edge}={count} "
+        f"targ v({victim_far}) val={half:g} {edge}={count}",
         f"meas tran stage_delay trig v(in_victim) val={half:g} {input_edge}=1 "
-        f"targ v({victim_far}) val={half:g} {edge}=1",
-        f"meas tran slew trig v({victim_far}) val={first * vdd:g} {edge}=1 "
-        f"targ v({victim_far}) val={last * vdd:g} {edge}=1",
+        f"targ v({victim_far}) val={half:g} {edge}={count}",
+        f"meas tran slew trig v({victim_far}) val={first * vdd:g} {edge}={count} "
+        f"targ v({victim_far}) val={last * vdd:g} {edge}={count}",
         "let line_delay_ps = line_delay * 1e12",
         "let stage_delay_ps = stage_delay * 1e12",
         "let slew_ps = slew * 1e12",
@@ -66,12 +69,14 @@ def agrees(name, engine, batch):
     return abs(engine - batch) <= max(BOUND * abs(engine), floor)
 
 
-def check(settings, lines, run, direction="rise", edge="rise"):
-    """Rows of (run, figure, engine, batch, agrees) for one crosstalk direction and one delay edge."""
+def check(settings, lines, run, direction="rise", edge="rise", neighbours="quiet"):
+    """Rows of (run, figure, engine, batch, agrees) for one crosstalk direction and one delay edge
+    beside neighbours quiet or switching with or against the victim."""
     rows = []
     for job, kind, make, names in ((crosstalk_job(settings, lines, (direction,)), CROSSTALK, crosstalk_deck,
                                     CROSSTALK_FIGURES),
-                                   (delay_job(settings, lines, (edge,)), LINE_DELAY, delay_deck, DELAY_FIGURES)):
+                                   (delay_job(settings, lines, (edge,), neighbours=(neighbours,)), LINE_DELAY,
+                                    delay_deck, DELAY_FIGURES)):
         [figures] = run([job])[0]
         point = settled_point(kind, job.points[0], figures)
         with tempfile.TemporaryDirectory() as folder:
@@ -94,6 +99,7 @@ def main(argv=None):
     parser.add_argument("--segments", type=int, default=20)
     parser.add_argument("--direction", choices=("rise", "fall"), default="rise", help="aggressors' edge")
     parser.add_argument("--edge", choices=("rise", "fall"), default="rise", help="victim's far-end edge")
+    parser.add_argument("--neighbours", choices=NEIGHBOURS, default="quiet", help="of the delay run")
     parser.add_argument("--config", default=str(settings_module.PATH))
     args = parser.parse_args(argv)
     try:
@@ -101,7 +107,7 @@ def main(argv=None):
         rc = wire(settings, args.layer, args.spacing)
         lines = CoupledLines(args.victim, args.aggressor or args.victim, args.layer, args.spacing, args.length,
                              args.segments, rc)
-        rows = check(settings, lines, run_all, args.direction, args.edge)
+        rows = check(settings, lines, run_all, args.direction, args.edge, args.neighbours)
     except (CheckError, ConfigError, SegmentError) as err:
         print(f"line_batch: {err}", file=sys.stderr)
         return 2

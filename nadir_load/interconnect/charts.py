@@ -26,9 +26,10 @@ def say(text):
 
 # WIRES
 
-def wire_figures(wire, layers, stack):
-    """(layer, spacing) -> lines.WireRC at every grid and held-out spacing, solved on worker processes."""
-    spacings = sorted(set(wire.spacing_um) | {spacing for _, spacing in wire.heldout})
+def wire_figures(wire, layers, stack, grid=True):
+    """(layer, spacing) -> lines.WireRC at every held-out spacing and, with grid, every grid
+    spacing, solved on worker processes."""
+    spacings = sorted(set(wire.spacing_um if grid else ()) | {spacing for _, spacing in wire.heldout})
     field.solve_ahead([field.wire_key(wire, layer, spacing, stack) for layer in layers for spacing in spacings])
     return {(layer, spacing): lines.WireRC.read(field.wire_rc(wire, layer, spacing, stack))
             for layer in layers for spacing in spacings}
@@ -42,15 +43,22 @@ def grid_jobs(wire, victim, layer, rc):
     return chart.jobs(wire, chart_lines)
 
 
-def heldout_jobs(wire, victim, layer, rc):
+def heldout_jobs(wire, victim, layer, rc, wanted=None):
     """Crosstalk in both directions and quiet-neighbour delay on both edges, equal aggressors, at
-    every held-out point."""
+    every held-out point; wanted((length, spacing)) may name the laws to run there, so a point
+    runs only the figures those laws need."""
     found = []
     for length, spacing in wire.heldout:
+        needed = laws_module.LAWS if wanted is None else wanted((length, spacing))
+        if not needed:
+            continue
         coupled = lines.CoupledLines(victim=victim, aggressor=victim, layer=layer, spacing_um=spacing,
                                      length_um=length, segments=wire.segments[layer], rc=rc[(layer, spacing)])
-        found.append((coupled, lines.crosstalk_job(wire, coupled)))
-        found.append((coupled, lines.delay_job(wire, coupled)))
+        if laws_module.CROSSTALK in needed:
+            found.append((coupled, lines.crosstalk_job(wire, coupled)))
+        edges = tuple(edge for law, edge in laws_module.DELAY.items() if law in needed)
+        if edges:
+            found.append((coupled, lines.delay_job(wire, coupled, edges)))
     return found
 
 
@@ -149,9 +157,10 @@ def fit_all(wire, tables, rc):
     return found
 
 
-def check_all(wire, found, heldout_tables, rc):
+def check_all(wire, found, heldout_tables, rc, every=True):
     """Every law against the held-out points of its driver and layer: the verdicts and the laws
-    with their worst held-out miss inside the window."""
+    with their worst held-out miss inside the window. With every, each held-out point must have
+    its figure; else each point inside a claimed law's window."""
     verdicts, checked = [], []
     for law in found:
         key = (law.driver, law.layer)
@@ -159,12 +168,24 @@ def check_all(wire, found, heldout_tables, rc):
             checked.append(law)
             continue
         samples = law_samples(heldout_tables[key], law.driver, law.layer, law.law, rc)
-        if len(samples) != len(wire.heldout):
-            raise laws_module.LawError(f"{law.name}: {len(samples)} held-out figures for {len(wire.heldout)} points")
-        rows = laws_module.held_out(law, samples, wire)
+        have = {(sample.length_um, sample.spacing_um) for sample in samples}
+        wanted = [point for point in wire.heldout if every or (law.claimed and law.inside(point[0]))]
+        missing = [point for point in wanted if point not in have]
+        if missing:
+            raise laws_module.LawError(f"{law.name}: no held-out figure at L = {missing[0][0]:g} um, "
+                                       f"S = {missing[0][1]:g} um ({len(missing)} of {len(wanted)} missing)")
+        rows = laws_module.held_out(law, samples, wire) if samples else []
         verdicts += rows
-        checked.append(laws_module.with_heldout(law, laws_module.worst_inside(law, rows, wire)))
+        checked.append(laws_module.worst_inside(law, rows))
     return verdicts, checked
+
+
+def inside_claims(committed, victim, layer):
+    """wanted((length, spacing)): the claimed laws of the driver and layer whose window holds the length."""
+    def wanted(point):
+        return tuple(law for law in laws_module.LAWS if committed[(victim, layer, law)].claimed
+                     and committed[(victim, layer, law)].inside(point[0]))
+    return wanted
 
 
 # REPORTS
@@ -197,21 +218,34 @@ def verdict_table(verdicts, vdd):
     return text
 
 
-def _worst(law):
-    if law.law == laws_module.CROSSTALK:
-        return f"{law.worst_fit:.2f}% of vdd", ("" if math.isnan(law.worst_heldout) else
-                                               f"{law.worst_heldout:.2f}% of vdd")
-    return f"{law.worst_fit:.2f} of bound", "" if math.isnan(law.worst_heldout) else f"{law.worst_heldout:.2f} of bound"
+def _worst(ratio, error, unit):
+    if math.isnan(ratio):
+        return "none inside"
+    return f"{ratio:.2f} ({error:+.1f} {unit})"
 
 
 def law_table(found):
-    text = ["| Driver | Layer | Law | Claimed | Window (um) | Worst fit miss | Worst held-out miss inside |",
-            "|---|---|---|---|---|---|---|"]
+    text = ["| Driver | Layer | Law | Claimed | Window (um) | Worst fit miss over its bound | "
+            "Worst held-out miss inside over its bound |", "|---|---|---|---|---|---|---|"]
     for law in found:
-        fit, held = _worst(law)
+        unit = laws_module.UNITS[law.law]
         text.append(f"| {law.driver} | {law.layer} | {law.law} | {'yes' if law.claimed else 'no'} | "
-                    f"{law.window[0]:g} to {law.window[1]:g} | {fit} | {held or 'none inside'} |")
+                    f"{law.window[0]:g} to {law.window[1]:g} | {_worst(law.worst_fit, law.fit_error, unit)} | "
+                    f"{_worst(law.worst_heldout, law.heldout_error, unit)} |")
     return text
+
+
+def write_capacitance(wire, rc, path, when):
+    """R and C per um at the grid spacings, for the delay law's C(S)."""
+    text = [f"# Generated by {COMMAND}, {when}; the field solution of reports/wire_rc.md",
+            "layer,spacing_um,r_ohm_per_um,ground_ff_per_um,coupling_ff_per_um,total_ff_per_um"]
+    for layer in wire.layers:
+        for spacing in wire.spacing_um:
+            figures = rc[(layer, spacing)]
+            text.append(f"{layer},{spacing:g},{figures.r_ohm_per_um:.6g},{figures.ground_ff_per_um:.6g},"
+                        f"{figures.coupling_ff_per_um:.6g},{figures.total_ff_per_um:.6g}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
 
 
 THESIS = {"a1": -0.4659, "a0": 0.1757, "b1": 3.1585, "b0": -1.1873}
@@ -344,17 +378,24 @@ def sample_check(wire, layers, rc, laws_path, out, build, count):
                 if (victim, layer, law) not in committed:
                     raise laws_module.LawError(f"{laws_path}: no row for {victim}/{layer}/{law}")
                 found.append(committed[(victim, layer, law)])
-    pairs_of = {(victim, layer): heldout_jobs(wire, victim, layer, rc) for victim in wire.sample for layer in layers}
-    results, record = sweep(wire, pairs_of, build, count)
+    pairs_of = {(victim, layer): heldout_jobs(wire, victim, layer, rc, inside_claims(committed, victim, layer))
+                for victim in wire.sample for layer in layers}
+    if any(pairs_of.values()):
+        results, record = sweep(wire, pairs_of, build, count)
+    else:
+        results, record = {key: [] for key in pairs_of}, None
     tables = {}
     for key, pairs in pairs_of.items():
         tables[key] = chart.rows(pairs, results[key])
         chart.write_csv(tables[key], Path(out) / f"heldout_{key[0]}_{key[1]}.csv")
-    verdicts, _ = check_all(wire, found, tables, rc)
+    verdicts, _ = check_all(wire, found, tables, rc, every=False)
+    runs = sum(len(job.points) for pairs in pairs_of.values() for _, job in pairs)
     when = f"commit {commit()}, {date.today().isoformat()}"
     text = [f"<!-- Generated by {SAMPLE_COMMAND}, {when} -->", "# Held-out check of CI's chart sample", "",
-            f"The held-out points of config/interconnect.toml, run afresh for {', '.join(wire.sample)} on "
-            f"{', '.join(layers)}, against the laws of {laws_path}. {schedule.summary(record)}.", ""]
+            f"The held-out points of config/interconnect.toml that lie inside a claimed window of "
+            f"{', '.join(wire.sample)} on {', '.join(layers)}, run afresh against the laws of {laws_path}: "
+            f"{runs} runs. A point outside every claimed window of its driver and layer is not run here; make charts "
+            f"runs them all. {schedule.summary(record) if record else 'No claimed window, so nothing ran.'}", ""]
     text += verdict_table(verdicts, wire.vdd)
     report = Path(out) / "heldout_sample.md"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -382,7 +423,8 @@ def full(wire, drivers, layers, rc, laws_path, out, pictures, reports, build, co
     found = fit_all(wire, tables, rc)
     verdicts, found = check_all(wire, found, heldout_tables, rc)
     when = f"commit {commit()}, {date.today().isoformat()}"
-    laws_module.write(found, laws_path, f"Generated by {COMMAND}, {when}")
+    laws_module.write(found, laws_path, f"Generated by {COMMAND}, {when}", wire.laws)
+    write_capacitance(wire, rc, Path(pictures) / "wire_c.csv", when)
     for (victim, layer), table in tables.items():
         plot(wire, victim, layer, table, heldout_tables[(victim, layer)], found, rc,
              Path(pictures) / f"{victim}_{layer}.png",
@@ -397,7 +439,7 @@ def full(wire, drivers, layers, rc, laws_path, out, pictures, reports, build, co
 def write_report(wire, found, verdicts, runs, record, when, reports):
     claimed = [law for law in found if law.claimed]
     text = [f"<!-- Generated by {COMMAND}, {when} -->", "# Interconnect charts", "",
-            f"Ten sg13g2_stdcell drivers on {' and '.join(wire.layers)}, three lines of {wire.width_um:g} um, "
+            f"{len(wire.drivers)} sg13g2_stdcell drivers on {' and '.join(wire.layers)}, three lines of {wire.width_um:g} um, "
             f"{len(wire.spacing_um)} spacings by {len(wire.length_um)} lengths, at {wire.corner}. Every figure is a "
             "direct transient of the coupled-line deck. The sweeps are in build/charts, the laws in charts/laws.csv "
             "and one picture for each driver and layer in charts/.", "",
@@ -406,8 +448,8 @@ def write_report(wire, found, verdicts, runs, record, when, reports):
             f"{wire.laws.crosstalk_fit_pct:g}% of vdd (crosstalk) or the larger of "
             f"{100 * wire.laws.delay_share:g}% and {wire.laws.delay_floor_ps:g} ps (delay). Held-out points inside "
             f"the window must pass {wire.laws.crosstalk_gate_pct:g}% of vdd or the larger of "
-            f"{100 * wire.laws.delay_share:g}% and {wire.laws.delay_floor_ps:g} ps. A delay miss is given over its "
-            "bound, so 1.00 lies on it.", "", "## Laws", ""]
+            f"{100 * wire.laws.delay_share:g}% and {wire.laws.delay_floor_ps:g} ps. Each miss is given over its "
+            "bound, so 1.00 lies on it, with the miss itself (law less simulation) in brackets.", "", "## Laws", ""]
     text += law_table(found)
     text += ["", "## Crosstalk coefficients beside the thesis", "",
              "dV = (a1 ln S + a0) ln L + (b1 ln S + b0) in V, with L and S in um. The thesis fitted its measured "
@@ -427,13 +469,6 @@ def write_report(wire, found, verdicts, runs, record, when, reports):
     (reports / "charts.md").write_text("\n".join(text))
 
 
-def names(chosen, known, what):
-    for name in chosen:
-        if name not in known:
-            raise ConfigError(f"unknown {what} {name!r}; config/interconnect.toml has {', '.join(known)}")
-    return tuple(chosen)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="charts", description="crosstalk and delay sweeps of the chart drivers, "
                                                                 "their laws and the held-out check")
@@ -450,8 +485,9 @@ def main(argv=None):
     try:
         wire = settings_module.load(args.config)
         stack = kit_stack(wire)
-        say(f"field solution of {' and '.join(wire.layers)} at the grid and held-out spacings")
-        rc = wire_figures(wire, wire.layers, stack)
+        say(f"field solution of {' and '.join(wire.layers)} at the {'held-out' if args.sample else 'grid and held-out'} "
+            "spacings")
+        rc = wire_figures(wire, wire.layers, stack, grid=not args.sample)
         if args.sample:
             verdicts, report = sample_check(wire, wire.layers, rc, args.laws, args.out, build, pool.workers())
         else:

@@ -10,11 +10,19 @@ CROSSTALK = "crosstalk"
 DELAY = {"delay_rise": "rise", "delay_fall": "fall"}     # law -> edge of the far end
 LAWS = (CROSSTALK,) + tuple(DELAY)
 PARAMETERS = {CROSSTALK: ("a1", "a0", "b1", "b0"), "delay_rise": ("t0", "k1", "k2"), "delay_fall": ("t0", "k1", "k2")}
-UNITS = {CROSSTALK: "pct_vdd", "delay_rise": "of_bound", "delay_fall": "of_bound"}
+UNITS = {CROSSTALK: "mV", "delay_rise": "ps", "delay_fall": "ps"}
 OHM_FF_PS = 1e-3                  # ohm times fF in ps
 
 COLUMNS = ("driver", "layer", "law", "claimed", "window_from_um", "window_to_um", "a1_v", "a0_v", "b1_v", "b0_v",
-           "t0_ps", "k1", "k2", "rd_ohm", "r_ohm_per_um", "worst_fit", "worst_heldout", "error_unit")
+           "t0_ps", "k1", "k2", "rd_ohm", "r_ohm_per_um", "fit_bound", "worst_fit_of_bound", "worst_fit_error",
+           "gate_bound", "worst_heldout_of_bound", "worst_heldout_error", "error_unit")
+FORMS = ("crosstalk: dV (V) = (a1 ln S + a0) ln L + b1 ln S + b0, L and S in um, the larger peak of the two "
+         "directions with equal aggressors",
+         "delay_rise, delay_fall: t (ps) = t0 + k1 x1 + k2 x2, x1 = Rd C(S) L / 1000 and x2 = r C(S) L^2 / 1000 in ps, "
+         "C(S) the victim's total capacitance in fF/um from the field solution at S (charts/wire_c.csv at the grid "
+         "spacings), the quiet-neighbour stage delay of that far-end edge",
+         "a law holds only from window_from_um to window_to_um, and only where claimed is yes; errors are law less "
+         "simulation at the point of the largest miss over its bound, in error_unit")
 COEFFICIENT_COLUMNS = {"a1": "a1_v", "a0": "a0_v", "b1": "b1_v", "b0": "b0_v", "t0": "t0_ps", "k1": "k1", "k2": "k2"}
 
 
@@ -56,8 +64,10 @@ class Law:
     coefficients: dict
     rd_ohm: float = 0.0
     r_ohm_per_um: float = 0.0
-    worst_fit: float = math.nan   # in error_unit
-    worst_heldout: float = math.nan
+    worst_fit: float = math.nan         # largest miss at a fit point over its bound
+    fit_error: float = math.nan         # that miss, in mV or ps
+    worst_heldout: float = math.nan     # largest miss at a held-out point inside the window over its bound
+    heldout_error: float = math.nan
 
     @property
     def name(self):
@@ -118,9 +128,13 @@ def misses(law, coefficients, samples, bound, vdd, rd_ohm=0.0, r_ohm_per_um=0.0)
     return found
 
 
-def in_unit(law, ratio, bound):
-    """A miss over its limit in the law's error unit: % of vdd for crosstalk, the ratio itself for delay."""
-    return ratio * bound.pct_vdd if law == CROSSTALK else ratio
+def in_unit(law, miss):
+    """A miss in the law's error unit: mV for crosstalk, ps for delay."""
+    return 1000 * miss if law == CROSSTALK else miss
+
+
+def bound_text(law, bound):
+    return f"{bound.pct_vdd:g}% of vdd" if law == CROSSTALK else f"{100 * bound.share:g}% or {bound.floor_ps:g} ps"
 
 
 # WINDOWS
@@ -131,6 +145,7 @@ class Run:
     last: int
     coefficients: dict
     worst: float                  # largest miss over its limit at a fit point
+    error: float = math.nan       # that miss, law less simulation
 
     @property
     def width(self):
@@ -144,8 +159,9 @@ def runs(law, samples, lengths, least, bound, vdd, rd_ohm=0.0, r_ohm_per_um=0.0)
         for last in range(first + least - 1, len(lengths)):
             points = [sample for sample in samples if lengths[first] <= sample.length_um <= lengths[last]]
             coefficients = fit(law, points, rd_ohm, r_ohm_per_um)
-            worst = max(ratio for *_, ratio in misses(law, coefficients, points, bound, vdd, rd_ohm, r_ohm_per_um))
-            found.append(Run(first, last, coefficients, worst))
+            *_, error, worst = max(misses(law, coefficients, points, bound, vdd, rd_ohm, r_ohm_per_um),
+                                   key=lambda item: item[3])
+            found.append(Run(first, last, coefficients, worst, error))
     return found
 
 
@@ -187,7 +203,7 @@ def fit_law(driver, layer, law, samples, lengths, spacings, settings, rd_ohm=0.0
     candidates = runs(law, samples, lengths, settings.laws.window_lengths, bound, settings.vdd, rd_ohm, r_ohm_per_um)
     run, claimed = choose(candidates, settings.laws.window_lengths)
     return Law(driver, layer, law, claimed, (lengths[run.first], lengths[run.last]), run.coefficients, rd_ohm,
-               r_ohm_per_um, in_unit(law, run.worst, bound))
+               r_ohm_per_um, run.worst, in_unit(law, run.error))
 
 
 def fit_bound(law, rules):
@@ -229,12 +245,14 @@ def held_out(law, samples, settings):
     return verdicts
 
 
-def worst_inside(law, verdicts, settings):
-    """The largest miss inside the window in the law's error unit, NaN when none lies inside."""
-    inside = [verdict.ratio for verdict in verdicts if verdict.inside]
+def worst_inside(law, verdicts):
+    """The law with the largest held-out miss inside its window over its bound, and that miss in
+    mV or ps; NaN when no verdict lies inside."""
+    inside = [verdict for verdict in verdicts if verdict.inside]
     if not inside:
-        return math.nan
-    return in_unit(law.law, max(inside), gate_bound(law.law, settings.laws))
+        return replace(law, worst_heldout=math.nan, heldout_error=math.nan)
+    worst = max(inside, key=lambda verdict: verdict.ratio)
+    return replace(law, worst_heldout=worst.ratio, heldout_error=in_unit(law.law, worst.miss))
 
 
 # LAWS FILE
@@ -243,11 +261,12 @@ def _number(value):
     return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.6g}"
 
 
-def write(laws, path, first_line):
+def write(laws, path, first_line, rules):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         handle.write(f"# {first_line}\n")
+        handle.writelines(f"# {line}\n" for line in FORMS)
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         for law in laws:
@@ -256,8 +275,11 @@ def write(laws, path, first_line):
                        window_from_um=f"{law.window[0]:g}", window_to_um=f"{law.window[1]:g}",
                        rd_ohm=_number(law.rd_ohm) if law.law in DELAY else "",
                        r_ohm_per_um=_number(law.r_ohm_per_um) if law.law in DELAY else "",
-                       worst_fit=_number(law.worst_fit), worst_heldout=_number(law.worst_heldout),
-                       error_unit=UNITS[law.law])
+                       fit_bound=bound_text(law.law, fit_bound(law.law, rules)),
+                       worst_fit_of_bound=_number(law.worst_fit), worst_fit_error=_number(law.fit_error),
+                       gate_bound=bound_text(law.law, gate_bound(law.law, rules)),
+                       worst_heldout_of_bound=_number(law.worst_heldout),
+                       worst_heldout_error=_number(law.heldout_error), error_unit=UNITS[law.law])
             for name, value in law.coefficients.items():
                 row[COEFFICIENT_COLUMNS[name]] = f"{value:.9g}"
             writer.writerow(row)
@@ -305,11 +327,11 @@ def read(path):
         key = (row["driver"], row["layer"], law)
         if key in found:
             raise LawError(f"{where}: {'/'.join(key)} stands twice")
+        if row["error_unit"] != UNITS[law]:
+            raise LawError(f"{where}: error_unit {row['error_unit']!r}, wanted {UNITS[law]} for {law}")
         found[key] = Law(row["driver"], row["layer"], law, row["claimed"] == "yes", window, coefficients,
-                         worst_fit=_float(row, "worst_fit", where),
-                         worst_heldout=_float(row, "worst_heldout", where, empty=True), **extra)
+                         worst_fit=_float(row, "worst_fit_of_bound", where),
+                         fit_error=_float(row, "worst_fit_error", where),
+                         worst_heldout=_float(row, "worst_heldout_of_bound", where, empty=True),
+                         heldout_error=_float(row, "worst_heldout_error", where, empty=True), **extra)
     return found
-
-
-def with_heldout(law, worst):
-    return replace(law, worst_heldout=worst)

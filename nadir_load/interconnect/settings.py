@@ -65,7 +65,7 @@ class Interconnect:
     ramp_ps: float
     segments: dict
     laws: Laws = None
-    heldout: tuple = ()          # (length, spacing) pairs in um, off the grid in both axes
+    heldout: tuple = ()          # (length, spacing) in um of every held-out point, off the grid in both axes
     sample: tuple = ()           # drivers of CI's chart sample, on every layer
 
     def driver(self, name):
@@ -230,7 +230,8 @@ def load(path=PATH):
     law_table.done()
 
     heldout_table = tables["heldout"]
-    heldout = _heldout(heldout_table, "points", lengths, spacings)
+    heldout = tuple((length, spacing) for length in _between(heldout_table, "lengths_um", lengths)
+                    for spacing in _between(heldout_table, "spacings_um", spacings))
     sample = heldout_table.get("sample")
     if not isinstance(sample, list) or not sample or not all(isinstance(driver, str) for driver in sample):
         raise ConfigError(f"{heldout_table.where('sample')}: needs a list of driver names")
@@ -251,31 +252,16 @@ def load(path=PATH):
 OFF_GRID = 0.01
 
 
-def _heldout(table, key, lengths, spacings):
-    """(length, spacing) pairs strictly between grid points in both axes, with at least one pair in
-    the last interval of each axis."""
-    values = table.get(key)
+def _between(table, key, axis):
+    """Rising values strictly between grid values, off the grid, one of them in the last interval."""
+    values = table.axis(key, axis[0], axis[-1])
     where = table.where(key)
-    if not isinstance(values, list) or not values:
-        raise ConfigError(f"{where}: needs a list of [length_um, spacing_um] pairs")
-    points = []
     for value in values:
-        if (not isinstance(value, list) or len(value) != 2 or
-                any(isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item)
-                    for item in value)):
-            raise ConfigError(f"{where}: {value!r} is not a pair of finite numbers")
-        point = (float(value[0]), float(value[1]))
-        for item, axis, name in ((point[0], lengths, "length"), (point[1], spacings, "spacing")):
-            if not axis[0] < item < axis[-1]:
-                raise ConfigError(f"{where}: {value!r} has its {name} outside the grid, {axis[0]:g} to {axis[-1]:g}")
-            near = min(axis, key=lambda grid: abs(math.log(item / grid)))
-            if abs(math.log(item / near)) < OFF_GRID:
-                raise ConfigError(f"{where}: {value!r} has its {name} on the grid value {near:g}")
-        if point in points:
-            raise ConfigError(f"{where}: {value!r} stands twice")
-        points.append(point)
-    if not any(length > lengths[-2] for length, _ in points):
-        raise ConfigError(f"{where}: no point in the last length interval, {lengths[-2]:g} to {lengths[-1]:g}")
-    if not any(spacing > spacings[-2] for _, spacing in points):
-        raise ConfigError(f"{where}: no point in the last spacing interval, {spacings[-2]:g} to {spacings[-1]:g}")
-    return tuple(points)
+        if not axis[0] < value < axis[-1]:
+            raise ConfigError(f"{where}: {value:g} lies outside the grid, {axis[0]:g} to {axis[-1]:g}")
+        near = min(axis, key=lambda grid: abs(math.log(value / grid)))
+        if abs(math.log(value / near)) < OFF_GRID:
+            raise ConfigError(f"{where}: {value:g} lies on the grid value {near:g}")
+    if values[-1] <= axis[-2]:
+        raise ConfigError(f"{where}: no value in the last interval, {axis[-2]:g} to {axis[-1]:g}")
+    return values
