@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -267,3 +268,28 @@ def test_missing_laws_file_and_columns_are_refused(tmp_path):
     path.write_text(path.read_text().replace("a1_v,", "", 1))
     with pytest.raises(LawError, match="columns are not"):
         laws.read(path)
+
+
+# HELD-OUT LATTICE
+
+def s_shaped(length, spacing):
+    """Made-up noise in V that climbs in an S-shape in ln L and falls with ln S, as strong drivers do."""
+    top = 0.75 - 0.12 * math.log(spacing / 0.21)
+    return top / (1 + (700.0 / length) ** 1.6)
+
+
+def test_the_held_out_lattice_catches_a_window_written_one_length_late(settings):
+    samples = [Sample(length, spacing, s_shaped(length, spacing)) for length in settings.length_um
+               for spacing in settings.spacing_um]
+    law = laws.fit_law("d", "Metal2", laws.CROSSTALK, samples, settings.length_um, settings.spacing_um, settings)
+    assert law.claimed and law.window == (232.1, 1796.9)
+    lattice = [Sample(length, spacing, s_shaped(length, spacing)) for length, spacing in settings.heldout]
+    assert not any(verdict.failed for verdict in laws.held_out(law, lattice, settings))
+    late = replace(law, window=(232.1, 2997.4))
+    failed = [(verdict.sample.length_um, verdict.sample.spacing_um) for verdict in laws.held_out(late, lattice, settings)
+              if verdict.failed]
+    assert failed == [(2320.8, 0.264), (2320.8, 0.419)]
+    # one point per length interval, at spacings taken in turn, would have passed the late window
+    turns = [Sample(length, spacing, s_shaped(length, spacing)) for length, spacing in
+             zip(sorted({length for length, _ in settings.heldout}), [0.264, 0.419, 0.664, 1.052, 1.668] * 2)]
+    assert not any(verdict.failed for verdict in laws.held_out(late, turns, settings))

@@ -1,16 +1,8 @@
-import argparse
 import csv
-import sys
-from datetime import date
 from pathlib import Path
 
 from nadir_load.config import ROOT, ConfigError
-from nadir_load.engine import pool
-from nadir_load.engine.session import SimulationError
-from nadir_load.interconnect import field, lines, settings as settings_module
-from nadir_load.interconnect.itf import ItfError, kit_stack
-from nadir_load.kit import KitError
-from nadir_load.report import commit
+from nadir_load.interconnect import lines
 
 CHARTS = ROOT / "build" / "charts"
 PICTURES = ROOT / "charts"
@@ -26,10 +18,6 @@ NEIGHBOURS = {"crosstalk": (SWITCHING,), "line_delay": lines.NEIGHBOURS}
 
 class ChartError(RuntimeError):
     pass
-
-
-def say(text):
-    print(f"chart: {text}", file=sys.stderr, flush=True)
 
 
 # GRID
@@ -97,7 +85,7 @@ def write_csv(table, path):
 def read_csv(path):
     path = Path(path)
     if not path.is_file():
-        raise ChartError(f"{path}: missing (run make chart)")
+        raise ChartError(f"{path}: missing (run make charts)")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if tuple(reader.fieldnames or ()) != COLUMNS:

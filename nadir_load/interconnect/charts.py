@@ -4,6 +4,7 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from nadir_load import pending
 from nadir_load.config import ROOT, ConfigError
 from nadir_load.engine import pool, schedule
 from nadir_load.engine.session import SimulationError
@@ -349,8 +350,21 @@ def plot(wire, victim, layer, table, heldout_table, found, rc, path, title):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72)
+    save_small(figure, path)
     plt.close(figure)
+
+
+def save_small(figure, path):
+    """The figure as a PNG of at most 256 colours, a third the size of a full-colour one."""
+    import io
+
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=72, format="png")
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
 
 
 def _dense(window):
@@ -366,11 +380,31 @@ def _axes(axis, label):
     axis.legend(fontsize=7)
 
 
+# PENDING ROWS
+
+LAW_ROW = "project:charts:law:"
+
+
+def pending_laws(found, text, where):
+    """Every law that is not claimed must stand on the pending list as LAW_ROW + its name, and no
+    such row may name a law that is claimed or unknown; the problems found."""
+    named = {key[len(LAW_ROW):] for key, _ in pending.rows(text) if key.startswith(LAW_ROW)}
+    unclaimed = {law.name for law in found if not law.claimed}
+    problems = [f"{name}: no law is claimed, and signoff/pending has no row {LAW_ROW}{name}"
+                for name in sorted(unclaimed - named)]
+    problems += [f"signoff/pending row {LAW_ROW}{name} names no unclaimed law of {where}"
+                 for name in sorted(named - unclaimed)]
+    return problems
+
+
 # COMMAND
 
 def sample_check(wire, layers, rc, laws_path, out, build, count):
     """The held-out points of CI's sample drivers run afresh against the committed laws."""
     committed = laws_module.read(laws_path)
+    problems = pending_laws(committed.values(), pending.PENDING.read_text(), laws_path)
+    if problems:
+        raise laws_module.LawError("; ".join(problems))
     found = []
     for victim in wire.sample:
         for layer in layers:
@@ -433,6 +467,8 @@ def full(wire, drivers, layers, rc, laws_path, out, pictures, reports, build, co
     groups = [(part == "heldout", pairs_of[(part, victim, layer)], results[(part, victim, layer)])
               for part, victim, layer in pairs_of]
     write_report(wire, found, verdicts, timing(groups), record, when, Path(reports))
+    for problem in pending_laws(found, pending.PENDING.read_text(), laws_path):
+        say(problem)
     return verdicts
 
 
