@@ -137,7 +137,7 @@ Findings R17 to R21
 Findings R22 to R26
 -------------------
 
-The third round of the plan's review covered the interconnect charts. Its findings on the laws, the routes and the switching neighbours belong to parts that are not built yet.
+The third round of the plan's review covered the interconnect charts. The sweeps and laws answer R22, R25 and R26 for the charts. The routes of R23 and R24 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +151,8 @@ The third round of the plan's review covered the interconnect charts. Its findin
    * - R22
      - sg13g2_buf_16 got no crosstalk law, because its noise climbs in an S-shape in ln L and the best decade misses by 3.27% of vdd.
      - serious
-     - Not built yet. The first chart shows the noise of sg13g2_inv_1 over the whole grid with both aggressor drivers, and no law is fitted to it.
-     - pending row project:charts:laws
+     - The window is the widest run of at least three grid lengths whose joint fit misses no fit point by more than 1.5% of vdd, chosen on fit points alone. sg13g2_buf_16 has a law on Metal2 from 387.1 um to 1077.2 um. On Metal5 it has no window (best run 1.66%) and stands on the pending list by name with its miss. The saturating law is not built.
+     - tests/test_laws.py (a fit point at 1.49% and 1.51% of vdd, two lengths never a window, the widest run in both orders); the held-out check in CI, whose sample holds sg13g2_buf_16; pending rows project:charts:law:sg13g2_buf_16/Metal5/crosstalk and project:charts:saturating_law
    * - R23
      - Noise does not rise with length under strong aggressors, so a route search from 5 mm down wrote unsafe routes.
      - serious
@@ -166,13 +166,13 @@ The third round of the plan's review covered the interconnect charts. Its findin
    * - R25
      - The route table had no budget row.
      - minor
-     - Not built yet. The run kinds of the charts are timed in reports/segments.md and the first chart's run in its closing note.
-     - pending row project:charts:longest_route
+     - The sweep's share is built. reports/charts.md gives the count, transients and analysis time of every run kind at each time step it used, and the wall time of make charts on 8 workers against the analysis time. The route table's share is not built.
+     - reports/charts.md; tests/test_charts.py (each run kind counted at its step); pending row project:charts:longest_route
    * - R26
      - The delay law saw only quiet neighbours, though at 0.21 um coupling is 95% of a Metal2 line's capacitance.
      - minor
-     - Not built yet. The delay kind runs quiet neighbours only, and the first chart shows quiet-neighbour delay.
-     - pending row project:charts:sweeps
+     - The sweep runs delay with the neighbours quiet, switching with the victim and switching against it, and every chart shows the switching spread as a band around the quiet-neighbour points that the law describes. The route's slew criterion is not built.
+     - tests/test_lines.py (the neighbours' inputs, the last crossing, and a switching run against a batch deck with .meas); the charts in charts/; pending row project:charts:longest_route
 
 Second review of the plan
 -------------------------
@@ -406,3 +406,48 @@ The choices of the one schedule that the plan leaves open (an executor of our ow
      - minor
      - Workers start only as calls wait for them, up to the count.
      - tests/test_schedule.py (a small call starts one worker)
+
+Review of the sweeps and laws
+-----------------------------
+
+The choices of the sweeps and laws that the plan leaves open (what the sweep runs, the last crossing beside switching neighbours, the figure that the crosstalk law fits, the window's tie-breaks, the delay law's figure and its C(S), the held-out points and their check, the laws file, the CI sample and the timing table) were written down before they were built. One reviewer with no part in them read the plan, the issue and the note, fitted the earlier sweep of sg13g2_inv_1 on Metal2, and ran about 400 batch ngspice runs of the coupled-line deck of its own, on sg13g2_inv_1, sg13g2_buf_1 and sg13g2_buf_16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The delay law holds only at short lengths for weak drivers. The quiet neighbours are held by the victim's own driver, so they move and the coupling is only partly charged, and a law tied to the total C(S) cannot follow that across spacings. On sg13g2_inv_1 on Metal2 the delay added per fF of line runs from 2.71 ps/fF at 0.21 um to 3.16 ps/fF at 2.1 um (rise), and the window is 50 um to 232.1 um. With sg13g2_buf_16 holding the neighbours, the quiet delay at 0.21 um and 5 mm is 12.6% to 15.2% longer.
+     - serious
+     - None in this part. The form is the plan's and is claimed only in the window its fit allows: 50 um to 232.1 um up to 50 um to 645.8 um for the twenty drivers and layers (charts/laws.csv). The reviewer's form with ground and coupling capacitance apart claimed 50 um to 5 mm for sg13g2_inv_1 on Metal2, at 0.80 and 0.92 of the bound. It changes the plan's law, so it is named in the closing note and not built. The longer delay beside strongly held neighbours belongs to the route's slew criterion, which runs with the route's own aggressors.
+     - charts/laws.csv; pending row project:charts:longest_route
+   * - L2
+     - Ten held-out points, one for each length interval at spacings taken in turn, could not test a window: no point lay at a window's end lengths at small spacing. On the reviewer's sweep of sg13g2_buf_16 on Metal2, a window written one grid length late passed the check, though inside it the law missed the middle point at 1391 um and 0.264 um by 3.65% of vdd and the grid point at 1797 um and 0.21 um by 9.73%.
+     - serious
+     - The held-out points are the middle of every grid cell, 9 lengths by 5 spacings, 45 for each driver and layer. make charts runs them all, and CI runs those inside the claimed windows of its sample drivers.
+     - tests/test_laws.py (a window written one length late fails at the middles of 0.264 um and 0.419 um, and the ten-point list passes it); tests/test_charts.py (the sample runs the points inside claimed windows); the heldout stage of CI
+   * - L3
+     - The saturating law of the plan is missing.
+     - serious
+     - None in this part. It is the next part of the charts.
+     - pending row project:charts:saturating_law
+   * - L4
+     - The tie-break and the 1.5% rule are decided by margins the size of the simulation's own spread. sg13g2_inv_1 on Metal2 has two windows of five lengths 0.013% of vdd apart, and sg13g2_buf_16 on Metal2 passes at 1.487%, while 40 segments or half the step moved single figures by 0.006% to 0.012%.
+     - minor
+     - None. Both windows of a near tie meet the rule, and the held-out check holds whichever is chosen. laws.csv gives each law's worst fit miss over its bound, so the margin is plain.
+     - tests/test_laws.py (equal widths in both orders)
+   * - L5
+     - laws.csv could not be read on its own. Crosstalk misses in % of vdd and delay misses as a share of the bound shared columns, k1 and k2 hid a factor of 1e-3, and C(S) was not in the file.
+     - minor
+     - Each miss is given over its bound and as a miss in mV or ps, with the bound named in its own column. The file's head states each form with its units, and charts/wire_c.csv gives C(S) at the grid spacings.
+     - tests/test_laws.py (the round trip, a garbled or missing coefficient, a wrong unit)
+   * - L6
+     - The sweep is 11,760 runs, 18% over the plan's 10,000, before the held-out runs.
+     - minor
+     - The count and time of each run kind at its step are in reports/charts.md, with the wall time of the whole run, and the closing note holds them against the budget row.
+     - reports/charts.md
