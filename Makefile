@@ -34,7 +34,7 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments charts heldout-sample bench test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments charts heldout-sample playback bench test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -144,6 +144,10 @@ charts: | venv
 heldout-sample: | venv
 	$(PY) -m nadir_load.interconnect.charts --sample
 
+# the claimed laws of CI's chart sample run afresh, uncached, at the ends of their windows
+playback: | venv
+	$(PY) -m nadir_load.interconnect.playback
+
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search
 fresh: rebuild-sample | venv
@@ -175,7 +179,7 @@ test: venv
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test wirecheck heldout-sample netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
+ci: test wirecheck heldout-sample playback netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
 	signoff run signoff/nadir_io.toml
 
 clean:

@@ -16,6 +16,11 @@ xdrive_left ${left_ports} ${aggressor}
 xdrive_victim ${victim_ports} ${victim}
 xdrive_right ${right_ports} ${aggressor}
 
+* COUPLING
+.subckt coupling near far c=1e-15
+ccouple near far {c}
+.ends
+
 * LINES
 * Each line has nodes 0 (driver output) to ${segments} (far end); victim and aggressor
 * nodes of the same index are joined by the coupling capacitors.

@@ -451,3 +451,33 @@ The choices of the sweeps and laws that the plan leaves open (what the sweep run
      - minor
      - The count and time of each run kind at its step are in reports/charts.md, with the wall time of the whole run, and the closing note holds them against the budget row.
      - reports/charts.md
+
+Review of the saturating law
+----------------------------
+
+The choices of the saturating law that the plan leaves open (its coefficients, the fitted figure, the fit and its start, the claim and its window, the held-out runs in CI, the laws file and the report) were written down before they were built. One reviewer with no part in them read the plan, the issue and the note, and fitted the law to the sweeps of all twenty drivers and layers from the committed run, with the note's start and with 300 random starts for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - The form cannot be claimed for strong drivers, so the chart sample's sg13g2_buf_16 gets no saturating law: the least-squares fit misses by 3.68% of vdd on Metal2 and 3.11% on Metal5, and the fit that makes the largest miss least still by 2.15% and 2.04%. Its noise rises asymmetrically in ln L, and its per-spacing knees are curved in ln S. The reviewer's form Vs / (1 + (L0 / L)^n)^m, with Vs, ln L0 and n quadratic in ln S and m linear, claimed all twenty, the worst at 1.02% of vdd.
+     - serious
+     - None in this part. The form is the plan's and the issue's. The law is charted with its miss where it is not claimed, and those drivers and layers stand on the pending list. The wider form changes the plan's law and is named in the closing note.
+     - charts/laws.csv; pending rows project:charts:law:DRIVER/LAYER/saturating
+   * - Q2
+     - An unweighted least-squares fit does not serve a claim rule on the largest miss. It claimed 5 of 20, while the fit that makes the largest miss least claims 10, each of the five more passing the 2% held-out gate. sg13g2_inv_2 on Metal5 was refused by 0.063 mV.
+     - serious
+     - Least squares starts the fit, and SLSQP then makes the largest miss at any grid point least, keeping the least-squares answer where it finds nothing smaller. The claim is still decided on grid points alone, and the held-out gate still guards it.
+     - tests/test_laws.py (the largest miss made least; a start with no miss kept); the held-out check
+   * - Q3
+     - With no bounds, a fit from a poor start reported success on sg13g2_buf_16 with n = -19 at 0.21 um, a worst miss of 32% of vdd and noise falling with length; the claim rule would have charted it as unclaimed instead of failing.
+     - minor
+     - A fit whose n is not positive at an end spacing, or whose L0 lies more than a decade outside the grid's lengths, is an error naming the driver and layer.
+     - tests/test_laws.py (n at zero and just below it at each end spacing, L0 just outside and just inside)

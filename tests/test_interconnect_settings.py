@@ -161,3 +161,30 @@ def test_missing_law_and_heldout_tables_are_refused(tmp_path):
         text = head + tail.split("\n[", 1)[1].join(["\n[", ""]) if "\n[" in tail else head
         with pytest.raises(ConfigError, match=f"missing table \\{table[:-1]}"):
             load_text(tmp_path, text)
+
+
+# PLAYBACK POINTS
+
+FIRST = '["sg13g2_inv_1", "Metal2", "crosstalk", 387.1, 0.21]'
+
+
+@pytest.mark.parametrize("new, message", [
+    ('["nokit_inv_1", "Metal2", "crosstalk", 387.1, 0.21]', "names 'nokit_inv_1', not a driver"),
+    ('["sg13g2_inv_1", "Metal3", "crosstalk", 387.1, 0.21]', "names 'Metal3', not a layer"),
+    ('["sg13g2_inv_1", "Metal2", "crosstalk", 387.0, 0.21]', "is not a grid point"),
+    ('["sg13g2_inv_1", "Metal2", "crosstalk", 387.1, 0.22]', "is not a grid point"),
+    ('["sg13g2_inv_1", "Metal2", "crosstalk", 387.1]', "is not \\[driver, layer, law, length_um, spacing_um\\]"),
+    ('["sg13g2_inv_1", "Metal2", "crosstalk", "387.1", 0.21]', "is not \\[driver, layer, law"),
+    ('["sg13g2_inv_1", "Metal2", "crosstalk", 2997.4, 0.21]', "stands twice"),
+])
+def test_bad_playback_points_are_refused(tmp_path, new, message):
+    with pytest.raises(ConfigError, match=message):
+        load_text(tmp_path, replaced(FIRST, new))
+
+
+def test_playback_tolerances_are_read_and_checked(tmp_path):
+    assert settings.load().replay == {"share": 0.005, "floor_mv": 0.5, "floor_ps": 0.05}
+    with pytest.raises(ConfigError, match=r"\[playback\] share: 0.2 lies outside"):
+        load_text(tmp_path, replaced("share = 0.005", "share = 0.2"))
+    with pytest.raises(ConfigError, match=r"\[playback\] floor_ps: nan is not a finite number"):
+        load_text(tmp_path, replaced("floor_ps = 0.05", "floor_ps = nan"))

@@ -293,3 +293,132 @@ def test_the_held_out_lattice_catches_a_window_written_one_length_late(settings)
     turns = [Sample(length, spacing, s_shaped(length, spacing)) for length, spacing in
              zip(sorted({length for length, _ in settings.heldout}), [0.264, 0.419, 0.664, 1.052, 1.668] * 2)]
     assert not any(verdict.failed for verdict in laws.held_out(late, turns, settings))
+
+
+# SATURATING LAW
+
+# made-up coefficients of the size the sweeps give: Vs 0.79 V at 0.21 um, L0 near 200 um, n near 0.8
+SATURATING = {"v1": -0.2, "v0": 0.48, "l1": 0.1, "l0": 5.45, "n1": -0.05, "n0": 0.75}
+
+
+def saturating_samples(offsets=None, lengths=(50.0, 139.1, 387.1, 1077.2, 2997.4, 5000.0)):
+    law = Law("d", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING)
+    offsets = offsets or {}
+    return [Sample(length, spacing, law.value(length, spacing) + offsets.get((length, spacing), 0.0))
+            for length in lengths for spacing in SPACINGS]
+
+
+def test_saturating_law_against_a_hand_calculation():
+    law = Law("d", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING)
+    # at S = 1 um every ln S term drops: Vs = 0.48 V, ln L0 = 5.45, n = 0.75; at L = 1000 um,
+    # ln L = 6.907755, n (ln L0 - ln L) = 0.75 * (5.45 - 6.907755) = -1.093316, exp = 0.335103,
+    # dV = 0.48 / 1.335103 = 0.359523 V
+    assert law.value(1000.0, 1.0) == pytest.approx(0.359523, abs=2e-6)
+    # at S = 0.21 um: ln S = -1.560648, Vs = 0.792130, ln L0 = 5.293935, n = 0.828032;
+    # at L = 100 um, n (ln L0 - ln L) = 0.828032 * 0.688765 = 0.570320, exp = 1.768833,
+    # dV = 0.792130 / 2.768833 = 0.286088 V
+    assert law.value(100.0, 0.21) == pytest.approx(0.286088, abs=2e-6)
+
+
+def test_saturating_fit_returns_the_coefficients_of_exact_points():
+    found = laws.fit(laws.SATURATING, saturating_samples())
+    for name, value in SATURATING.items():
+        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-6)
+
+
+def test_saturating_start_finds_the_half_way_length_and_falls_back_to_the_middle():
+    samples = [Sample(length, spacing, value) for spacing, values in ((0.21, (0.1, 0.3, 0.5, 0.6)),
+                                                                      (2.1, (0.03, 0.035, 0.038, 0.04)))
+               for length, value in zip((50.0, 100.0, 200.0, 400.0), values)]
+    start = laws.saturating_start(samples)
+    # at 0.21 um the top is 0.63 V, and half of it, 0.315 V, lies 0.075 of the way from 100 um to 200 um;
+    # at 2.1 um the noise starts above half its top and never crosses it, so the knee is the middle length, 200 um
+    knee = math.log(100.0) + 0.075 * math.log(2.0)
+    assert start["l1"] * math.log(0.21) + start["l0"] == pytest.approx(knee)
+    assert start["l1"] * math.log(2.1) + start["l0"] == pytest.approx(math.log(200.0))
+    assert start["v1"] * math.log(0.21) + start["v0"] == pytest.approx(0.63)
+    with pytest.raises(LawError, match="at least two"):
+        laws.saturating_start(samples[:4])
+
+
+@pytest.mark.parametrize("pct, claimed", [(1.49, True), (1.51, False)])
+def test_a_saturating_fit_point_just_past_1_5_percent_leaves_it_unclaimed(settings, pct, claimed):
+    # one point pushed off the law; the fit spreads the push, so it is scaled until the worst miss
+    # over the whole grid is the wanted share
+    grid = settings.length_um
+    spacings = settings.spacing_um
+
+    def fitted(push):
+        law = Law("d", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING)
+        samples = [Sample(length, spacing, law.value(length, spacing) +
+                          (push if (length, spacing) == (387.1, 0.527) else 0.0)) for length in grid
+                   for spacing in spacings]
+        return laws.fit_law("d", "Metal2", laws.SATURATING, samples, grid, spacings, settings)
+
+    per_push = fitted(0.03).worst_fit * 1.5 / 0.03
+    law = fitted(pct / per_push)
+    assert law.worst_fit * 1.5 == pytest.approx(pct, abs=2e-3)
+    assert law.claimed == claimed and law.window == (50.0, 5000.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_saturating_worst_fit_miss_is_taken_in_both_orders(settings, order):
+    law = Law("d", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING)
+    samples = [Sample(length, spacing, law.value(length, spacing)) for length in settings.length_um
+               for spacing in settings.spacing_um][::order]
+    found = laws.misses(laws.SATURATING, SATURATING, samples[:2] + [Sample(500.0, 0.3, law.value(500.0, 0.3) - 0.012),
+                                                                    Sample(600.0, 0.3, law.value(600.0, 0.3) + 0.02)],
+                        Bound(pct_vdd=1.5), VDD)
+    *_, error, worst = max(found, key=lambda item: item[3])
+    assert error == pytest.approx(-0.02) and worst == pytest.approx(0.02 / 0.018)
+
+
+def test_a_laws_file_without_a_saturating_coefficient_is_refused(tmp_path):
+    found = [Law("sg13g2_inv_1", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING, worst_fit=0.9,
+                 fit_error=13.0)]
+    path = tmp_path / "laws.csv"
+    laws.write(found, path, "Generated by a test", RULES)
+    back = laws.read(path)[("sg13g2_inv_1", "Metal2", laws.SATURATING)]
+    assert back.value(700.0, 0.4) == pytest.approx(found[0].value(700.0, 0.4))
+    text = path.read_text()
+    path.write_text(text.replace("-0.05,0.75", "-0.05,", 1))
+    with pytest.raises(LawError, match="n0 = '' is not a number"):
+        laws.read(path)
+
+
+def test_the_saturating_fit_makes_the_largest_miss_least(settings):
+    law = Law("d", "Metal2", laws.SATURATING, True, (50.0, 5000.0), SATURATING)
+    samples = [Sample(length, spacing, law.value(length, spacing) + (0.02 if (length, spacing) == (387.1, 0.527)
+                                                                     else 0.0))
+               for length in settings.length_um for spacing in settings.spacing_um]
+    squares = laws.fit(laws.SATURATING, samples)
+    least = laws.least_worst(samples, squares)
+
+    def worst(coefficients):
+        return max(abs(miss) for *_, miss, _ in laws.misses(laws.SATURATING, coefficients, samples, Bound(pct_vdd=1.5),
+                                                              VDD))
+
+    assert worst(least) < worst(squares)
+    # from a start that already has no miss, there is nothing to make smaller
+    exact = [Sample(sample.length_um, sample.spacing_um, law.value(sample.length_um, sample.spacing_um))
+             for sample in samples]
+    assert laws.least_worst(exact, SATURATING) == SATURATING
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"n1": 0.0, "n0": 0.0}, "n = 0 at S = 0.21 um"),
+    # n positive at 0.21 um and just below zero at 2.1 um
+    ({"n1": -0.5, "n0": 0.5 * math.log(2.1) - 0.01}, "n = -0.01 at S = 2.1 um"),
+    ({"n1": 0.0, "n0": -0.01}, "n = -0.01 at S = 0.21 um"),
+    ({"l1": 0.0, "l0": math.log(50.0 / 10) - 0.01}, "L0 at 4.95 um at S = 0.21 um"),
+    ({"l1": 0.0, "l0": math.log(5000.0 * 10) + 0.01}, "L0 at 5.05e\\+04 um at S = 0.21 um"),
+])
+def test_a_saturating_fit_without_the_form_s_shape_is_an_error(settings, change, message):
+    with pytest.raises(LawError, match=message):
+        laws.check_saturating(dict(SATURATING, **change), settings.length_um, settings.spacing_um, "d/Metal2")
+
+
+def test_a_saturating_fit_just_inside_the_shape_limits_is_taken(settings):
+    laws.check_saturating(dict(SATURATING, l1=0.0, l0=math.log(50.0 / 10) + 0.01), settings.length_um,
+                          settings.spacing_um, "d/Metal2")
+    laws.check_saturating(dict(SATURATING, n1=0.0, n0=0.01), settings.length_um, settings.spacing_um, "d/Metal2")

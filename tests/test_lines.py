@@ -18,7 +18,8 @@ from nadir_load.pads.waveform import crossings as waveform_crossings
 
 # made-up wire values of the size of Metal2 at 0.21 um, for deck text and timing
 NARROW = WireRC.of(0.44, 0.0175, 0.1234, 0.0381, 0.0142)
-ELEMENT = re.compile(r"^([rc]\w+) (\S+) (\S+) (\S+)$")
+# line elements and coupling instances; the subcircuit's own capacitor has a parameter for its value
+ELEMENT = re.compile(r"^([rc]\w+) (\S+) (\S+) ([-+.\deE]+)$|^(xcc\w+) (\S+) (\S+) coupling c=(\S+)$")
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +36,7 @@ def elements(text):
     for line in text.splitlines():
         match = ELEMENT.match(line)
         if match:
-            name, first, second, value = match.groups()
+            name, first, second, value = [group for group in match.groups() if group is not None]
             found[name] = (first, second, float(value))
     return found
 
@@ -59,15 +60,15 @@ def test_kinds_are_registered():
 def test_coupling_joins_victim_node_to_the_same_aggressor_node(settings):
     lines = coupled(count=4)
     found = elements(lines_module.deck(settings, lines))
-    couplings = {name: value for name, value in found.items() if name.startswith("cc")}
+    couplings = {name: value for name, value in found.items() if name.startswith("xcc")}
     assert len(couplings) == 3 * 5
     for first_line, second_line in (("victim", "left"), ("victim", "right"), ("left", "right")):
         for k in range(5):
-            first, second, _ = couplings[f"cc{first_line}{second_line}_{k}"]
+            first, second, _ = couplings[f"xcc{first_line}{second_line}_{k}"]
             assert (first, second) == (f"{first_line}_{k}", f"{second_line}_{k}")
     # every other capacitor goes to ground
     for name, (first, second, _) in found.items():
-        if name.startswith("c") and not name.startswith("cc"):
+        if name.startswith("c"):
             assert second == "0" and first.split("_")[0] in ("left", "victim", "right")
 
 
@@ -87,7 +88,7 @@ def test_end_capacitors_are_half_and_totals_are_c_times_length(settings):
         assert total == pytest.approx(NARROW.r_ohm_per_um * length, rel=1e-8, abs=0)
     for pair, per_um in (("victimleft", NARROW.coupling_ff_per_um), ("victimright", NARROW.coupling_ff_per_um),
                          ("leftright", NARROW.outer_coupling_ff_per_um)):
-        coupling = [found[f"cc{pair}_{k}"][2] for k in range(count + 1)]
+        coupling = [found[f"xcc{pair}_{k}"][2] for k in range(count + 1)]
         assert coupling[0] == coupling[-1] == pytest.approx(coupling[1] / 2, rel=1e-9, abs=0)
         assert sum(coupling) == pytest.approx(per_um * 1e-15 * length, rel=1e-8, abs=0)
 
@@ -248,14 +249,14 @@ def test_audit_passes_the_filled_deck(settings):
 
 @pytest.mark.parametrize("pattern, replacement, words", [
     # one coupling capacitor tied to ground instead of to its aggressor
-    (r"^(ccvictimleft_2 victim_2) left_2", r"\1 0", "ground victim totals"),
+    (r"^(xccvictimleft_2 victim_2) left_2", r"\1 0", "ground victim totals"),
     # one coupling capacitor on the next node of its aggressor
-    (r"^(ccvictimright_2 victim_2) right_2", r"\1 right_3", "neither a node and ground"),
+    (r"^(xccvictimright_2 victim_2) right_2", r"\1 right_3", "neither a node and ground"),
     # one ground capacitor doubled
     (r"^(cgleft_1 left_1 0) (\S+)", r"\1 2*\2", "is not a number"),
     (r"^(cgright_1 right_1 0 )", r"\g<1>1e-12+", "is not a number"),
     # the end halves written whole
-    (r"^(ccleftright_0 left_0 right_0) (\S+)", r"\1 1e-12", "coupling left right totals"),
+    (r"^(xccleftright_0 left_0 right_0 coupling) c=(\S+)", r"\1 c=1e-12", "coupling left right totals"),
     # a resistor skipping a node
     (r"^(rvictim_2 victim_1) victim_2", r"\1 victim_3", "neighbouring nodes"),
     # a resistor removed
@@ -440,7 +441,7 @@ def test_batch_bound_catches_coupling_tied_to_ground(settings, tmp_path, fresh_w
     point = line_batch.settled_point(CROSSTALK, job.points[0], figures)
     text = line_batch.crosstalk_deck(settings, lines, point)
     assert "set num_threads=1" in text
-    grounded, count = re.subn(r"^(ccvictim(?:left|right)_\d+ victim_\d+) (?:left|right)_\d+", r"\1 0", text,
+    grounded, count = re.subn(r"^(xccvictim(?:left|right)_\d+ victim_\d+) (?:left|right)_\d+", r"\1 0", text,
                               flags=re.M)
     assert count == 2 * 21
     folder = tmp_path / "batch"
@@ -512,3 +513,17 @@ def test_largest_change_in_both_orders(first, second):
     fine = {rows[0]: 1.0, rows[1]: 1.0}
     moved, row = segments.largest_change(coarse, fine)
     assert moved == pytest.approx(0.010) and row == rows[0 if first > second else 1]
+
+
+@pytest.mark.parametrize("row", ["xccextra victim_3 left_3 coupling", "xccextra victim_3 left_3 coupling c = 1e-15",
+                                 "xccextra victim_3 left_3 coupling c=1e-15 m=2"])
+def test_audit_refuses_a_coupling_instance_it_cannot_read(settings, row):
+    lines = coupled(count=4)
+    text = lines_module.deck(settings, lines).replace("* RECEIVERS", f"{row}\n* RECEIVERS")
+    with pytest.raises(lines_module.DeckError, match="is not an instance 'xNAME NODE NODE coupling c=VALUE'"):
+        lines_module.audit(text, lines)
+
+
+def test_the_template_coupling_is_one_capacitor_between_its_ports():
+    text = lines_module.TEMPLATE.read_text()
+    assert "\n.subckt coupling near far c=1e-15\nccouple near far {c}\n.ends\n" in text

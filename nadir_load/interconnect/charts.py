@@ -56,7 +56,7 @@ def heldout_jobs(wire, victim, layer, rc, wanted=None):
             continue
         coupled = lines.CoupledLines(victim=victim, aggressor=victim, layer=layer, spacing_um=spacing,
                                      length_um=length, segments=wire.segments[layer], rc=rc[(layer, spacing)])
-        if laws_module.CROSSTALK in needed:
+        if any(law in needed for law in laws_module.NOISE):
             found.append((coupled, lines.crosstalk_job(wire, coupled)))
         edges = tuple(edge for law, edge in laws_module.DELAY.items() if law in needed)
         if edges:
@@ -99,7 +99,7 @@ def cost(jobs):
     return sum(point.stop / point.max_step for job in jobs for point in job.points)
 
 
-def sweep(wire, pairs_of, build, count):
+def sweep(wire, pairs_of, build, count, speak=None):
     """Run every job of every (driver, layer) on one schedule, the jobs of one deck as one call and
     the longest decks first; returns the results in the order of pairs_of and the schedule's record."""
     decks = {}
@@ -108,7 +108,8 @@ def sweep(wire, pairs_of, build, count):
             decks.setdefault(pool.deck_name(job), []).append((key, index, job))
     groups = sorted(decks.values(), key=lambda group: -cost([job for *_, job in group]))
     points = sum(len(job.points) for group in groups for *_, job in group)
-    tally = pool.Tally("points", points, say)
+    speak = speak or say
+    tally = pool.Tally("points", points, speak)
 
     def done(answer):
         for figures in answer:
@@ -128,7 +129,7 @@ def sweep(wire, pairs_of, build, count):
     for group, answer in zip(groups, outcome):
         for (key, index, _), figures in zip(group, answer):
             results[key][index] = figures
-    say(f"{points} points, {tally.counts()}")
+    speak(f"{points} points, {tally.counts()}")
     return results, record
 
 
@@ -137,7 +138,7 @@ def sweep(wire, pairs_of, build, count):
 def law_samples(table, victim, layer, law, rc):
     """The law's figure at every point of a sweep table with equal aggressors."""
     equal = [row for row in table if row["aggressor"] == victim]
-    if law == laws_module.CROSSTALK:
+    if law in laws_module.NOISE:
         noise = chart.worst_noise(equal, "peak_v")
         return [laws_module.Sample(key[4], key[3], value, rc[(layer, key[3])].total_ff_per_um)
                 for key, value in sorted(noise.items(), key=lambda item: (item[0][4], item[0][3]))]
@@ -193,13 +194,13 @@ def inside_claims(committed, victim, layer):
 # REPORTS
 
 def _miss(verdict, vdd):
-    if verdict.law.law == laws_module.CROSSTALK:
+    if verdict.law.law in laws_module.NOISE:
         return f"{100 * verdict.miss / vdd:+.2f}% of vdd"
     return f"{verdict.miss:+.1f} ps ({100 * verdict.miss / verdict.sample.value:+.1f}%)"
 
 
-def _figure(law, value):
-    return f"{1000 * value:.1f} mV" if law == laws_module.CROSSTALK else f"{value:.1f} ps"
+def figure_text(law, value):
+    return f"{1000 * value:.1f} mV" if law in laws_module.NOISE else f"{value:.1f} ps"
 
 
 def verdict_table(verdicts, vdd):
@@ -214,8 +215,8 @@ def verdict_table(verdicts, vdd):
         else:
             state = "FAIL" if verdict.failed else "pass"
         text.append(f"| {law.driver} | {law.layer} | {law.law} | {verdict.sample.length_um:g} | "
-                    f"{verdict.sample.spacing_um:g} | {_figure(law.law, verdict.sample.value)} | "
-                    f"{_figure(law.law, verdict.predicted)} | {_miss(verdict, vdd)} | {verdict.ratio:.2f} | "
+                    f"{verdict.sample.spacing_um:g} | {figure_text(law.law, verdict.sample.value)} | "
+                    f"{figure_text(law.law, verdict.predicted)} | {_miss(verdict, vdd)} | {verdict.ratio:.2f} | "
                     f"{law.window[0]:g} to {law.window[1]:g} | {state} |")
     return text
 
@@ -270,6 +271,23 @@ def thesis_table(found):
     return text
 
 
+def saturating_table(found):
+    text = ["| Driver | Layer | Claimed | Worst fit miss | Vs at 0.21 um (V) | Vs at 2.1 um (V) | L0 at 0.21 um (um) | "
+            "L0 at 2.1 um (um) | n at 0.21 um | n at 2.1 um |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for law in found:
+        if law.law != laws_module.SATURATING:
+            continue
+        c = law.coefficients
+        ends = [(math.log(spacing), spacing) for spacing in (0.21, 2.1)]
+        tops = [c["v1"] * ln + c["v0"] for ln, _ in ends]
+        knees = [math.exp(c["l1"] * ln + c["l0"]) for ln, _ in ends]
+        slopes = [c["n1"] * ln + c["n0"] for ln, _ in ends]
+        text.append(f"| {law.driver} | {law.layer} | {'yes' if law.claimed else 'no'} | "
+                    f"{_worst(law.worst_fit, law.fit_error, 'mV')} | {tops[0]:.3f} | {tops[1]:.3f} | {knees[0]:.0f} | "
+                    f"{knees[1]:.0f} | {slopes[0]:.2f} | {slopes[1]:.2f} |")
+    return text
+
+
 def timing_table(found):
     text = ["| Run kind | Time step (ps) | Runs | From the cache | Transients | Analysis (s) | Per run (s) |",
             "|---|---|---|---|---|---|---|"]
@@ -307,11 +325,18 @@ def plot(wire, victim, layer, table, heldout_table, found, rc, path, title):
         inside = _dense(law.window)
         axis.plot(inside, [100 * law.value(length, spacing) / vdd for length in inside], "-" if law.claimed else ":",
                   color=colour)
+    saturating = by_law[laws_module.SATURATING]
+    everywhere = _dense((wire.length_um[0], wire.length_um[-1]))
+    for spacing, colour in zip(spacings, colours):
+        axis.plot(everywhere, [100 * saturating.value(length, spacing) / vdd for length in everywhere], "--",
+                  color=colour, linewidth=0.8)
     if heldout_table:
         held = chart.worst_noise(heldout_table, "peak_pct")
         axis.plot([key[4] for key in held], list(held.values()), "kx", markersize=5, label="held-out points")
-    axis.set_title(f"{victim} aggressors, the larger of the two directions\nlines: the thesis law, "
-                   f"{'claimed' if law.claimed else 'NOT claimed'} in the shaded window", fontsize=9)
+    axis.set_title(f"{victim} aggressors, the larger of the two directions; solid: the thesis law, "
+                   f"{'claimed' if law.claimed else 'NOT claimed'} in the shaded window\ndashed: the saturating law, "
+                   f"{'claimed' if saturating.claimed else 'NOT claimed'}, worst fit miss "
+                   f"{saturating.fit_error / 10 / vdd:+.2f}% of vdd", fontsize=9)
     _axes(axis, "peak noise at the far end (% of vdd)")
 
     # equal against the strongest aggressors
@@ -460,6 +485,8 @@ def full(wire, drivers, layers, rc, laws_path, out, pictures, reports, build, co
     when = f"commit {commit()}, {date.today().isoformat()}"
     laws_module.write(found, laws_path, f"Generated by {COMMAND}, {when}", wire.laws)
     write_capacitance(wire, rc, Path(pictures) / "wire_c.csv", when)
+    from nadir_load.interconnect import playback
+    playback.write_reference(wire, tables, rc, Path(pictures) / "playback.csv", f"Generated by {COMMAND}, {when}")
     for (victim, layer), table in tables.items():
         plot(wire, victim, layer, table, heldout_tables[(victim, layer)], found, rc,
              Path(pictures) / f"{victim}_{layer}.png",
@@ -470,6 +497,10 @@ def full(wire, drivers, layers, rc, laws_path, out, pictures, reports, build, co
     write_report(wire, found, verdicts, timing(groups), record, when, Path(reports), time.monotonic() - began)
     for problem in pending_laws(found, pending.PENDING.read_text(), laws_path):
         say(problem)
+    try:
+        playback.claimed_laws(wire, {(law.driver, law.layer, law.law): law for law in found}, laws_path)
+    except playback.PlaybackError as err:
+        say(f"the playback points of config/interconnect.toml no longer fit the laws: {err}")
     return verdicts
 
 
@@ -494,6 +525,12 @@ def write_report(wire, found, verdicts, runs, record, when, reports, elapsed):
              "equation 6.2 and Figure VI.5 (at S = 0.4 um, a = 0.6045 V and b = -4.0937 V) give "
              "b = 3.1585 ln S - 1.1873, which is the row below.", ""]
     text += thesis_table(found)
+    text += ["", "## Saturating law", "",
+             "dV = Vs / (1 + (L0 / L)^n) over the whole grid, with Vs, ln L0 and n each linear in ln S, on the same "
+             "figure as the thesis law. It is claimed where it misses no grid point by more than "
+             f"{wire.laws.crosstalk_fit_pct:g}% of vdd; the miss is given over that bound, with the miss in brackets.",
+             ""]
+    text += saturating_table(found)
     text += ["", "## Held-out points", "",
              "Every held-out point of every driver and layer, with its miss against each law.", ""]
     text += verdict_table(verdicts, wire.vdd)

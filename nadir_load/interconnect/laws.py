@@ -5,25 +5,33 @@ from pathlib import Path
 
 import lmfit
 import numpy as np
+from scipy import optimize
 
 CROSSTALK = "crosstalk"
+SATURATING = "saturating"
+NOISE = (CROSSTALK, SATURATING)                          # laws of the crosstalk peak
 DELAY = {"delay_rise": "rise", "delay_fall": "fall"}     # law -> edge of the far end
-LAWS = (CROSSTALK,) + tuple(DELAY)
-PARAMETERS = {CROSSTALK: ("a1", "a0", "b1", "b0"), "delay_rise": ("t0", "k1", "k2"), "delay_fall": ("t0", "k1", "k2")}
-UNITS = {CROSSTALK: "mV", "delay_rise": "ps", "delay_fall": "ps"}
+LAWS = NOISE + tuple(DELAY)
+PARAMETERS = {CROSSTALK: ("a1", "a0", "b1", "b0"), SATURATING: ("v1", "v0", "l1", "l0", "n1", "n0"),
+              "delay_rise": ("t0", "k1", "k2"), "delay_fall": ("t0", "k1", "k2")}
+UNITS = {CROSSTALK: "mV", SATURATING: "mV", "delay_rise": "ps", "delay_fall": "ps"}
 OHM_FF_PS = 1e-3                  # ohm times fF in ps
 
 COLUMNS = ("driver", "layer", "law", "claimed", "window_from_um", "window_to_um", "a1_v", "a0_v", "b1_v", "b0_v",
-           "t0_ps", "k1", "k2", "rd_ohm", "r_ohm_per_um", "fit_bound", "worst_fit_of_bound", "worst_fit_error",
-           "gate_bound", "worst_heldout_of_bound", "worst_heldout_error", "error_unit")
+           "v1_v", "v0_v", "l1", "l0", "n1", "n0", "t0_ps", "k1", "k2", "rd_ohm", "r_ohm_per_um", "fit_bound",
+           "worst_fit_of_bound", "worst_fit_error", "gate_bound", "worst_heldout_of_bound", "worst_heldout_error",
+           "error_unit")
 FORMS = ("crosstalk: dV (V) = (a1 ln S + a0) ln L + b1 ln S + b0, L and S in um, the larger peak of the two "
          "directions with equal aggressors",
+         "saturating: dV (V) = Vs / (1 + exp(n (ln L0 - ln L))), Vs = v1 ln S + v0 in V, ln L0 = l1 ln S + l0 with "
+         "L0 in um, n = n1 ln S + n0; the same figure as crosstalk, fitted over the whole grid",
          "delay_rise, delay_fall: t (ps) = t0 + k1 x1 + k2 x2, x1 = Rd C(S) L / 1000 and x2 = r C(S) L^2 / 1000 in ps, "
          "C(S) the victim's total capacitance in fF/um from the field solution at S (charts/wire_c.csv at the grid "
          "spacings), the quiet-neighbour stage delay of that far-end edge",
          "a law holds only from window_from_um to window_to_um, and only where claimed is yes; errors are law less "
          "simulation at the point of the largest miss over its bound, in error_unit")
-COEFFICIENT_COLUMNS = {"a1": "a1_v", "a0": "a0_v", "b1": "b1_v", "b0": "b0_v", "t0": "t0_ps", "k1": "k1", "k2": "k2"}
+COEFFICIENT_COLUMNS = {"a1": "a1_v", "a0": "a0_v", "b1": "b1_v", "b0": "b0_v", "v1": "v1_v", "v0": "v0_v", "l1": "l1",
+                       "l0": "l0", "n1": "n1", "n0": "n0", "t0": "t0_ps", "k1": "k1", "k2": "k2"}
 
 
 class LawError(RuntimeError):
@@ -49,7 +57,7 @@ class Bound:
     floor_ps: float = 0.0
 
     def limit(self, law, value, vdd):
-        if law == CROSSTALK:
+        if law in NOISE:
             return self.pct_vdd / 100 * vdd
         return max(self.share * abs(value), self.floor_ps)
 
@@ -75,6 +83,8 @@ class Law:
 
     def value(self, length_um, spacing_um, capacitance_ff_per_um=0.0):
         """The law's crosstalk peak in V or stage delay in ps."""
+        if self.law == SATURATING:
+            return saturating(self.coefficients, length_um, spacing_um)
         row = terms(self.law, length_um, spacing_um, capacitance_ff_per_um, self.rd_ohm, self.r_ohm_per_um)
         return float(np.dot(row, [self.coefficients[name] for name in PARAMETERS[self.law]]))
 
@@ -95,8 +105,98 @@ def terms(law, length_um, spacing_um, capacitance_ff_per_um=0.0, rd_ohm=0.0, r_o
     raise LawError(f"unknown law {law!r}")
 
 
+def saturating(coefficients, length_um, spacing_um):
+    c = coefficients
+    ln_spacing = math.log(spacing_um)
+    top = c["v1"] * ln_spacing + c["v0"]
+    ln_knee = c["l1"] * ln_spacing + c["l0"]
+    slope = c["n1"] * ln_spacing + c["n0"]
+    power = slope * (ln_knee - math.log(length_um))
+    return top / (1 + math.exp(min(power, 700.0)))
+
+
+def saturating_start(samples):
+    """Start of the saturating fit: for each spacing the top a twentieth above its largest noise,
+    the knee where the noise crosses half the top (the middle length when it never does) and a
+    slope of 1.5, then straight lines of these against ln S."""
+    rows = []
+    for spacing in sorted({sample.spacing_um for sample in samples}):
+        points = sorted((sample.length_um, sample.value) for sample in samples if sample.spacing_um == spacing)
+        top = 1.05 * max(value for _, value in points)
+        knee = math.log(points[len(points) // 2][0])
+        for (first, low), (second, high) in zip(points, points[1:]):
+            if low <= top / 2 <= high and high > low:
+                knee = math.log(first) + (top / 2 - low) / (high - low) * (math.log(second) - math.log(first))
+                break
+        rows.append((math.log(spacing), top, knee))
+    if len(rows) < 2:
+        raise LawError(f"{SATURATING}: {len(rows)} spacing, at least two are needed")
+    ln_spacing = [row[0] for row in rows]
+    v1, v0 = np.polyfit(ln_spacing, [row[1] for row in rows], 1)
+    l1, l0 = np.polyfit(ln_spacing, [row[2] for row in rows], 1)
+    return {"v1": float(v1), "v0": float(v0), "l1": float(l1), "l0": float(l0), "n1": 0.0, "n0": 1.5}
+
+
+def fit_saturating(samples):
+    names = PARAMETERS[SATURATING]
+    if len(samples) < len(names):
+        raise LawError(f"{SATURATING}: {len(samples)} points for {len(names)} coefficients")
+    parameters = lmfit.Parameters()
+    for name, guess in saturating_start(samples).items():
+        parameters.add(name, value=guess)
+    values = np.array([sample.value for sample in samples])
+
+    def residual(trial):
+        coefficients = {name: trial[name].value for name in names}
+        return np.array([saturating(coefficients, sample.length_um, sample.spacing_um) for sample in samples]) - values
+
+    result = lmfit.minimize(residual, parameters, method="leastsq")
+    if not result.success:
+        raise LawError(f"{SATURATING}: the fit did not converge: {result.message}")
+    return {name: float(result.params[name].value) for name in names}
+
+
+def least_worst(samples, start):
+    """The saturating coefficients that make the largest miss at any sample least, from start
+    (SLSQP on the bound of the misses); start itself when that finds nothing smaller."""
+    names = PARAMETERS[SATURATING]
+    values = np.array([sample.value for sample in samples])
+
+    def residual(vector):
+        coefficients = dict(zip(names, vector))
+        return np.array([saturating(coefficients, sample.length_um, sample.spacing_um) for sample in samples]) - values
+
+    first = np.array([start[name] for name in names])
+    worst = float(np.max(np.abs(residual(first))))
+    result = optimize.minimize(lambda vector: vector[-1], np.append(first, worst), method="SLSQP",
+                               constraints=[{"type": "ineq", "fun": lambda vector: np.concatenate(
+                                   [vector[-1] - residual(vector[:-1]), vector[-1] + residual(vector[:-1])])}],
+                               options={"maxiter": 500, "ftol": 1e-12})
+    found = result.x[:-1]
+    if not np.all(np.isfinite(found)) or float(np.max(np.abs(residual(found)))) >= worst:
+        return dict(start)
+    return {name: float(value) for name, value in zip(names, found)}
+
+
+def check_saturating(coefficients, lengths, spacings, what):
+    """A fit whose slope n is not positive at an end spacing, or whose knee L0 lies more than a
+    decade outside the lengths, has not found the form's shape and is an error."""
+    for spacing in (spacings[0], spacings[-1]):
+        ln_spacing = math.log(spacing)
+        slope = coefficients["n1"] * ln_spacing + coefficients["n0"]
+        knee = math.exp(coefficients["l1"] * ln_spacing + coefficients["l0"])
+        if slope <= 0:
+            raise LawError(f"{what}: the fit gives n = {slope:.3g} at S = {spacing:g} um, so noise would fall with "
+                           "length")
+        if not lengths[0] / 10 <= knee <= lengths[-1] * 10:
+            raise LawError(f"{what}: the fit puts L0 at {knee:.3g} um at S = {spacing:g} um, more than a decade "
+                           f"outside {lengths[0]:g} um to {lengths[-1]:g} um")
+
+
 def fit(law, samples, rd_ohm=0.0, r_ohm_per_um=0.0):
     """Least-squares coefficients of the law over the samples, with lmfit from the linear solution."""
+    if law == SATURATING:
+        return fit_saturating(samples)
     names = PARAMETERS[law]
     if len(samples) < len(names):
         raise LawError(f"{law}: {len(samples)} points for {len(names)} coefficients")
@@ -130,11 +230,11 @@ def misses(law, coefficients, samples, bound, vdd, rd_ohm=0.0, r_ohm_per_um=0.0)
 
 def in_unit(law, miss):
     """A miss in the law's error unit: mV for crosstalk, ps for delay."""
-    return 1000 * miss if law == CROSSTALK else miss
+    return 1000 * miss if law in NOISE else miss
 
 
 def bound_text(law, bound):
-    return f"{bound.pct_vdd:g}% of vdd" if law == CROSSTALK else f"{100 * bound.share:g}% or {bound.floor_ps:g} ps"
+    return f"{bound.pct_vdd:g}% of vdd" if law in NOISE else f"{100 * bound.share:g}% or {bound.floor_ps:g} ps"
 
 
 # WINDOWS
@@ -200,6 +300,13 @@ def fit_law(driver, layer, law, samples, lengths, spacings, settings, rd_ohm=0.0
     """The law of one driver and layer, with its window, from the grid samples."""
     check_grid(samples, lengths, spacings, f"{driver}/{layer}/{law}")
     bound = fit_bound(law, settings.laws)
+    if law == SATURATING:
+        # least squares starts the fit, and the claim rule bounds the largest miss, so the largest miss is made least
+        coefficients = least_worst(samples, fit(law, samples))
+        check_saturating(coefficients, lengths, spacings, f"{driver}/{layer}/{law}")
+        *_, error, worst = max(misses(law, coefficients, samples, bound, settings.vdd), key=lambda item: item[3])
+        return Law(driver, layer, law, worst <= 1.0, (lengths[0], lengths[-1]), coefficients, worst_fit=worst,
+                   fit_error=in_unit(law, error))
     candidates = runs(law, samples, lengths, settings.laws.window_lengths, bound, settings.vdd, rd_ohm, r_ohm_per_um)
     run, claimed = choose(candidates, settings.laws.window_lengths)
     return Law(driver, layer, law, claimed, (lengths[run.first], lengths[run.last]), run.coefficients, rd_ohm,
@@ -207,12 +314,12 @@ def fit_law(driver, layer, law, samples, lengths, spacings, settings, rd_ohm=0.0
 
 
 def fit_bound(law, rules):
-    return Bound(pct_vdd=rules.crosstalk_fit_pct) if law == CROSSTALK else Bound(share=rules.delay_share,
+    return Bound(pct_vdd=rules.crosstalk_fit_pct) if law in NOISE else Bound(share=rules.delay_share,
                                                                                    floor_ps=rules.delay_floor_ps)
 
 
 def gate_bound(law, rules):
-    return Bound(pct_vdd=rules.crosstalk_gate_pct) if law == CROSSTALK else Bound(share=rules.delay_share,
+    return Bound(pct_vdd=rules.crosstalk_gate_pct) if law in NOISE else Bound(share=rules.delay_share,
                                                                                     floor_ps=rules.delay_floor_ps)
 
 

@@ -156,8 +156,9 @@ def far(line, lines):
 
 
 def line_text(lines):
-    """Three chains of pi-segments. Coupling capacitors join node k of the victim to node k of
-    each aggressor, and node k of one aggressor to node k of the other."""
+    """Three chains of pi-segments. Coupling capacitors, instances of the template's subcircuit
+    coupling, join node k of the victim to node k of each aggressor, and node k of one aggressor
+    to node k of the other."""
     count, length = lines.segments, lines.length_um
     rc = lines.rc
     resistance = rc.r_ohm_per_um * length / count
@@ -173,12 +174,14 @@ def line_text(lines):
     for first, second, per_um in pairs:
         coupling = per_um * 1e-15 * length / count
         rows.append(f"* coupling of the {first} line to the {second} line")
-        rows += [f"cc{first}{second}_{k} {node(first, k)} {node(second, k)} {_share(k, count) * coupling:.9g}"
-                 for k in range(count + 1)]
+        rows += [f"xcc{first}{second}_{k} {node(first, k)} {node(second, k)} coupling "
+                 f"c={_share(k, count) * coupling:.9g}" for k in range(count + 1)]
     return "\n".join(rows)
 
 
 ELEMENT = re.compile(r"^\s*([rc]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+# a coupling capacitor is an instance of the template's subcircuit coupling
+COUPLING = re.compile(r"^\s*(x\S*)\s+(\S+)\s+(\S+)\s+coupling\s+c=(\S+)\s*$", re.IGNORECASE)
 AUDIT_BOUND = 1e-6
 
 
@@ -204,8 +207,22 @@ def audit(text, lines):
                    ("coupling", "left", "right"): rc.outer_coupling_ff_per_um * 1e-15 * length})
     found = dict.fromkeys(wanted, 0.0)
     links = {line: set() for line in LINES}
+    inside = False
     for number, row in enumerate(text.splitlines(), start=1):
-        match = ELEMENT.match(row)
+        # the template's own subcircuits are not line elements
+        word = row.split()[0].lower() if row.split() else ""
+        if word in (".subckt", ".ends"):
+            inside = word == ".subckt"
+            continue
+        if inside:
+            continue
+        if word.startswith("x") and "coupling" in row.lower().split():
+            match = COUPLING.match(row)
+            if not match:
+                raise DeckError(f"{lines.name}: deck line {number}: {row.strip()!r} is not an instance "
+                                "'xNAME NODE NODE coupling c=VALUE'")
+        else:
+            match = ELEMENT.match(row)
         if not match:
             continue
         name, first, second, value = match.groups()

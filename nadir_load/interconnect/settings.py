@@ -67,6 +67,8 @@ class Interconnect:
     laws: Laws = None
     heldout: tuple = ()          # (length, spacing) in um of every held-out point, off the grid in both axes
     sample: tuple = ()           # drivers of CI's chart sample, on every layer
+    playback: tuple = ()         # (driver, layer, law, length, spacing) of every playback point
+    replay: dict = None          # tolerances of a playback figure against the committed run
 
     def driver(self, name):
         if name not in self.drivers:
@@ -159,7 +161,7 @@ def load(path=PATH):
     path = Path(path)
     data = _read(path)
     tables = _tables(path, data, ("corner", "wire", "field", "drivers", "receiver", "input", "segments", "laws",
-                                  "heldout"))
+                                  "heldout", "playback"))
 
     corner = tables["corner"]
     name, mos = corner.text("name"), corner.text("mos")
@@ -242,10 +244,16 @@ def load(path=PATH):
         raise ConfigError(f"{heldout_table.where('sample')}: a driver is named twice")
     heldout_table.done()
 
+    playback_table = tables["playback"]
+    playback = _playback(playback_table, drivers, layers, lengths, spacings)
+    replay = {"share": playback_table.number("share", 0.0, 0.1), "floor_mv": playback_table.number("floor_mv", 0.0, 10.0),
+              "floor_ps": playback_table.number("floor_ps", 0.0, 10.0)}
+    playback_table.done()
+
     return Interconnect(corner=name, mos=mos, vdd=vdd, temp=temp, itf=itf, layers=tuple(layers), width_um=width,
                         spacing_um=spacings, length_um=lengths, field=field, netlist=netlist, drivers=drivers,
                         receiver=receiver, ramp_ps=ramp, segments=segments, laws=laws, heldout=heldout,
-                        sample=tuple(sample))
+                        sample=tuple(sample), playback=playback, replay=replay)
 
 
 # a held-out value closer than this share to a grid value would test the fit on its own points
@@ -265,3 +273,28 @@ def _between(table, key, axis):
     if values[-1] <= axis[-2]:
         raise ConfigError(f"{where}: no value in the last interval, {axis[-2]:g} to {axis[-1]:g}")
     return values
+
+
+def _playback(table, drivers, layers, lengths, spacings):
+    """(driver, layer, law, length, spacing) of each point, at grid lengths and spacings."""
+    values = table.get("points")
+    where = table.where("points")
+    if not isinstance(values, list) or not values:
+        raise ConfigError(f"{where}: needs a list of [driver, layer, law, length_um, spacing_um]")
+    found = []
+    for value in values:
+        if (not isinstance(value, list) or len(value) != 5 or not all(isinstance(item, str) for item in value[:3])
+                or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value[3:])):
+            raise ConfigError(f"{where}: {value!r} is not [driver, layer, law, length_um, spacing_um]")
+        driver, layer, law, length, spacing = value
+        if driver not in drivers:
+            raise ConfigError(f"{where}: {value!r} names {driver!r}, not a driver of [drivers]")
+        if layer not in layers:
+            raise ConfigError(f"{where}: {value!r} names {layer!r}, not a layer of [wire]")
+        if length not in lengths or spacing not in spacings:
+            raise ConfigError(f"{where}: {value!r} is not a grid point")
+        point = (driver, layer, law, float(length), float(spacing))
+        if point in found:
+            raise ConfigError(f"{where}: {value!r} stands twice")
+        found.append(point)
+    return tuple(found)

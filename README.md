@@ -32,11 +32,11 @@ Our own checks, which signoff does not make, run as `make viewcheck` (every netl
 
 The charts give the peak crosstalk and the line delay of a core net between two neighbours, from sg13g2_stdcell drivers on three parallel 0.2 um lines of Metal2 or Metal5 (config/interconnect.toml). The wires take their R and C per um from `make wirerc`, which solves the kit's ITF cross-section with scikit-fem and writes reports/wire_rc.md and reports/wire_rc_potential.png with the solution's checks (a plate against eps0 / sum(t / er), half the mesh, twice the side distance, and the Metal2 coupling of the kit's patterns file) and the receiver's DC noise margins. `make wirecheck` runs the checks alone, as CI does, and fails when one fails. `make segments` writes reports/segments.md, the study behind the segment count in config/interconnect.toml and the time step of the coupled-line runs.
 
-`make charts` runs the ten drivers on both layers over the whole length and spacing grid and at the held-out points, with a progress line at each tenth. It fits the thesis's crosstalk law and the delay law with their length windows, checks them at the held-out points, and writes charts/laws.csv, charts/wire_c.csv, one picture per driver and layer in charts/ and reports/charts.md. The sweeps go to build/charts. The runs are cached in build/cache like the pad points. `make heldout-sample` runs the held-out points of CI's sample drivers afresh against the committed charts/laws.csv and fails on a miss, as CI does. A driver and layer whose law has no length window stands on signoff/pending by name.
+`make charts` runs the ten drivers on both layers over the whole length and spacing grid and at the held-out points, with a progress line at each tenth. It fits the thesis's crosstalk law and the delay law with their length windows, checks them at the held-out points, and writes charts/laws.csv, charts/wire_c.csv, one picture per driver and layer in charts/ and reports/charts.md. The sweeps go to build/charts. The runs are cached in build/cache like the pad points. `make charts` also fits the saturating law over the whole grid. `make heldout-sample` runs the held-out points of CI's sample drivers afresh against the committed charts/laws.csv and fails on a miss, as CI does, and `make playback` runs the sample's claimed laws afresh, uncached, at the ends of their windows. A driver and layer whose law has no length window stands on signoff/pending by name.
 
 ## CI
 
-`bash .ci/run` installs what it uses and runs `make test`. The tests hold one core, so the field solution's checks (`make wirecheck`) and the held-out check of the chart sample (`make heldout-sample`) run beside them. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+`bash .ci/run` installs what it uses and runs `make test`. The tests hold one core, so the field solution's checks (`make wirecheck`), the held-out check of the chart sample (`make heldout-sample`) and the playback (`make playback`) run beside them. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
 
 ## Layout
 
@@ -44,7 +44,7 @@ The charts give the peak crosstalk and the line delay of a core net between two 
 |---|---|
 | config/ | corners, cells, table grids, load-limit rules, interconnect settings |
 | decks/ | SPICE deck templates, one per measurement kind |
-| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), bench (the benchmark of a full build), engine (libngspice session, worker pool and its executor, the schedule of a build, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), interconnect (ITF reader, field solution, coupled lines, transfer curve, segments, sweeps, laws and their held-out check), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
+| nadir_load/ | produce (the measurement of one cell), input_stamp (the files behind its tables), bench (the benchmark of a full build), engine (libngspice session, worker pool and its executor, the schedule of a build, cache), kit (netlist view, header), pads (arcs, capacitance, tables), limits (bisection, clean edge, fresh search, report), liberty (writer, reader, merge), interconnect (ITF reader, field solution, coupled lines, transfer curve, segments, sweeps, laws, their held-out check and playback), compare (kit tables, batch decks, Yosys, OpenSTA limits) |
 | scripts/ | one-off studies whose reports are in reports/ |
 | sta/ | Tcl for OpenSTA |
 | signoff/ | signoff configuration, the locked limits and the pending list |
