@@ -54,7 +54,7 @@ Findings R1 to R16
      - Two faults reached their checks only through a rebuild that re-simulated and crashed.
      - blocker
      - No fault build re-simulates. The pre-driver fault remakes the netlist view only. The enable-sense fault rewrites one cell's Liberty from its tables (make relib) and merges it with the committed files. The other faults wait for their parts.
-     - signoff faults (predriver_length, predriver_length_viewcheck, enable_sense); pending rows project:faults:current_unit and project:faults:coupling_to_ground
+     - signoff faults (predriver_length, predriver_length_viewcheck, enable_sense, current_unit, coupling_to_ground)
    * - R9
      - The full library is about 4,100 transients, not 2,500.
      - serious
@@ -63,8 +63,8 @@ Findings R1 to R16
    * - R10
      - CI had no chart sample and no time for the faults.
      - serious
-     - Charts are not built yet. No fault re-simulates a table.
-     - pending row project:charts:sweeps
+     - CI runs the held-out points of sg13g2_inv_1 and sg13g2_buf_16 inside their claimed windows and the playback points, beside the tests. No fault re-simulates a table or a sweep; the coupling fault runs the playback's fixed points only.
+     - stages heldout and playback of CI; signoff faults (coupling_to_ground)
    * - R11
      - A crosstalk peak moved by 2.25% of vdd between a 10 ps and a 200 ps step.
      - minor
@@ -88,13 +88,13 @@ Findings R1 to R16
    * - R15
      - Neither fitted law met its bound over the whole length and spacing range.
      - serious
-     - Not built yet.
-     - pending row project:charts:laws
+     - The thesis law and the delay law are claimed only in the length window that their fit allows, and the saturating law only where it holds over the whole grid. A driver and layer with no claim stands on the pending list with its miss.
+     - tests/test_laws.py; charts/laws.csv; pending rows project:charts:law:DRIVER/LAYER/LAW
    * - R16
      - The coupling fault crashed the fit before any check ran.
      - serious
-     - Not built yet.
-     - pending rows project:charts:two_pole and project:faults:coupling_to_ground
+     - The coupling fault has no build and runs no fit: its command is make playback, which runs the patched deck afresh against the committed laws and their committed run. The two-pole check is not built.
+     - signoff faults (coupling_to_ground); pending row project:charts:two_pole
 
 Findings R17 to R21
 -------------------
@@ -151,8 +151,8 @@ The third round of the plan's review covered the interconnect charts. The sweeps
    * - R22
      - sg13g2_buf_16 got no crosstalk law, because its noise climbs in an S-shape in ln L and the best decade misses by 3.27% of vdd.
      - serious
-     - The window is the widest run of at least three grid lengths whose joint fit misses no fit point by more than 1.5% of vdd, chosen on fit points alone. sg13g2_buf_16 has a law on Metal2 from 387.1 um to 1077.2 um. On Metal5 it has no window (best run 1.66%) and stands on the pending list by name with its miss. The saturating law is not built.
-     - tests/test_laws.py (a fit point at 1.49% and 1.51% of vdd, two lengths never a window, the widest run in both orders); the held-out check in CI, whose sample holds sg13g2_buf_16; pending rows project:charts:law:sg13g2_buf_16/Metal5/crosstalk and project:charts:saturating_law
+     - The window is the widest run of at least three grid lengths whose joint fit misses no fit point by more than 1.5% of vdd, chosen on fit points alone. sg13g2_buf_16 has a law on Metal2 from 387.1 um to 1077.2 um. On Metal5 it has no window (best run 1.66%) and stands on the pending list by name with its miss. The saturating law is fitted beside it over the whole grid and claimed by the same rule on grid points, for 10 of the 20 drivers and layers. It misses by 2.15% and 2.04% of vdd for sg13g2_buf_16 (finding Q1), which stands on the pending list with both misses.
+     - tests/test_laws.py (a fit point at 1.49% and 1.51% of vdd for each law, two lengths never a window, the widest run in both orders); the held-out check in CI, whose sample holds sg13g2_buf_16; pending rows project:charts:law:sg13g2_buf_16/Metal5/crosstalk and project:charts:law:sg13g2_buf_16/LAYER/saturating
    * - R23
      - Noise does not rise with length under strong aggressors, so a route search from 5 mm down wrote unsafe routes.
      - serious
@@ -324,8 +324,8 @@ The choices of the charts' first part that the plan leaves open (the ITF reader'
    * - W6
      - Delay with switching neighbours, which the plan asks for, is missing from the delay kind.
      - minor
-     - Not built yet; the first chart asks only for the quiet case.
-     - pending row project:charts:sweeps
+     - The delay kind runs the neighbours quiet, switching with the victim and switching against it, and the sweep charts all three.
+     - tests/test_lines.py (the neighbours' inputs, the last crossing, a switching run against a batch deck)
    * - W7
      - Read once, the repeated oxTopMetal2 leaves TopMetal2 standing out into nitTop and the air; read twice, the dielectric ends at its top. The Metal5 ground capacitance moves by up to 1.09%.
      - minor
@@ -434,8 +434,8 @@ The choices of the sweeps and laws that the plan leaves open (what the sweep run
    * - L3
      - The saturating law of the plan is missing.
      - serious
-     - None in this part. It is the next part of the charts.
-     - pending row project:charts:saturating_law
+     - Built in the next part, with its own review (Q1 to Q3).
+     - tests/test_laws.py; charts/laws.csv
    * - L4
      - The tie-break and the 1.5% rule are decided by margins the size of the simulation's own spread. sg13g2_inv_1 on Metal2 has two windows of five lengths 0.013% of vdd apart, and sg13g2_buf_16 on Metal2 passes at 1.487%, while 40 segments or half the step moved single figures by 0.006% to 0.012%.
      - minor
@@ -481,3 +481,38 @@ The choices of the saturating law that the plan leaves open (its coefficients, t
      - minor
      - A fit whose n is not positive at an end spacing, or whose L0 lies more than a decade outside the grid's lengths, is an error naming the driver and layer.
      - tests/test_laws.py (n at zero and just below it at each end spacing, L0 just outside and just inside)
+
+Review of the playback and the coupling fault
+---------------------------------------------
+
+The choices of the playback and of the planted coupling fault that the plan leaves open (the points, running them uncached, the bound, the failures, the coupling capacitors as instances of a template subcircuit so that the template alone can tie them to ground, and the CI stage) were written down before they were built. One reviewer with no part in them read the plan, the issue, the note and the code, and ran batch ngspice decks built from the project's deck code, with the coupling as written and tied to ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A law's bound measures the fit's leftover miss, not how far the deck moved. For sg13g2_buf_16 on Metal5 the delay_fall law at 645.8 um and 0.21 um gives 91.19 ps against 87.45 ps from the deck (0.857 of its 4.37 ps bound). With the coupling tied to ground the run gives 95.40 ps, 9.1% slower, and still passes at 0.882.
+     - serious
+     - Each playback figure is also held to the committed run's figure at the same point (charts/playback.csv, written by make charts) within the larger of 0.5% and 0.5 mV or 0.05 ps, the tolerance of the batch-deck comparison in the tests. The law's bound stays, as the plan asks.
+     - tests/test_playback.py (a figure just past the share and just past the floor); signoff's faults check with coupling_to_ground
+   * - P2
+     - Only crosstalk points catch the fault. Tied to ground, the noise peak is exactly 0 V (sg13g2_buf_16 on Metal2 at 387.1 um and 0.21 um: law 442 mV, deck 450 mV), while delay at 50 um moves by 0.1% to 0.2%. The note required no noise point.
+     - serious
+     - A playback list with no point of a crosstalk or saturating law is refused.
+     - tests/test_playback.py (a list of delay points alone)
+   * - P3
+     - The sample was not fixed: it followed the windows of whatever laws.csv held, 56 runs on the committed file and 84 once saturating laws were claimed, and a law that lost its claim would drop its points without a word.
+     - serious
+     - The points are listed in config/interconnect.toml [playback]. A point whose law is missing, not claimed or does not hold at the point's length fails the playback, and make charts says so when a new fit moves a window off a listed point.
+     - tests/test_playback.py (a point outside its window, an unclaimed law, a missing row, an unknown law); tests/test_interconnect_settings.py (bad points)
+   * - P4
+     - The audit skipped coupling instances it could not read: an extra ``xccextra victim_3 left_7 coupling`` with no value (ngspice then uses 1 fF), ``c = 1e-15`` and an added ``m=1`` all passed, and the subcircuit's body is never read, so ``{2*c}`` raised the noise at sg13g2_inv_1 on Metal2, 387.1 um and 2.1 um from 178 mV to 297 mV.
+     - minor
+     - Every instance row that names coupling must read ``xNAME NODE NODE coupling c=VALUE``, else the audit fails. A test holds the template's subcircuit to one capacitor between its two ports of value ``{c}``. The audit itself still leaves the body alone, because the planted fault changes only the body and the playback must be what catches it.
+     - tests/test_lines.py (three unreadable instances; the template's subcircuit)
