@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 import time
+from dataclasses import replace
 from datetime import date
 from pathlib import Path
 
@@ -28,10 +29,9 @@ def say(text):
 
 # WIRES
 
-def wire_figures(wire, layers, stack, grid=True):
-    """(layer, spacing) -> lines.WireRC at every held-out spacing and, with grid, every grid
-    spacing, solved on worker processes."""
-    spacings = sorted(set(wire.spacing_um if grid else ()) | {spacing for _, spacing in wire.heldout})
+def wire_figures(wire, layers, stack, spacings):
+    """(layer, spacing) -> lines.WireRC at every spacing, solved on worker processes."""
+    spacings = sorted(set(spacings))
     field.solve_ahead([field.wire_key(wire, layer, spacing, stack) for layer in layers for spacing in spacings])
     return {(layer, spacing): lines.WireRC.read(field.wire_rc(wire, layer, spacing, stack))
             for layer in layers for spacing in spacings}
@@ -49,18 +49,25 @@ def heldout_jobs(wire, victim, layer, rc, wanted=None):
     """Crosstalk in both directions and quiet-neighbour delay on both edges, equal aggressors, at
     every held-out point; wanted((length, spacing)) may name the laws to run there, so a point
     runs only the figures those laws need."""
+    needed = [(point, laws_module.LAWS if wanted is None else wanted(point)) for point in wire.heldout]
+    return law_jobs(wire, victim, layer, rc, needed)
+
+
+def law_jobs(wire, victim, layer, rc, needed, cached=True):
+    """Equal-aggressor runs of each ((length, spacing), laws) in order: both crosstalk directions
+    for a noise law and the law's own quiet-neighbour edge for a delay law; cached False runs them
+    afresh and stores nothing."""
     found = []
-    for length, spacing in wire.heldout:
-        needed = laws_module.LAWS if wanted is None else wanted((length, spacing))
-        if not needed:
+    for (length, spacing), names in needed:
+        if not names:
             continue
         coupled = lines.CoupledLines(victim=victim, aggressor=victim, layer=layer, spacing_um=spacing,
                                      length_um=length, segments=wire.segments[layer], rc=rc[(layer, spacing)])
-        if any(law in needed for law in laws_module.NOISE):
-            found.append((coupled, lines.crosstalk_job(wire, coupled)))
-        edges = tuple(edge for law, edge in laws_module.DELAY.items() if law in needed)
+        if any(law in names for law in laws_module.NOISE):
+            found.append((coupled, replace(lines.crosstalk_job(wire, coupled), cached=cached)))
+        edges = tuple(edge for law, edge in laws_module.DELAY.items() if law in names)
         if edges:
-            found.append((coupled, lines.delay_job(wire, coupled, edges)))
+            found.append((coupled, replace(lines.delay_job(wire, coupled, edges), cached=cached)))
     return found
 
 
@@ -563,7 +570,8 @@ def main(argv=None):
         stack = kit_stack(wire)
         say(f"field solution of {' and '.join(wire.layers)} at the {'held-out' if args.sample else 'grid and held-out'} "
             "spacings")
-        rc = wire_figures(wire, wire.layers, stack, grid=not args.sample)
+        heldout = [spacing for _, spacing in wire.heldout]
+        rc = wire_figures(wire, wire.layers, stack, heldout if args.sample else heldout + list(wire.spacing_um))
         if args.sample:
             verdicts, report = sample_check(wire, wire.layers, rc, args.laws, args.out, build, pool.workers())
         else:

@@ -1,13 +1,13 @@
 import argparse
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
 from nadir_load.config import ConfigError
 from nadir_load.engine import pool, schedule
 from nadir_load.engine.session import SimulationError
-from nadir_load.interconnect import chart, charts, field, laws as laws_module, lines, settings as settings_module
+from nadir_load.interconnect import chart, charts, field, laws as laws_module, settings as settings_module
 from nadir_load.interconnect.itf import ItfError, kit_stack
 from nadir_load.kit import KitError
 from nadir_load.report import commit
@@ -62,16 +62,7 @@ def points(wire):
 def jobs(wire, victim, layer, rc, needed):
     """Uncached runs of every point: both crosstalk directions for a noise law, the law's own
     quiet-neighbour edge for a delay law."""
-    found = []
-    for (length, spacing), names in sorted(needed.items()):
-        coupled = lines.CoupledLines(victim=victim, aggressor=victim, layer=layer, spacing_um=spacing,
-                                     length_um=length, segments=wire.segments[layer], rc=rc[(layer, spacing)])
-        if names & set(laws_module.NOISE):
-            found.append((coupled, replace(lines.crosstalk_job(wire, coupled), cached=False)))
-        edges = tuple(edge for law, edge in laws_module.DELAY.items() if law in names)
-        if edges:
-            found.append((coupled, replace(lines.delay_job(wire, coupled, edges), cached=False)))
-    return found
+    return charts.law_jobs(wire, victim, layer, rc, sorted(needed.items()), cached=False)
 
 
 # COMMITTED RUN
@@ -198,12 +189,8 @@ def main(argv=None):
         found = claimed_laws(wire, laws_module.read(args.laws), args.laws)
         reference = read_reference(args.reference)
         needed = points(wire)
-        stack = kit_stack(wire)
-        spacings = sorted({spacing for table in needed.values() for _, spacing in table})
-        field.solve_ahead([field.wire_key(wire, layer, spacing, stack) for layer in wire.layers
-                           for spacing in spacings])
-        rc = {(layer, spacing): lines.WireRC.read(field.wire_rc(wire, layer, spacing, stack))
-              for layer in wire.layers for spacing in spacings}
+        rc = charts.wire_figures(wire, wire.layers, kit_stack(wire),
+                                 [spacing for table in needed.values() for _, spacing in table])
         pairs_of = {key: jobs(wire, *key, rc, table) for key, table in needed.items()}
         results, record = charts.sweep(wire, pairs_of, schedule.build_folder(), pool.workers(), say)
         tables = {}
