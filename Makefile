@@ -34,11 +34,19 @@ $(error $(STAMPED))
 endif
 endif
 
-.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments charts heldout-sample playback bench test ci signoff clean
+.PHONY: all venv netlist viewcheck lib sample rebuild-sample committed relib kitcompare kitcompare-committed yosysmap fresh currentchecks stalimits limitscheck limitsreport wirerc wirecheck segments charts heldout-sample playback routes routecheck bench test ci signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: lib
+# the main job: the libraries, the charts and the route table, each with its progress lines
+all: lib charts routes
+	@echo "nadir-load: done"
+	@echo "  Liberty, one file per cell and corner:  build/lib/CORNER/CELL.lib"
+	@echo "  Liberty, merged per corner:             $(MERGED)"
+	@echo "  crosstalk and delay laws:               charts/laws.csv, charts/wire_c.csv, charts/DRIVER_LAYER.png"
+	@echo "  longest routes:                         charts/routes.csv, charts/routes.png"
+	@echo "  reports:                                reports/charts.md, reports/routes.md"
+	@echo "  sweeps and ngspice logs:                build/charts, build/run/wN"
 
 venv: $(VENV)/installed
 
@@ -148,6 +156,15 @@ heldout-sample: | venv
 playback: | venv
 	$(PY) -m nadir_load.interconnect.playback
 
+# the longest route of every driver, layer and spacing: charts/routes.csv, charts/routes.png and
+# reports/routes.md
+routes: | venv
+	$(PY) -m nadir_load.interconnect.routes
+
+# CI's route check: the routes of its chart sample held to their kinds by fresh runs
+routecheck: | venv
+	$(PY) -m nadir_load.interconnect.route_check
+
 # LOAD LIMITS
 # the limits of CI's sample found again without the cache, by a second search
 fresh: rebuild-sample | venv
@@ -179,7 +196,7 @@ test: venv
 signoff: lib
 	signoff run signoff/nadir_io.toml
 
-ci: test wirecheck heldout-sample playback netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
+ci: test wirecheck heldout-sample playback routecheck netlist viewcheck rebuild-sample fresh currentchecks committed stalimits limitscheck yosysmap kitcompare-committed
 	signoff run signoff/nadir_io.toml
 
 clean:

@@ -97,10 +97,10 @@ def test_typed_row_missing_from_the_limits(no_runs, monkeypatch, capsys):
 
 def test_limits_without_the_pad_rule(no_runs, monkeypatch, capsys):
     text = (CONFIG / "limits.toml").read_text()
-    row = text.index('[[transition]]\npin = "pad"')
+    row = text.index('[[transition]]\nlibrary = "sg13g2_io"\npin = "pad"')
     end = text.index("[[transition]]", row + 1)
     copy_of(monkeypatch, no_runs, "limits.toml", text[:row] + text[end:])
-    assert cell_command(capsys) == (2, "nadir_load: config/limits.toml has no transition row for pin pad\n")
+    assert cell_command(capsys) == (2, "nadir_load: config/limits.toml has no transition row for pin pad of sg13g2_io\n")
 
 
 def test_conductor_on_a_layer_without_a_row(no_runs, monkeypatch, capsys):

@@ -4,6 +4,7 @@ from nadir_load.config import CONFIG, ConfigError
 from nadir_load.limits.rules import load_rules, transition_ns
 
 ROW = '''[[transition]]
+library = "sg13g2_io"
 pin = "pad"
 value = 1.2
 unit = "ns"
@@ -58,6 +59,7 @@ def test_picoseconds_converted(tmp_path):
      r"row 1: no source"),
     ("value = 1.2\n", r"row 1: no value"),
     ('pin = "pad"\n', r"row 1: no pin"),
+    ('library = "sg13g2_io"\n', r"row 1: no library"),
 ])
 def test_row_missing_a_key(tmp_path, line, message):
     with pytest.raises(ConfigError, match=rf"limits.toml: \[\[transition\]\] {message}"):
@@ -86,8 +88,35 @@ def test_value_not_positive(tmp_path, value):
 
 
 def test_second_row_for_a_pin(tmp_path):
-    with pytest.raises(ConfigError, match="more than one row for transition pad"):
+    with pytest.raises(ConfigError, match="more than one row for transition pad of sg13g2_io"):
         load_rules(written(tmp_path, ROW + "\n" + ROW))
+
+
+def test_one_pin_name_in_two_libraries(tmp_path):
+    core = ROW.replace("sg13g2_io", "sg13g2_stdcell").replace("value = 1.2", "value = 2.5")
+    rules = load_rules(written(tmp_path, ROW + "\n" + core))
+    assert transition_ns("pad", rules) == 1.2 and transition_ns("pad", rules, "sg13g2_stdcell") == 2.5
+
+
+def test_committed_route_row():
+    from nadir_load.limits.rules import CORE, transition_rule
+    rule = transition_rule("route", load_rules(), CORE)
+    assert (rule.value, rule.unit, rule.slew_pct) == (2.5074, "ns", (20.0, 80.0))
+    assert "sg13g2_stdcell" in rule.source and "default_max_transition" in rule.source
+    with pytest.raises(ConfigError, match="no transition row for pin route of sg13g2_io"):
+        transition_ns("route", load_rules())
+
+
+@pytest.mark.parametrize("span", ["[80, 20]", "[20]", "[0, 80]", "[20, 100]", '["20", "80"]', "[true, 80]", "20"])
+def test_bad_slew_thresholds(tmp_path, span):
+    with pytest.raises(ConfigError, match="slew_pct .* is not .lower, upper."):
+        load_rules(written(tmp_path, ROW + f"slew_pct = {span}\n"))
+
+
+@pytest.mark.parametrize("library", ['""', "3", '"  "'])
+def test_bad_library(tmp_path, library):
+    with pytest.raises(ConfigError, match="library .* is not a name"):
+        load_rules(written(tmp_path, ROW.replace('"sg13g2_io"', library)))
 
 
 def test_second_row_named_by_number(tmp_path):
@@ -117,6 +146,7 @@ def test_pin_without_rule():
 def test_committed_default_max_transition():
     from nadir_load.limits.rules import library_defaults
     assert library_defaults(load_rules()) == {"default_max_transition": pytest.approx(1.2)}
+    assert library_defaults(load_rules(), "sg13g2_stdcell") == {"default_max_transition": pytest.approx(2.5074)}
 
 
 @pytest.mark.parametrize("pad, p2c", [(1.2, 1.0), (1.0, 1.2)])

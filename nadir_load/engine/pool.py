@@ -33,6 +33,8 @@ KINDS = {
     "toggle": "nadir_load.limits.currents:TOGGLE",
     "crosstalk": "nadir_load.interconnect.lines:CROSSTALK",
     "line_delay": "nadir_load.interconnect.lines:LINE_DELAY",
+    "route_crosstalk": "nadir_load.interconnect.routes:ROUTE_CROSSTALK",
+    "route_delay": "nadir_load.interconnect.routes:ROUTE_DELAY",
     "transfer": "nadir_load.interconnect.transfer:TRANSFER",
 }
 

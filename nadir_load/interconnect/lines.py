@@ -20,6 +20,9 @@ DIRECTIONS = ("rise", "fall")    # crosstalk: the aggressors' edge; the victim s
 EDGES = ("rise", "fall")         # delay: the victim's far-end edge
 NEIGHBOURS = ("quiet", "with", "against")   # delay: aggressors held low, or switching with or against the victim
 CELL_PORTS = ("A", "VDD", "VSS")
+SENSE = "vsense_victim"          # 0 V source from the victim driver's output into its line
+SENSE_NODE = "victim_driver"
+SENSE_VECTOR = f"{SENSE}#branch"
 
 START = 0.1e-9                   # input edges start here, after the operating point
 SLEW_TO_RAMP = 1 / 0.8           # a 10%-90% ramp of s runs 0-100% in s / 0.8
@@ -277,9 +280,10 @@ def saved_nodes(lines):
     return ("in_victim", node("victim", 0), far("victim", lines), far("left", lines), far("right", lines))
 
 
-def deck(settings, lines, point=None, control="* no control block"):
+def deck(settings, lines, point=None, control="* no control block", sense=False):
     """The filled deck. The engine's deck takes its input edges from each point's alter
-    commands, a batch deck from the point given."""
+    commands, a batch deck from the point given. With sense, the victim driver feeds its line
+    through a 0 V source whose current is saved; without it, the deck is that of the charts."""
     check(settings, lines)
     victim, aggressor = settings.driver(lines.victim), settings.driver(lines.aggressor)
     victim_ports = cell_ports(settings, victim.name, victim.output, f"[drivers] {victim.name}")
@@ -296,15 +300,17 @@ def deck(settings, lines, point=None, control="* no control block"):
         "segments": str(lines.segments),
         **kit_values(settings),
         "inputs": input_text(point),
-        "lines": line_text(lines),
+        "lines": (f"* victim driver output into its line\n{SENSE} {SENSE_NODE} {node('victim', 0)} 0\n" if sense
+                  else "") + line_text(lines),
         "receiver": settings.receiver,
-        "saved": " ".join(f"v({name})" for name in saved_nodes(lines)),
+        "saved": " ".join([f"v({name})" for name in saved_nodes(lines)] + ([f"i({SENSE})"] if sense else [])),
         "control": control,
     }
     for line in LINES:
         cell = victim if line == "victim" else aggressor
         ports = victim_ports if line == "victim" else aggressor_ports
-        driving = dict(supplies, A=f"in_{line}", **{cell.output: node(line, 0)})
+        start = SENSE_NODE if sense and line == "victim" else node(line, 0)
+        driving = dict(supplies, A=f"in_{line}", **{cell.output: start})
         receiving = dict(supplies, A=far(line, lines), **{receiver: f"out_{line}"})
         values[f"{line}_ports"] = instance_ports(ports, driving)
         values[f"{line}_receiver_ports"] = instance_ports(receiver_ports, receiving)

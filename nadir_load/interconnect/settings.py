@@ -48,6 +48,17 @@ class Laws:
 
 
 @dataclass(frozen=True)
+class Routes:
+    aggressor: str               # driver of both aggressors in every run of a route
+    ladder: tuple                # lengths in um, from the first by the factor, the last one capped
+    tolerance: float             # a bisection ends when its failing end is within this share of its passing end
+    max_steps: int               # of a bisection
+    evaluations: int             # of a peak search
+    flat_pct: float              # of vdd; a smaller change between ladder lengths is no rise or fall
+    past: float                  # the route check's failing length, this share past a route
+
+
+@dataclass(frozen=True)
 class Interconnect:
     corner: str
     mos: str
@@ -69,6 +80,7 @@ class Interconnect:
     sample: tuple = ()           # drivers of CI's chart sample, on every layer
     playback: tuple = ()         # (driver, layer, law, length, spacing) of every playback point
     replay: dict = None          # tolerances of a playback figure against the committed run
+    routes: "Routes" = None
 
     def driver(self, name):
         if name not in self.drivers:
@@ -161,7 +173,7 @@ def load(path=PATH):
     path = Path(path)
     data = _read(path)
     tables = _tables(path, data, ("corner", "wire", "field", "drivers", "receiver", "input", "segments", "laws",
-                                  "heldout", "playback"))
+                                  "heldout", "playback", "routes"))
 
     corner = tables["corner"]
     name, mos = corner.text("name"), corner.text("mos")
@@ -250,10 +262,36 @@ def load(path=PATH):
               "floor_ps": playback_table.number("floor_ps", 0.0, 10.0)}
     playback_table.done()
 
+    routes = _routes(tables["routes"], drivers)
+
     return Interconnect(corner=name, mos=mos, vdd=vdd, temp=temp, itf=itf, layers=tuple(layers), width_um=width,
                         spacing_um=spacings, length_um=lengths, field=field, netlist=netlist, drivers=drivers,
                         receiver=receiver, ramp_ps=ramp, segments=segments, laws=laws, heldout=heldout,
-                        sample=tuple(sample), playback=playback, replay=replay)
+                        sample=tuple(sample), playback=playback, replay=replay, routes=routes)
+
+
+def _routes(table, drivers):
+    aggressor = table.text("aggressor")
+    if aggressor not in drivers:
+        raise ConfigError(f"{table.where('aggressor')}: {aggressor!r} is not a driver of [drivers]")
+    first = table.number("first_um", *LENGTH_RANGE)
+    last = table.number("last_um", *LENGTH_RANGE)
+    factor = table.number("factor", 1.1, 10.0)
+    if last <= first * factor:
+        raise ConfigError(f"{table.where('last_um')}: {last:g} leaves no ladder above {first:g} um by {factor:g}")
+    ladder = [first]
+    while ladder[-1] * factor < last * (1 - 1e-9):
+        ladder.append(round(ladder[-1] * factor, 6))
+    ladder.append(last)
+    routes = Routes(aggressor=aggressor, ladder=tuple(ladder), tolerance=table.number("tolerance", 1e-4, 0.1),
+                    max_steps=table.number("max_steps", 1, 100, whole=True),
+                    evaluations=table.number("evaluations", 1, 200, whole=True),
+                    flat_pct=table.number("flat_pct", 0.0, 5.0), past=table.number("past", 1e-3, 1.0))
+    table.done()
+    if routes.past <= routes.tolerance:
+        raise ConfigError(f"{table.where('past')}: {routes.past:g} does not lie past the bisection's "
+                          f"tolerance {routes.tolerance:g}, so a correct route could pass there")
+    return routes
 
 
 # a held-out value closer than this share to a grid value would test the fit on its own points

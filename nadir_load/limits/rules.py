@@ -24,6 +24,8 @@ PROJECT_UNIT = {"time": "ns", "current": "mA", "current per width": "mA/µm", "c
 QUANTITIES = {"transition": {"time"}, "current": {"current", "current per width", "current per cut"},
               "toggle": {"rate"}}
 CUTS = {"Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"}
+PADS = "sg13g2_io"               # the library whose header limits the pad pins
+CORE = "sg13g2_stdcell"          # the library whose header limits core nets and routes
 
 
 @dataclass(frozen=True)
@@ -38,6 +40,8 @@ class Rule:
     widths: tuple = ()       # current rows of lines: (least, most) in um, most may be inf
     name: str = ""           # the source's own name of the figure
     least_exclusive: bool = False
+    library: str = ""        # transition rows: the library whose limit it is
+    slew_pct: tuple = ()     # transition rows: the slew thresholds of that library, where stated
 
 
 def _positive(value, where, what="value"):
@@ -51,7 +55,7 @@ def _row(kind, number, row, path):
     if not isinstance(row, dict):
         raise ConfigError(f"{where}: not a table")
     place = {"transition": "pin", "current": "layer", "toggle": None}[kind]
-    for key in ([place] if place else []) + ["value", "unit", "source"]:
+    for key in ([place] if place else []) + (["library"] if kind == "transition" else []) + ["value", "unit", "source"]:
         if key not in row:
             raise ConfigError(f"{where}: no {key}")
     unit, source = row["unit"], row["source"]
@@ -67,7 +71,24 @@ def _row(kind, number, row, path):
                 name=str(row.get("name", "")))
     if kind == "current":
         rule = _current(rule, row, where)
+    if kind == "transition":
+        rule = _transition(rule, row, where)
     return rule
+
+
+def _transition(rule, row, where):
+    """A transition row names its library and may state that library's slew thresholds in percent."""
+    library = row["library"]
+    if not isinstance(library, str) or not library.strip():
+        raise ConfigError(f"{where}: library {library!r} is not a name")
+    span = row.get("slew_pct", ())
+    if span != ():
+        if (not isinstance(span, list) or len(span) != 2
+                or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in span)
+                or not 0 < span[0] < span[1] < 100):
+            raise ConfigError(f"{where}: slew_pct {span!r} is not [lower, upper] with 0 < lower < upper < 100")
+        span = (float(span[0]), float(span[1]))
+    return Rule(**{**rule.__dict__, "library": library, "slew_pct": span})
 
 
 def _current(rule, row, where):
@@ -121,10 +142,11 @@ def load_rules(path=CONFIG / "limits.toml"):
         if not isinstance(data["toggle"], dict):
             raise ConfigError(f"{path}: toggle must be one [toggle] table")
         rules.append(_row("toggle", 1, data["toggle"], path))
-    pins = [(rule.kind, rule.pin) for rule in rules if rule.kind == "transition"]
+    pins = [(rule.library, rule.pin) for rule in rules if rule.kind == "transition"]
     twice = sorted({pin for pin in pins if pins.count(pin) > 1})
     if twice:
-        raise ConfigError(f"{path}: more than one row for {', '.join(f'{k} {p}' for k, p in twice)}")
+        raise ConfigError(f"{path}: more than one row for "
+                          f"{', '.join(f'transition {pin} of {library}' for library, pin in twice)}")
     _check_overlaps([rule for rule in rules if rule.kind == "current"], path)
     return rules
 
@@ -151,21 +173,26 @@ def _check_overlaps(rules, path):
                     raise ConfigError(f"{path}: {layer} rows overlap at {first.widths[1]:g} um")
 
 
-def transition_ns(pin, rules):
-    found = [rule for rule in rules if rule.kind == "transition" and rule.pin == pin]
+def transition_rule(pin, rules, library=PADS):
+    found = [rule for rule in rules if rule.kind == "transition" and rule.pin == pin and rule.library == library]
     if not found:
-        raise ConfigError(f"config/limits.toml has no transition row for pin {pin}")
-    return found[0].value
+        raise ConfigError(f"config/limits.toml has no transition row for pin {pin} of {library}")
+    return found[0]
 
 
-def library_defaults(rules):
+def transition_ns(pin, rules, library=PADS):
+    return transition_rule(pin, rules, library).value
+
+
+def library_defaults(rules, library=PADS):
     """The design-rule defaults of a written library. Every input pin carries a max_transition of
     its own, so default_max_transition reaches the output pins, whose rows must then agree."""
-    values = {rule.value for rule in rules if rule.kind == "transition"}
+    own = [rule for rule in rules if rule.kind == "transition" and rule.library == library]
+    values = {rule.value for rule in own}
     if not values:
-        raise ConfigError("config/limits.toml has no transition row to give default_max_transition")
+        raise ConfigError(f"config/limits.toml has no transition row of {library} to give default_max_transition")
     if len(values) > 1:
-        rows = ", ".join(f"{rule.pin} {rule.value:g} ns" for rule in rules if rule.kind == "transition")
+        rows = ", ".join(f"{rule.pin} {rule.value:g} ns" for rule in own)
         raise ConfigError(f"config/limits.toml gives the output pins different transition limits ({rows}); "
                           "one default_max_transition cannot hold them")
     return {"default_max_transition": values.pop()}
