@@ -121,8 +121,8 @@ Findings R17 to R21
    * - R19
      - The longest-route bracket came from a law fitted with other aggressors.
      - serious
-     - Not built yet.
-     - pending rows project:charts:longest_route and project:charts:aggressor_strength
+     - No law enters a route. Every route runs its own ladder of direct transients with both aggressors driven by sg13g2_buf_16, from 5 um to 5 mm, and each criterion is bisected on direct runs below its first failing length. A route failing at 5 um is written as below 5 um with the least spacing of its victim and layer that passes there, and one with no such spacing also stands on signoff/pending.
+     - tests/test_routes.py (a peak between ladder points, a route below the first length, the least passing spacing in both orders); make routecheck in CI
    * - R20
      - The mA-as-A fault could not fail the limiting-current check.
      - minor
@@ -137,7 +137,7 @@ Findings R17 to R21
 Findings R22 to R26
 -------------------
 
-The third round of the plan's review covered the interconnect charts. The sweeps and laws answer R22, R25 and R26 for the charts. The routes of R23 and R24 are not built yet.
+The third round of the plan's review covered the interconnect charts. The sweeps and laws answer R22, R25 and R26 for the charts, and the longest routes answer R23 and R24 and the rest of R25 and R26.
 
 .. list-table::
    :header-rows: 1
@@ -156,23 +156,23 @@ The third round of the plan's review covered the interconnect charts. The sweeps
    * - R23
      - Noise does not rise with length under strong aggressors, so a route search from 5 mm down wrote unsafe routes.
      - serious
-     - Not built yet.
-     - pending rows project:charts:longest_route and project:charts:aggressor_strength
+     - The ladder runs up from 5 um by factors of two to 5 mm. Each noise direction's ladder is searched for its peak by golden section on ln L between the ladder neighbours of its largest value, and a ladder with more than one local maximum (steps under 0.05% of vdd count as flat) is an error naming the route. The noise bisection runs below the first failing length among the ladder and the search's own lengths up to the peak.
+     - tests/test_routes.py (a made-up noise curve peaking at 1800 um above the margin with every ladder length passing, a curve with two maxima, the peak just past and just inside the margin); make routecheck runs every ladder length and both peaks of each at-least route
    * - R24
      - The route check failed on correct routes that end at the ladder.
      - serious
-     - Not built yet.
-     - pending row project:charts:longest_route
+     - Each kind is checked on its own terms by make routecheck, with fresh uncached runs: a bracketed route passes every criterion at its length and its binding criterion fails 5% past it; an at-least route passes at every ladder length and at both noise peaks; a below route's binding criterion fails at 5 um and every criterion passes there at the spacing it names.
+     - tests/test_routes.py (the runs of each kind, a figure just past and just inside its limit at each); make routecheck in CI
    * - R25
      - The route table had no budget row.
      - minor
-     - The sweep's share is built. reports/charts.md gives the count, transients and analysis time of every run kind at each time step it used, and the wall time of make charts on 8 workers against the analysis time. The route table's share is not built.
-     - reports/charts.md; tests/test_charts.py (each run kind counted at its step); pending row project:charts:longest_route
+     - reports/charts.md and reports/routes.md give the count, transients and analysis time of every run kind at each time step it used, and the wall time of make charts and make routes on 8 workers against the analysis time. The route table holds about 16,000 runs, not the plan's 6,000 (finding F2).
+     - reports/charts.md; reports/routes.md; tests/test_charts.py (each run kind counted at its step)
    * - R26
      - The delay law saw only quiet neighbours, though at 0.21 um coupling is 95% of a Metal2 line's capacitance.
      - minor
-     - The sweep runs delay with the neighbours quiet, switching with the victim and switching against it, and every chart shows the switching spread as a band around the quiet-neighbour points that the law describes. The route's slew criterion is not built.
-     - tests/test_lines.py (the neighbours' inputs, the last crossing, and a switching run against a batch deck with .meas); the charts in charts/; pending row project:charts:longest_route
+     - The sweep runs delay with the neighbours quiet, switching with the victim and switching against it, and every chart shows the switching spread as a band around the quiet-neighbour points that the law describes. The route's slew criterion takes the worst of the quiet runs and the switching runs on both edges, with the switching aggressors aligned on the victim (finding F1).
+     - tests/test_lines.py (the neighbours' inputs, the last crossing, and a switching run against a batch deck with .meas); the charts in charts/; tests/test_routes.py
 
 Second review of the plan
 -------------------------
@@ -187,8 +187,8 @@ Second review of the plan
      - What we did
    * - C1
      - Longest routes assume aggressors no stronger than the victim's driver.
-     - not built yet
-     - The route limit will be simulated with both aggressors driven by the strongest charted driver, and the table will state the aggressor. Pending row project:charts:aggressor_strength.
+     - built
+     - Every run of a route drives both aggressors with sg13g2_buf_16, the strongest charted driver, and charts/routes.csv names the aggressor of each route.
    * - C2
      - An error in the netlist view passes sign-off, because characterisation and signoff both use the view.
      - fixed
@@ -203,8 +203,8 @@ Second review of the plan
      - The key holds the source of each measurement kind's code and its settings. tests/test_cache.py changes each.
    * - C5
      - The longest route is read from a fitted law that may err by 2% of vdd, or lie outside its window.
-     - not built yet
-     - Each route length will be bisected on direct transients, with the law used only to start the bracket. Pending row project:charts:longest_route.
+     - built
+     - Each route length is bisected on direct transients from a ladder of the route's own runs, and no law enters it.
    * - C6
      - The current check runs at a load where the pad cannot reach the limit current.
      - built
@@ -425,7 +425,7 @@ The choices of the sweeps and laws that the plan leaves open (what the sweep run
      - The delay law holds only at short lengths for weak drivers. The quiet neighbours are held by the victim's own driver, so they move and the coupling is only partly charged, and a law tied to the total C(S) cannot follow that across spacings. On sg13g2_inv_1 on Metal2 the delay added per fF of line runs from 2.71 ps/fF at 0.21 um to 3.16 ps/fF at 2.1 um (rise), and the window is 50 um to 232.1 um. With sg13g2_buf_16 holding the neighbours, the quiet delay at 0.21 um and 5 mm is 12.6% to 15.2% longer.
      - serious
      - None in this part. The form is the plan's and is claimed only in the window its fit allows: 50 um to 232.1 um up to 50 um to 645.8 um for the twenty drivers and layers (charts/laws.csv). The reviewer's form with ground and coupling capacitance apart claimed 50 um to 5 mm for sg13g2_inv_1 on Metal2, at 0.80 and 0.92 of the bound. It changes the plan's law, so it is named in the closing note and not built. The longer delay beside strongly held neighbours belongs to the route's slew criterion, which runs with the route's own aggressors.
-     - charts/laws.csv; pending row project:charts:longest_route
+     - charts/laws.csv; tests/test_routes.py
    * - L2
      - Ten held-out points, one for each length interval at spacings taken in turn, could not test a window: no point lay at a window's end lengths at small spacing. On the reviewer's sweep of sg13g2_buf_16 on Metal2, a window written one grid length late passed the check, though inside it the law missed the middle point at 1391 um and 0.264 um by 3.65% of vdd and the grid point at 1797 um and 0.21 um by 9.73%.
      - serious
@@ -516,3 +516,50 @@ The choices of the playback and of the planted coupling fault that the plan leav
      - minor
      - Every instance row that names coupling must read ``xNAME NODE NODE coupling c=VALUE``, else the audit fails. A test holds the template's subcircuit to one capacitor between its two ports of value ``{c}``. The audit itself still leaves the body alone, because the planted fault changes only the body and the playback must be what catches it.
      - tests/test_lines.py (three unreadable instances; the template's subcircuit)
+
+Review of the longest routes
+----------------------------
+
+The choices of the longest routes that the plan leaves open (the ladder's lengths, the aggressors of the slew and current runs, noise as one criterion for each direction, the count of maxima, the peak search, the bisection and its runs, the kinds, the current figure and its sense source, the core transition row, the files, the route check and the main command) were written down before they were built. One reviewer with no part in them read the plan, the issue and the note, and ran the ladders of all 120 routes with the project's deck code (10,560 runs), equal-aggressor ladders for sg13g2_inv_1 and sg13g2_inv_2, delay runs with the aggressors' inputs delayed, step halving at nine lengths and the transfer curve. It ran no peak search, bisection or current run, because the route code did not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The switching runs were not the worst case for slew. With both aggressors' inputs switching at the victim's instant, sg13g2_buf_16 far ends settle before a weak victim's far end moves, so the run against it measures almost the quiet slew: sg13g2_inv_1 on Metal2 at 2.1 um and 5000 um rises in 1934.3 ps quiet and 1947.4 ps against, while equal aggressors give 2332.3 ps. With the aggressors' inputs 1.0 ns later, at 4200 um the same victim rises in 2598.9 ps, past the 2507.4 ps limit, in a route that the note would write as at least 5 mm. Later still, the last-crossing rule counts a glitch on the settled victim as slew (2884 ps at 2560 um with a 2.5 ns delay and an unchanged 50% delay).
+     - serious
+     - Partly fixed. The switching runs of a route are aligned: the aggressors' inputs are delayed (or the victim's, where the skew is negative) so that their far ends cross 50% when the victim's far end does in its quiet run at the same length, from the victim's quiet stage delay and the aggressors' delay in the crosstalk run whose aggressors move the same way. At 5000 um this gives 2080.0 ps against 1947.4 ps with no skew. Other alignments are not searched, because past the victim's edge the measure grows without bound on glitches that the noise criterion judges, and near its middle it jumps by hundreds of picoseconds within 0.2 ns of skew. The reviewer's 1.0 ns case at 4200 um is not caught (1680.0 ps at the aligned skew of 842.5 ps) and stands on signoff/pending. Equal-driver aggressors are not run.
+     - tests/test_routes.py (each switching run's prerequisites, the skew in both signs, the offsets kept on an extension, the aggressor delay of a made-up run); pending row project:charts:route_alignment
+   * - F2
+     - The route table is about 15,700 runs, 2.6 times the plan's row of about 6,000, and single-run calls on a freshly loaded deck cost 2.1 to 3.1 times their analysis time, so the table would take 24 to 29 min on 8 cores against the row's 20 min.
+     - serious
+     - The method is the plan's, so its count stands, and the benchmark on 8 cores is in reports/routes.md and the method. Loading each deck once and setting the line values by alter is the next charts issue. Dropping the delay runs at short lengths, where every slew is under 5% of the limit, would make the ladder depend on the figures it is meant to find, so it was not done.
+     - reports/routes.md; pending row project:charts:route_budget where the benchmark misses the row
+   * - F3
+     - The note ran only the runs that failed at a bisection's failing end, on the grounds that each run's figure rises with length. 258 ladder steps show a run's slew falling with length (the switching run with the victim falls throughout, sg13g2_buf_4 on Metal2 at 0.21 um: 32.4 ps, 26.0 ps and 21.7 ps at 80, 160 and 320 um).
+     - minor
+     - Every bisection step runs every run of its criterion, so the bisection rests only on the criterion's worst figure rising with length.
+     - tests/test_routes.py (a step between two ladder lengths holds all six delay runs when one alone fails)
+   * - F4
+     - The note gave 80 uA at 5 mm for the current, the quiet-neighbour case, while the criterion takes the run against the victim: (Cg + 4 Cc) L V f is 153 uA on Metal2 at 0.21 um.
+     - minor
+     - The method gives both figures. The test of the current against C V f states its bound, 2%, and holds both the quiet run and the run against the victim, which differ by a factor of about 1.9.
+     - tests/test_routes.py (the current against a hand calculation)
+   * - F5
+     - A route below 5 um was written with a length of 5 um, a failing length, which a reader filtering on the column would take as allowed.
+     - minor
+     - A route below the ladder has an empty length, and its kind and the spacing it names say the rest. No route is below 5 um today, so that branch and its check run in the tests alone.
+     - tests/test_routes.py (the round trip, a below route with a length refused)
+   * - F6
+     - Where a noise peak only just clears the margin, its failing window can be narrower than 5%, so the check 5% past a correct route could pass and fail it. On the one near-margin curve measured, that needs an excess of about 0.0025% of vdd.
+     - minor
+     - None. The issue sets the check at 5% past the route, and checking at the bisection's own failing end instead would only repeat the bisection. No route of the sample comes near it.
+     - make routecheck (every bracketed route of the sample is run 5% past its length)
+
+No fault was shown in the ladder's lengths, in noise as one criterion for each direction (sg13g2_inv_4 on Metal2 at 1.325 um fails only the high one), in the count of maxima (no route has two, and halving the step moves a peak by at most 0.005% of vdd, a tenth of the flat step), in the peak search (it finds 39.61% of vdd at 1810 um between ladder lengths that pass at 39.11% and 39.15%), in the core transition row or in the schedule.

@@ -811,7 +811,8 @@ def write_report(wire, limits, margins, results, errors, timing, record_of, when
             f"| noise_high | peak at the victim's far end, victim high, both aggressors falling | NM_H of "
             f"{wire.receiver}, {1000 * limits.noise_high_v:.1f} mV ({margins['nm_high_pct']:.2f}% of vdd) |",
             f"| slew | far-end 20% to 80% slew, worst of both edges with the aggressors quiet, switching with and "
-            f"against the victim | {limits.slew_ps:g} ps |",
+            "against the victim, the switching ones aligned so that their far ends cross 50% with the victim's in its "
+            f"quiet run | {limits.slew_ps:g} ps |",
             f"| current | charge the victim's driver sends into its line over one edge, worst of the same six runs, "
             f"times {limits.rate_hz / 1e6:g} MHz | "
             + ", ".join(f"{layer} {limits.current_ma[layer]:g} mA" for layer in wire.layers) + " |", "",
