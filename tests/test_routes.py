@@ -593,3 +593,27 @@ def test_the_sample_rows_follow_the_configuration(wire):
 def test_a_missing_routes_file_fails_the_check_before_any_run(tmp_path, capsys):
     assert route_check.main(["--routes", str(tmp_path / "none.csv"), "--report", str(tmp_path / "check.md")]) == 2
     assert "missing (run make routes)" in capsys.readouterr().err
+
+
+# REPORT AND PICTURE
+
+def test_the_report_and_the_picture_of_made_up_routes(wire, tmp_path):
+    results = written_results(wire)
+    timing = routes.Timing()
+    for run, step in (("crosstalk", 2e-12), ("against", 1e-12)):
+        job = routes.Job(name="x", kind="route_crosstalk" if run == "crosstalk" else "route_delay", deck="", points=[])
+        point = pool.Point(label=("delay", "rise", run), alters=(), analysis="", stop=1e-9, max_step=step)
+        timing(job, point, {"cached": False, "transients": 1, "analysis_s": 0.5})
+    record = {"workers": 8, "wall_s": 10.0, "kinds": [{"points": 2, "cached": 0, "transients": 2, "analysis_s": 1.0}]}
+    margins = {"nm_low_pct": 40.41, "nm_high_pct": 39.50}
+    errors = {Route("sg13g2_inv_2", "Metal5", 2.1): "the noise_high ladder has 2 maxima"}
+    path = tmp_path / "routes.md"
+    routes.write_report(wire, LIMITS, margins, results, errors, timing, record, "commit x", 12.0, path)
+    text = path.read_text()
+    assert "| sg13g2_inv_1 | Metal5 | 0.21 | below 5 (passes at 0.333 um) | noise_low |" in text
+    assert "| sg13g2_inv_1 | Metal2 | 2.1 | at least 5000 | none |" in text
+    assert "| sg13g2_inv_2/Metal5/2.1um | the noise_high ladder has 2 maxima |" in text
+    assert "| delay against | 1 | 1 | 0 | 1 | 0 | 0.50 |" in text
+    picture = tmp_path / "routes.png"
+    routes.plot(wire, results, picture, "made by a test")
+    assert picture.stat().st_size > 1000

@@ -3,7 +3,7 @@ import math
 import sys
 import threading
 import time
-from dataclasses import dataclass, field as dataclass_field, replace
+from dataclasses import dataclass, replace
 from datetime import date
 from pathlib import Path
 
@@ -15,7 +15,7 @@ from nadir_load.engine import pool, schedule
 from nadir_load.engine.executor import WorkerDied
 from nadir_load.engine.pool import Job
 from nadir_load.engine.session import SimulationError
-from nadir_load.interconnect import chart, field, lines, settings as settings_module, transfer
+from nadir_load.interconnect import chart, charts, field, lines, settings as settings_module, transfer
 from nadir_load.interconnect.itf import ItfError, kit_stack
 from nadir_load.kit import KitError
 from nadir_load.limits.bisection import LimitError, bisect_log
@@ -38,6 +38,9 @@ CRITERION_RUNS = {"noise_low": (CROSSTALK_RUNS["rise"],), "noise_high": (CROSSTA
                   "slew": tuple(DELAY_RUNS.values()), "current": tuple(DELAY_RUNS.values())}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
+BRACKETED, BELOW, AT_LEAST = "bracketed", "below", "at_least"
+GOLDEN = (math.sqrt(5) - 1) / 2
+
 
 def prerequisites(run):
     """A switching delay run is aligned from two runs of its length: the victim's quiet run of the
@@ -47,10 +50,6 @@ def prerequisites(run):
             moving = edge if state == "with" else OPPOSITE[edge]
             return (DELAY_RUNS[(edge, "quiet")], CROSSTALK_RUNS[moving])
     return ()
-
-BRACKETED, BELOW, AT_LEAST = "bracketed", "below", "at_least"
-GOLDEN = (math.sqrt(5) - 1) / 2
-GRAIN_UM = 1e-3                  # lengths are run to the nanometre, so the same length gives the same deck
 
 
 class RouteError(RuntimeError):
@@ -149,6 +148,7 @@ class Result:
 
 
 def length_of(value_um):
+    # to the nanometre, so that a length reached two ways gives the same deck and cache key
     return round(value_um, 3)
 
 
@@ -268,7 +268,7 @@ def search(route, probe, wire, limits):
 
     peaks = {}
     flat = settings.flat_pct / 100 * wire.vdd
-    for criterion, direction in NOISE.items():
+    for criterion in NOISE:
         found = maxima(figures[criterion], flat)
         if len(found) > 1:
             where = ", ".join(f"{ladder[index]:g} um ({100 * figures[criterion][index] / wire.vdd:.2f}%)"
@@ -712,8 +712,6 @@ def plot(wire, results, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from nadir_load.interconnect.charts import save_small
-
     spacings = wire.spacing_um
     colours = plt.cm.viridis([index / max(1, len(spacings) - 1) for index in range(len(spacings))])
     figure, axes = plt.subplots(1, len(wire.layers), figsize=(6 * len(wire.layers), 5.5), squeeze=False)
@@ -748,7 +746,7 @@ def plot(wire, results, path, title):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    save_small(figure, path)
+    charts.save_small(figure, path)
     plt.close(figure)
 
 
@@ -776,18 +774,6 @@ def route_table(wire, results):
                     f"{result.binding or 'none'} | "
                     + " | ".join(criterion_text(result.criteria[name], ladder) for name in CRITERIA)
                     + f" | {peaks['noise_low']} | {peaks['noise_high']} |")
-    return text
-
-
-def timing_table(rows):
-    text = ["| Run kind | Time step (ps) | Runs | From the cache | Transients | Analysis (s) | Per run (s) |",
-            "|---|---|---|---|---|---|---|"]
-    for (kind, step), row in sorted(rows.items()):
-        text.append(f"| {kind} | {step:g} | {row['runs']} | {row['cached']} | {row['transients']} | "
-                    f"{row['analysis_s']:.0f} | {row['analysis_s'] / row['runs']:.2f} |")
-    total = {name: sum(row[name] for row in rows.values()) for name in ("runs", "cached", "transients", "analysis_s")}
-    text.append(f"| all | | {total['runs']} | {total['cached']} | {total['transients']} | {total['analysis_s']:.0f} | "
-                f"{total['analysis_s'] / max(1, total['runs']):.2f} |")
     return text
 
 
@@ -832,7 +818,7 @@ def write_report(wire, limits, margins, results, errors, timing, record_of, when
     text += ["", "## Runs", "",
              "Each run kind at the time step it ran with. A figure read from the cache carries the transients and "
              "analysis time of the run that made it.", ""]
-    text += timing_table(timing.rows)
+    text += charts.timing_table(timing.rows)
     text += ["", f"This run: {schedule.summary(record_of)}. The whole command took {elapsed:.0f} s of wall time, the "
                  "field solution and the transfer curve included.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -846,8 +832,7 @@ def margins_of(wire):
 
 
 def wire_figures(wire):
-    from nadir_load.interconnect.charts import wire_figures as solve
-    return solve(wire, wire.layers, kit_stack(wire), list(wire.spacing_um))
+    return charts.wire_figures(wire, wire.layers, kit_stack(wire), list(wire.spacing_um))
 
 
 def every_route(wire, drivers=None):

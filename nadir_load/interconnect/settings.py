@@ -80,7 +80,7 @@ class Interconnect:
     sample: tuple = ()           # drivers of CI's chart sample, on every layer
     playback: tuple = ()         # (driver, layer, law, length, spacing) of every playback point
     replay: dict = None          # tolerances of a playback figure against the committed run
-    routes: "Routes" = None
+    routes: Routes = None
 
     def driver(self, name):
         if name not in self.drivers:
