@@ -416,11 +416,18 @@ def alive(pid):
     return state not in ("Z", "X")
 
 
+def default_interrupt():
+    # A shell without job control starts a command run with & with SIGINT ignored, and Python then
+    # installs no KeyboardInterrupt handler, so the program gets the disposition a foreground shell gives.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def small_pool(*args, wait=True):
     command = [sys.executable, str(ROOT / "tests" / "cases" / "small_pool.py"), *map(str, args)]
     environment = dict(os.environ, PYTHONPATH=str(ROOT), NADIR_JOBS="2")
     if not wait:
-        return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL, start_new_session=True)
+        return subprocess.Popen(command, env=environment, stderr=subprocess.DEVNULL, start_new_session=True,
+                                preexec_fn=default_interrupt)
     return subprocess.run(command, env=environment, capture_output=True, text=True, check=True).stdout.split()
 
 
