@@ -10,7 +10,7 @@ from nadir_load.config import ConfigError
 from nadir_load.engine import pool, schedule
 from nadir_load.engine.executor import WorkerDied
 from nadir_load.engine.session import SimulationError
-from nadir_load.interconnect import chart, field, routes, settings as settings_module
+from nadir_load.interconnect import chart, charts, field, routes, settings as settings_module
 from nadir_load.interconnect.itf import ItfError
 from nadir_load.interconnect.routes import AT_LEAST, BELOW, BRACKETED, CRITERIA, CRITERION_RUNS, NOISE, RUNS, RouteError
 from nadir_load.kit import KitError
@@ -89,9 +89,9 @@ def sample_rows(rows, wire):
     return [rows[route] for route in wanted if route in rows]
 
 
-def run_probes(wire, all_probes, rc, build, count):
-    """Figures of every probe, fresh and uncached, on one schedule: the probes of one deck's route
-    share a flow, so a switching run's alignment runs once for its length."""
+def run_probes(wire, all_probes, rc, build, count, timing=None):
+    """Figures of every probe, fresh and uncached, on one schedule, and the schedule's record: the
+    probes of one deck's route share a flow, so a switching run's alignment runs once for its length."""
     by_route = {}
     for index, probe in enumerate(all_probes):
         by_route.setdefault(probe.route, []).append(index)
@@ -102,7 +102,8 @@ def run_probes(wire, all_probes, rc, build, count):
 
     def flow(route, indices):
         def body():
-            probe = routes.Probe(routes.Runner(wire, route, rc[(route.layer, route.spacing_um)], cached=False))
+            probe = routes.Probe(routes.Runner(wire, route, rc[(route.layer, route.spacing_um)], cached=False,
+                                               note=timing))
             answers = probe.get([(all_probes[index].length_um, all_probes[index].runs) for index in indices])
             for index, figures in zip(indices, answers):
                 found[index] = figures
@@ -113,12 +114,12 @@ def run_probes(wire, all_probes, rc, build, count):
                     say(f"{counts['runs']} of {total} checked runs done")
         return body
 
-    outcomes, _ = schedule.run_flows([(pool.label(), flow(route, indices)) for route, indices in by_route.items()],
-                                     build, count)
+    outcomes, record = schedule.run_flows([(pool.label(), flow(route, indices))
+                                           for route, indices in by_route.items()], build, count)
     for outcome in outcomes:
         if isinstance(outcome, BaseException):
             raise outcome
-    return found
+    return found, record
 
 
 def main(argv=None):
@@ -154,7 +155,8 @@ def main(argv=None):
         checks = [(row, probe) for row in sample for probe in probes(row, wire)]
         say(f"{len(sample)} routes of {', '.join(wire.sample)}, {len(checks)} lengths, "
             f"{sum(len(probe.runs) for _, probe in checks)} fresh runs")
-        figures = run_probes(wire, [probe for _, probe in checks], rc, build, pool.workers())
+        timing = routes.Timing()
+        figures, record = run_probes(wire, [probe for _, probe in checks], rc, build, pool.workers(), timing)
     except (ConfigError, RouteError, SimulationError, field.FieldError, ItfError, KitError, waveform.WaveformError,
             pending.PendingError, WorkerDied) as err:
         print(f"routecheck: {err}", file=sys.stderr)
@@ -173,15 +175,18 @@ def main(argv=None):
             "there at the spacing it names.", "",
             "| Route | Kind | Length (um) | Binding | Check | Verdict | Figures |", "|---|---|---|---|---|---|---|"]
     for row, probe, passed, detail in verdicts:
-        text.append(f"| {row.route.name} | {row.kind} | {row.length_um:g} | {row.binding or 'none'} | {probe.what} | "
+        length = "" if row.length_um is None else f"{row.length_um:g}"
+        text.append(f"| {row.route.name} | {row.kind} | {length} | {row.binding or 'none'} | {probe.what} | "
                     f"{'pass' if passed else 'FAIL'} | {detail} |")
+    text += ["", "## Runs", ""] + charts.timing_table(timing.rows) + ["", f"This run: {schedule.summary(record)}."]
     report = Path(args.report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(text) + "\n")
     failed = [item for item in verdicts if not item[2]]
     for row, probe, _, detail in failed:
-        print(f"routecheck: route check failed: {row.route.name} ({row.kind}, {row.length_um:g} um) {probe.what}: "
-              f"{detail}", file=sys.stderr)
+        length = "below the ladder" if row.length_um is None else f"{row.length_um:g} um"
+        print(f"routecheck: route check failed: {row.route.name} ({row.kind}, {length}) {probe.what}: {detail}",
+              file=sys.stderr)
     left = [row.route.name for row in sample if row.kind == BELOW and row.passing_spacing_um is None]
     say(f"{len(sample)} routes, {len(verdicts)} checks, {len(failed)} failed"
         + (f"; below the ladder at every spacing, on the pending list: {', '.join(left)}" if left else "")
