@@ -38,7 +38,7 @@ The charts give the peak crosstalk and the line delay of a core net between two 
 
 ## CI
 
-`bash .ci/run` installs what it uses and runs `make test`. The tests hold one core, so the field solution's checks (`make wirecheck`), the held-out check of the chart sample (`make heldout-sample`) and the playback (`make playback`) run beside them. The route check (`make routecheck`) then runs alone. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
+`bash .ci/run` installs what it uses and runs `make test`. The tests hold one core, so the field solution's checks (`make wirecheck`), the held-out check of the chart sample (`make heldout-sample`), the playback (`make playback`) and the route check (`make routecheck`) run beside them. A whole library does not fit in CI's time, so CI rebuilds a fixed sample from the kit (sg13g2_IOPadInOut4mA at the nominal corner and sg13g2_IOPadOut16mA at the reduced supply), which signoff holds against the committed files, and merges the committed files of every cell into build/lib/CORNER/nadir_io_CORNER.lib. It then runs our own checks and `signoff run signoff/nadir_io.toml`, prints signoff/pending and the time of each stage, and fails when signoff fails.
 
 ## Layout
 
