@@ -279,6 +279,11 @@ The repairs of the review of the load limits (the disable transition, the librar
      - minor
      - Each process names its log after its task (cell-CORNER-CELL or the program) and starts it afresh; runs in the main process use build/run/local.
      - tests/test_pool.py (logs named after the label, the same label afresh, another label left alone)
+   * - F12
+     - After this review: doc/method.rst gave the disable pull only at 3.3 V; runs with it fell up to 29% short of the 1.8 V tables, made with 2.98 and 10.4 kohm.
+     - serious
+     - The 1.8 V pulls are written.
+     - doc/method.rst
 
 The reviewer found no case in which the content-keyed cache lets two different simulations share a key, and no path from the producer module to the Liberty writer.
 
